@@ -1,0 +1,35 @@
+# velvet-pump: build, simulate and sign off.
+#   make sim    the main job at the typical corner: the whole IP from cold through both
+#               ranges (bench function_modes), with its plot in docs/plots/
+#   make test   the product code's tests, then the whole sign-off run on 8 workers
+#   make pending  print the open items (signoff/pending)
+SHELL := /bin/bash
+CONFIG := signoff/velvet_pump.toml
+JOBS ?= 8
+PYTHON ?= python3
+
+.PHONY: all sim test pytest signoff lock pending clean
+
+all: test
+
+sim:
+	signoff sim $(CONFIG) function_modes --corner tt
+	$(PYTHON) tools/plot_modes.py build/signoff/velvet_pump.sim.function_modes/spec/function_modes/tt/modes.dat docs/plots/function_modes_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+lock:
+	signoff lock
+
+signoff: lock
+	signoff run $(CONFIG) -j $(JOBS)
+
+test: pytest pending signoff
+
+pending:
+	@echo "== signoff/pending: open items =="
+	@cat signoff/pending
+
+clean:
+	rm -rf build

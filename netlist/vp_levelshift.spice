@@ -1,0 +1,167 @@
+* vp_levelshift: RANGE level shifter with break-before-make range drives and a VOUT-good hold.
+*
+* Ports: VIN (0.26-0.64 V, supplies only the RANGE input inverter), VOUT (0 at cold start,
+* 1.10 V settled, at most 1.25 V; supplies everything else), GND, RANGE (static, VIN-referred,
+* 0 = series, VIN = parallel, only high when VIN >= 0.40 V), SER_H (gate of the series PMOS
+* switch Sa: 0 = closed, VOUT = open), PAR_H (parallel drives Sb/Sc: 0 = open, VOUT = closed).
+*
+* Function:
+*   GOOD = VOUT above about 0.75 V. While GOOD is low both outputs are held at 0 V (series),
+*   whatever RANGE is: every output pull-down is on, the pull-ups are off.
+*   REQ  = lifted RANGE AND GOOD
+*   PAR_H = REQ AND dSER,  dSER = SER_H delayed on its rising edge (dead time, series -> parallel)
+*   SER_H = REQ OR  dPAR,  dPAR = PAR_H delayed on its falling edge (dead time, parallel -> series)
+*   PAR_H high needs REQ high, which already forces SER_H high: the two links are never closed
+*   together (SER_H low and PAR_H high) at any state of the delay cells.
+*
+* Blocks:
+*   1. RANGE input inverter on VIN: RB = not RANGE (VIN level).
+*   2. Ratioed cross-coupled PMOS latch on VOUT: long, narrow PMOS (about 0.1 uA at Vsg 1.1 V,
+*      strong inversion) against L = 1 um NMOS pull-downs, the low-threshold length of the kit.
+*      RB can be as low as 0.26 V (series at the bottom of the window), so the RB side is wide;
+*      both pull-downs are stacked pairs to cut their off-state leakage (the latch's only
+*      static current). Node A = not lifted RANGE.
+*   3. VOUT-good detector: a current comparison between a sensing stack's current (mirrored)
+*      and a gate-grounded NMOS reference, as in vp_monitor, tripping near 0.75 V.
+*   4. Delay cells: an inverter with a long series PMOS (SER side) or long series NMOS (PAR side)
+*      charging / discharging a cap_cmim; the starved devices work at Vgs = VOUT in strong
+*      inversion, so the dead time spreads about 2x over corners, not with the leakage.
+*      Each slow node drives two restoring inverters.
+*   5. Output drivers sized for about 1 pF of switch gate each (edges about 10-30 ns).
+*
+* Sizing notes: logic NMOS at L = 0.13 um (lowest off-current of the kit's lv NMOS per um),
+* logic PMOS at L = 0.5 um (about 8x less off-current than L = 0.13 um, still 45 uA/um on).
+* sg13_lv stress: every device sees at most VOUT (<= 1.25 V) across any terminal pair.
+
+.subckt vp_levelshift VIN VOUT GND RANGE SER_H PAR_H
+
+* ---- 1. RANGE input inverter on VIN: RB = not RANGE ----
+* PMOS 2 um: Vsg = VIN >= 0.26 V charges the 100 fF gate load of the latch RB pair;
+* NMOS: RANGE high is >= 0.40 V, 0.5 um is ample
+XIP RB RANGE VIN VIN sg13_lv_pmos w=2u l=0.13u
+XIN RB RANGE GND GND sg13_lv_nmos w=0.5u l=0.13u
+XWRB RB GND cparasitic c=3f   ; RB run to the latch, about 30 um of metal
+
+* ---- 1b. cold-start hold, supplied from VIN: K = not VOUT (VIN level) ----
+* While VOUT is below about VIN/2 the VOUT-domain drivers are not powered, and the pump's
+* clock ripple coupled through the range switches' gates floated SER_H and PAR_H up to
+* about 0.1 V at VOUT = 0 (whole-IP low_range run, tt 0.30 V): 0.1 V less gate drive on
+* the series PMOS Sa slowed the start-up several-fold. K pulls both outputs to GND until
+* VOUT passes about VIN/2; with VOUT above VIN the inverter's PMOS is off with its gate
+* above its source, so it draws nothing in use.
+XKP K VOUT VIN VIN sg13_lv_pmos w=1u l=0.13u     ; on while VOUT < VIN - |Vth|
+XKN K VOUT GND GND sg13_lv_nmos w=0.3u l=0.5u    ; K low once VOUT is up
+XKS SER_H K GND GND sg13_lv_nmos w=1u l=0.13u    ; SER_H hold-down at cold start
+XKQ PAR_H K GND GND sg13_lv_nmos w=1u l=0.13u    ; PAR_H hold-down at cold start
+XWK K GND cparasitic c=2f
+
+* ---- 2. level-shift latch on VOUT: A = not lifted RANGE, B = lifted RANGE ----
+* latch PMOS: W 0.15 um, 4 x L 10 um in series (L 40 um): about 0.1 uA at Vsg 1.1 V, 0.13 uA
+* at 1.25 V, weak enough for a 0.26 V gate on the RB pair at ss 0 C
+XLPA1 la1 B VOUT VOUT sg13_lv_pmos w=0.15u l=10u
+XLPA2 la2 B la1 VOUT sg13_lv_pmos w=0.15u l=10u
+XLPA3 la3 B la2 VOUT sg13_lv_pmos w=0.15u l=10u
+XLPA4 A B la3 VOUT sg13_lv_pmos w=0.15u l=10u
+XLPB1 lb1 A VOUT VOUT sg13_lv_pmos w=0.15u l=10u
+XLPB2 lb2 A lb1 VOUT sg13_lv_pmos w=0.15u l=10u
+XLPB3 lb3 A lb2 VOUT sg13_lv_pmos w=0.15u l=10u
+XLPB4 B A lb3 VOUT sg13_lv_pmos w=0.15u l=10u
+* A pull-down, gate RANGE (>= 0.40 V when high): stacked pair L 1 um, about 1 uA at ss 0 C
+XLNA1 A RANGE lna GND sg13_lv_nmos w=1u l=1u
+XLNA2 lna RANGE GND GND sg13_lv_nmos w=1u l=1u
+* B pull-down, gate RB (down to 0.26 V): stacked pair L 1 um, 6 um wide, about 0.3 uA at
+* 0.26 V ss 0 C against the latch PMOS; off-state leakage of the pair is the latch's static draw
+XLNB1 B RB lnb GND sg13_lv_nmos w=6u l=1u ng=2
+XLNB2 lnb RB GND GND sg13_lv_nmos w=6u l=1u ng=2
+XWA A GND cparasitic c=2f   ; latch nodes, about 20 um of metal
+XWB B GND cparasitic c=2f
+
+* ---- 3. VOUT-good detector: Y = not GOOD, GD = GOOD, GB = not GOOD (restored) ----
+* Current comparison, as in vp_monitor: a sensing stack (two diode PMOS and a diode NMOS)
+* from VOUT to GND, a 1:1 PMOS mirror of its top device into ZG, and a gate-grounded NMOS
+* reference sink at ZG. ZG swings up as the stack current passes the reference; DC sweeps
+* of this stack put the trip near 0.71-0.75 V at tt and ff (0 C). Same-kit sub-threshold
+* currents on both sides, so the trip does not follow the absolute leakage. No static draw
+* but the stack and mirror currents (tens of pA at tt below 0.7 V, nA at ff 70 C).
+XG1 g1 g1 VOUT VOUT sg13_lv_pmos w=0.5u l=1u     ; stack PMOS 1
+XG2 g2 g2 g1 g1 sg13_lv_pmos w=0.5u l=1u         ; stack PMOS 2 (own n-well, body on source)
+XG3 g2 g2 GND GND sg13_lv_nmos w=1u l=1u         ; stack NMOS diode at the foot
+XGC VOUT g1 cap_cmim w=3u l=3u                   ; 13.5 fF: the mirror gate follows VOUT on ramps (pA stack at ss 0 C)
+XGM ZG g1 VOUT VOUT sg13_lv_pmos w=0.5u l=1u     ; 1:1 mirror of XG1
+XGR ZG GND GND GND sg13_lv_nmos w=1u l=1u        ; reference sink, gate-grounded
+XGYP Y ZG VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u   ; Y = not ZG
+XGYN Y ZG GND GND sg13_lv_nmos w=0.3u l=0.5u
+XWZG ZG GND cparasitic c=1f
+* restoring inverters; NMOS at L 0.13 um and PMOS 0.3/0.5 um so that the on PMOS beats the
+* off NMOS leakage down to VOUT of about 0.1 V at ff 70 C (an L 0.5 um NMOS did not)
+XP3 GD Y VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u
+XN3 GD Y GND GND sg13_lv_nmos w=0.15u l=0.13u
+XP4 GB GD VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u
+XN4 GB GD GND GND sg13_lv_nmos w=0.3u l=0.13u
+XWY Y GND cparasitic c=1f
+XWGD GD GND cparasitic c=1f
+XWGB GB GND cparasitic c=2f
+
+* ---- REQ = NOR(A, GB) = lifted RANGE AND GOOD ----
+XRP1 rq1 GB VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u
+XRP2 REQ A rq1 VOUT sg13_lv_pmos w=0.3u l=0.5u
+XRN1 REQ GB GND GND sg13_lv_nmos w=0.3u l=0.13u
+XRN2 REQ A GND GND sg13_lv_nmos w=0.3u l=0.13u
+XWREQ REQ GND cparasitic c=2f
+
+* ---- SER side: SERB = NOR(REQ, dPAR); SER_H = not SERB ----
+XSP1 sp1 REQ VOUT VOUT sg13_lv_pmos w=0.6u l=0.5u
+XSP2 SERB DPAR sp1 VOUT sg13_lv_pmos w=0.6u l=0.5u
+XSN1 SERB REQ GND GND sg13_lv_nmos w=0.3u l=0.13u
+XSN2 SERB DPAR GND GND sg13_lv_nmos w=0.3u l=0.13u
+* driver: 1 pF switch gate; PMOS 2 um L 0.5 um about 90 uA, NMOS 1 um about 300 uA at 1.1 V
+XSDP SER_H SERB VOUT VOUT sg13_lv_pmos w=2u l=0.5u
+XSDN SER_H SERB GND GND sg13_lv_nmos w=1u l=0.13u
+XWSERB SERB GND cparasitic c=2f
+XWSER SER_H GND cparasitic c=5f   ; output run to the pin, about 50 um
+
+* ---- PAR side: PARB = NAND(REQ, dSER); PAR_H = not PARB ----
+XPP1 PARB REQ VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u
+XPP2 PARB DSER VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u
+XPN1 PARB REQ pn1 GND sg13_lv_nmos w=0.6u l=0.13u
+XPN2 pn1 DSER GND GND sg13_lv_nmos w=0.6u l=0.13u
+XPDP PAR_H PARB VOUT VOUT sg13_lv_pmos w=2u l=0.5u
+XPDN PAR_H PARB GND GND sg13_lv_nmos w=1u l=0.13u
+XWPARB PARB GND cparasitic c=2f
+XWPAR PAR_H GND cparasitic c=5f   ; output run to the pin, about 50 um
+
+* ---- delay dSER: DS rises slowly after SER_H rises (SERB falls), falls fast ----
+* starved pull-up: W 0.15 um, 4 x L 10 um, about 90 nA at Vsg 1.1 V into CDS
+XDSP1 ds1 SERB VOUT VOUT sg13_lv_pmos w=0.15u l=10u
+XDSP2 ds2 SERB ds1 VOUT sg13_lv_pmos w=0.15u l=10u
+XDSP3 ds3 SERB ds2 VOUT sg13_lv_pmos w=0.15u l=10u
+XDSP4 DS SERB ds3 VOUT sg13_lv_pmos w=0.15u l=10u
+XDSN DS SERB GND GND sg13_lv_nmos w=0.3u l=0.13u
+XCDS DS GND cap_cmim w=11.5u l=11.5u   ; 0.2 pF: about 1.2 us to VOUT/2 at tt (design value)
+XDSI1P DSB DS VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u   ; beats the off NMOS leakage at low VOUT
+XDSI1N DSB DS GND GND sg13_lv_nmos w=0.15u l=0.13u
+XDSI2P DSER DSB VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u
+XDSI2N DSER DSB GND GND sg13_lv_nmos w=0.3u l=0.13u
+XWDSB DSB GND cparasitic c=1f
+XWDSER DSER GND cparasitic c=2f
+
+* ---- delay dPAR: DP falls slowly after PAR_H falls (PARB rises), rises fast ----
+* starved pull-down: W 0.15 um, 8 x L 10 um, about 0.24 uA at Vgs 1.1 V out of CDP
+XDPP DP PARB VOUT VOUT sg13_lv_pmos w=0.6u l=0.5u
+XDPN1 DP PARB dp1 GND sg13_lv_nmos w=0.15u l=10u
+XDPN2 dp1 PARB dp2 GND sg13_lv_nmos w=0.15u l=10u
+XDPN3 dp2 PARB dp3 GND sg13_lv_nmos w=0.15u l=10u
+XDPN4 dp3 PARB dp4 GND sg13_lv_nmos w=0.15u l=10u
+XDPN5 dp4 PARB dp5 GND sg13_lv_nmos w=0.15u l=10u
+XDPN6 dp5 PARB dp6 GND sg13_lv_nmos w=0.15u l=10u
+XDPN7 dp6 PARB dp7 GND sg13_lv_nmos w=0.15u l=10u
+XDPN8 dp7 PARB GND GND sg13_lv_nmos w=0.15u l=10u
+XCDP DP GND cap_cmim w=18u l=18u   ; 0.49 pF: about 1.1 us to VOUT/2 at tt (design value)
+XDPI1P DPB DP VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u   ; beats the off NMOS leakage at low VOUT
+XDPI1N DPB DP GND GND sg13_lv_nmos w=0.15u l=0.13u
+XDPI2P DPAR DPB VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u
+XDPI2N DPAR DPB GND GND sg13_lv_nmos w=0.3u l=0.13u
+XWDPB DPB GND cparasitic c=1f
+XWDPAR DPAR GND cparasitic c=2f
+
+.ends vp_levelshift

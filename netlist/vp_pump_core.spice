@@ -1,0 +1,76 @@
+* vp_pump_core: 4 dual-branch stages (S1..S4), one aux stage, range and tap switches.
+*
+* Series (SER_H = PAR_H = 0):
+*   VIN -> S1 -> S2 -> Sa -> S3 -> S4 -> MNo -> VOUT            ideal no-load 5 VIN
+* Parallel (SER_H = PAR_H = VOUT):
+*   VIN -> S1 -> S2 -> MNc -> Sc -> VOUT                           ideal no-load 3 VIN
+*   VIN -> Sb -> S3 -> S4 -> MNo -> VOUT
+* Pumped nodes and clocks: X1A X3A AUXA and X2B X4B on P1; X2A X4A AUXB and X1B X3B on P2
+* (each phase carries 4 x 10 pF + 2 pF; 84 pF in all). Sk's transfer PMOS passes charge
+* from XkA to the next stage. Taps (branch A; B is the mirror):
+*   lower tap of Sk = X(k-1)A (low while XkA is high, so the transfer PMOS gets
+*     Vsg = 2 VIN, not VIN: about 50x the current at 0.3 V in); S1: P2, the first-stage
+*     reference;
+*     S3: X2A in series, P2 in parallel (S3 then starts a chain; selects in vp_rangesw)
+*   upper tap of Sk = X(k+1)A with gate signal X(k+1)B; S4: AUXA/AUXB;
+*     S2: X3A/X3B in series, AUXA/AUXB in parallel (tap selects in vp_rangesw)
+* The aux stage is pumped from VOUT and unloaded: AUXA/AUXB swing VOUT .. VOUT + VIN and
+* give the chain ends their upper taps and the gates of the chain-end secondary NMOS
+* (MNo here, MNc in vp_rangesw).
+.include netlist/vp_stage.spice
+.include netlist/vp_rangesw.spice
+
+.subckt vp_pump_core VIN VOUT GND P1 P2 SER_H PAR_H
+
+* S1: lower tap = clock of the complementary branch (the first-stage reference: 0 while
+* X1A is high); secondary NMOS source at VIN, little body effect: 20 um at L = 0.5 um
+XS1 VIN VIN X1A X1B O1A O1B P2 P1 X2A X2B X2B X2A P1 P2 GND vp_stage
++ wsn=20u ngs=4
+* S2: secondary source near 2 VIN, 0.6 V of source-body bias: 30 um (body effect)
+XS2 O1A O1B X2A X2B S2OA S2OB X1A X1B TA TB TB TA P2 P1 GND vp_stage
++ wsn=30u ngs=6
+* S3: fed through Sa (series) or Sb (parallel); lower taps L3A/L3B = X2A/X2B in series,
+* the first-stage reference P2/P1 in parallel (selects in vp_rangesw); secondary source
+* near 3 VIN: about 0.2 V of threshold lost at body GND, sized for it (40 um), isolated
+* NMOS not used in this cut
+XS3 S3IA S3IB X3A X3B O3A O3B L3A L3B X4A X4B X4B X4A P1 P2 GND vp_stage
++ wsn=40u ngs=8
+* S4: secondary source near 4 VIN, same reasoning as S3 (60 um)
+XS4 O3A O3B X4A X4B O4A O4B X3A X3B AUXA AUXB AUXB AUXA P2 P1 GND vp_stage
++ wsn=60u ngs=12
+
+* output connection: secondary NMOS of the chain end, S4 out -> VOUT, gated by the aux
+* node that is high while X4 of the branch is high; source at VOUT (body effect), 60 um
+XNOA O4A AUXB VOUT GND sg13_lv_nmos w=60u l=0.5u ng=12
+XNOB O4B AUXA VOUT GND sg13_lv_nmos w=60u l=0.5u ng=12
+
+* aux stage: cross-coupled NMOS from VOUT, 2 pF a branch (36.5 um side at 1.5 fF/um2):
+* the gates of MNo and MNc (about 0.3 pF) hang on each aux node, and 2 pF keeps its swing
+* near 0.85 VIN; the NMOS is 8 um at L = 0.5 um to refill the aux low level toward VOUT
+* against the tap charge drawn each cycle (at Vgs = VIN with about 1 V of body bias)
+XNXA VOUT AUXB AUXA GND sg13_lv_nmos w=8u l=0.5u ng=2
+XNXB VOUT AUXA AUXB GND sg13_lv_nmos w=8u l=0.5u ng=2
+XCXA AUXA P1 cap_cmim w=36.5u l=36.5u
+XCXB AUXB P2 cap_cmim w=36.5u l=36.5u
+* aux bottom-plate stray (Metal5 over substrate, scaled from the 10 pF estimate) and the
+* aux-line wiring to S4, S2's tap selects, MNc and the rectifier, about 20 fF
+XSXA P1 GND cparasitic c=12f
+XSXB P2 GND cparasitic c=12f
+XWXA AUXA GND cparasitic c=20f
+XWXB AUXB GND cparasitic c=20f
+* stage-output nets between a transfer PMOS and the next secondary NMOS, about 10 fF
+XWO1A O1A GND cparasitic c=10f
+XWO1B O1B GND cparasitic c=10f
+XWO2A S2OA GND cparasitic c=10f
+XWO2B S2OB GND cparasitic c=10f
+XWI3A S3IA GND cparasitic c=10f
+XWI3B S3IB GND cparasitic c=10f
+XWO3A O3A GND cparasitic c=10f
+XWO3B O3B GND cparasitic c=10f
+XWO4A O4A GND cparasitic c=10f
+XWO4B O4B GND cparasitic c=10f
+
+* range switches, chain-1 output, tap selects
+XRS S2OA S2OB S3IA S3IB X2A X2B X3A X3B AUXA AUXB L3A L3B TA TB P1 P2 VIN VOUT GND SER_H
++ PAR_H vp_rangesw
+.ends vp_pump_core

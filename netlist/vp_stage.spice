@@ -1,0 +1,74 @@
+* vp_stage: one dual-branch cross-coupled pump stage with advanced dynamic gate biasing
+* and the NMOS-PMOS dual switch ("Design of Ultra Low Voltage, High Efficiency CMOS Radio
+* Frequency Energy Harvesting System", sections 3.2.2-3.3).
+*
+* Branch A (branch B is the mirror, A<->B):
+*   INA --MNA--> XA ==[Cp]== CKA        XA is the pumped node, CKA its clock
+*   XA  --MPA--> OA                     OA is the stage output (next stage's input)
+*   MNA  secondary NMOS of the dual switch, gate XB (complementary branch): conducts only
+*        while XB is high, i.e. while XA is low and being charged, and opens as soon as the
+*        clocks swap, so the next stage's node cannot flow back through the PMOS before it.
+*   MPA  charge-transfer PMOS, n-well on OA (stage output, never the input side XA).
+*   MXA  NMOS gate-control switch: pulls GA to the lower tap LA (the same branch's node one
+*        stage below, low while XA is high, so Vsg = 2 VIN); gate signal XA.
+*   MYA1/MYA2  PMOS gate-control switch to the upper tap UA (the same branch's node one
+*        stage up, or the aux line at a chain end), gate signal VA (the upper tap's
+*        complementary node), separate from MXA's: it conducts only while XA is low and
+*        is off in the clock dead time. MYA2 (gate XA) is its cascode: GA swings 3 VIN
+*        (lower tap to upper tap), and the cascode keeps every gate-source, gate-drain and
+*        drain-source pair of both PMOS at or under 2 VIN (1.28 V at 0.64 V in).
+* Ideal levels with VIN = 1 unit, stage k: XA in {k, k+1}; OA = k+1; LA in {k-1, k};
+* UA in {k+1, k+2}; GA = k-1 (XA high) or k+2 (XA low).
+*
+* Ports:
+*   INA INB  stage inputs (VIN for the first stage of a chain)
+*   XA XB    pumped nodes (exported: taps for the neighbouring stages)
+*   OA OB    stage outputs (branch outputs kept apart)
+*   LA LB    lower taps (previous stage's node of the same branch; for a chain's first
+*            stage the clock of the complementary branch, 0 while XA is high)
+*   UA UB    upper taps (next stage's node of the same branch, or the aux line)
+*   VA VB    gate signals of MYA1/MYB1 (the complement of UA/UB)
+*   CKA CKB  clocks of the A and B pump capacitors (P1/P2 or P2/P1)
+*   GND
+* Parameters: transfer PMOS wp/lp, secondary NMOS wsn/lsn, gate-control NMOS wx/lx and PMOS
+* wy/ly, pump capacitor side cs (um-valued) and count cm per branch.
+.subckt vp_stage INA INB XA XB OA OB LA LB UA UB VA VB CKA CKB GND
++ wp=12u lp=0.13u ngp=4 wsn=20u lsn=0.5u ngs=4 wx=2u lx=0.5u wy=4u ly=0.13u cs=57.7u cm=2
+
+* ---- branch A ----
+* secondary NMOS: in subthreshold at Vgs = VIN; L = 0.5 um is the low-threshold length of
+* this kit (30x the current of 0.13 um at 0.3 V, best current per gate area with 1 V of
+* source-body bias); wsn per stage from the core (wider up the chain for the body effect)
+XMNA INA XB XA GND sg13_lv_nmos w={wsn} l={lsn} ng={ngs}
+* transfer PMOS: Vsg = 2 VIN while conducting (about 2 uA/um at 50 mV, 0.3 V in), so 12 um
+* keeps the drop near 20 mV at the series current; minimum L keeps its gate charge small
+XMPA OA GA XA OA sg13_lv_pmos w={wp} l={lp} ng={ngp}
+* gate-control pull-down to the lower tap at Vgs = 2 VIN: 2 um moves the 12 um gate
+* (about 30 fF) within 10 ns
+XMXA GA XA LA GND sg13_lv_nmos w={wx} l={lx}
+* gate-control pull-up to the upper tap at Vsg = VIN, and its cascode (Vsg = 2 VIN);
+* 4 um: at 0.3 V a PMOS at Vsg = VIN needs it to lift the gate 3 VIN within the phase;
+* n-wells on the upper tap, the highest node either sees
+XMYA1 NYA VA UA UA sg13_lv_pmos w={wy} l={ly}
+XMYA2 GA XA NYA UA sg13_lv_pmos w={wy} l={ly}
+* pump capacitor, top plate on the pumped node, bottom plate (Metal5) on the clock:
+* about 10 pF at 1.5 fF/um2 with cs = 57.7 um, cm = 2
+XCA XA CKA cap_cmim w={cs} l={cs} m={cm}
+* bottom-plate stray: Metal5 over substrate, about 6 aF/um2 over 6660 um2 plus fringe
+XSBA CKA GND cparasitic c={60e-15*cm*cs*cs/6.66e-9}
+* pumped-node wiring: top-metal strap to the switches, about 20 fF
+XWXA XA GND cparasitic c=20f
+* transfer-gate wiring, short local net, about 3 fF
+XWGA GA GND cparasitic c=3f
+
+* ---- branch B (mirror) ----
+XMNB INB XA XB GND sg13_lv_nmos w={wsn} l={lsn} ng={ngs}
+XMPB OB GB XB OB sg13_lv_pmos w={wp} l={lp} ng={ngp}
+XMXB GB XB LB GND sg13_lv_nmos w={wx} l={lx}
+XMYB1 NYB VB UB UB sg13_lv_pmos w={wy} l={ly}
+XMYB2 GB XB NYB UB sg13_lv_pmos w={wy} l={ly}
+XCB XB CKB cap_cmim w={cs} l={cs} m={cm}
+XSBB CKB GND cparasitic c={60e-15*cm*cs*cs/6.66e-9}
+XWXB XB GND cparasitic c=20f
+XWGB GB GND cparasitic c=3f
+.ends vp_stage

@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Production trim of velvet-pump's output threshold, and the trimmed-VOUT check.
+
+The procedure (architecture, "Trim procedure"), two transients an instance:
+
+1. Search, at 27 C: the whole IP at the row's VIN with 0.2 uA load settles at
+   code 0000, then the code steps upward 0000 -> 1111, one step every
+   STEP_S, driven on the TRIM pins by piecewise-linear sources through
+   10 kohm with real edges (upward, so that the pump and not the 0.2 uA load
+   moves VOUT). The mean VOUT over the last WINDOW_S of each step is that
+   code's output; the code whose mean lies nearest TARGET_V is kept.
+2. Check, at the row's temperature: the whole IP from cold with that code
+   strapped (a 1 to VOUT, a 0 to GND, each through 10 kohm); err_mv is the
+   worst |VOUT - TARGET_V| over the settled window CHECK_FROM_S..CHECK_TO_S.
+
+Run by signoff as a command bench: it reads $SIGNOFF_HEADER (models, corner,
+temperature, seed) and $SIGNOFF_NETLIST (the cells), runs ngspice in
+$SIGNOFF_DIR and prints "name = value" lines: code, err_mv, the search's
+means at codes 0000, 1000 and 1111 (the spread before trim, reported), and
+the check run's mean VOUT. It exits non-zero when a simulation fails or its
+output is missing or garbled.
+"""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import WaveformError, column, extreme_between, mean_between, read_table  # noqa: E402
+
+TARGET_V = 1.10        # the specification's rail
+CODES = 16             # TRIM3..TRIM0, TRIM3 the most significant bit
+SETTLE_S = 60e-6       # at code 0000 before the first step
+STEP_S = 5e-6          # one code step
+WINDOW_S = 2e-6        # averaged at the end of each step
+EDGE_S = 20e-9         # tester edge on a TRIM pin
+HIGH_V = 1.10          # tester level for a 1 during the search: the nominal rail
+CHECK_TO_S = 120e-6    # check run length, from cold
+CHECK_FROM_S = 90e-6   # settled window of the check run
+SEARCH_TEMP_C = 27.0
+
+
+def step_start(code):
+    """Time at which the search applies `code`."""
+    return SETTLE_S + code * STEP_S
+
+
+def bit_pwl(bit, high=HIGH_V):
+    """PWL points (time, volts) of TRIM<bit> while the code counts 0 -> 15."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for code in range(1, CODES):
+        new = high if (code >> bit) & 1 else 0.0
+        if new != level:
+            t = step_start(code)
+            points += [(t, level), (t + EDGE_S, new)]
+            level = new
+    return points
+
+
+def step_means(time, vout):
+    """Mean VOUT over the last WINDOW_S of each code's step, codes 0..15."""
+    means = []
+    for code in range(CODES):
+        end = step_start(code + 1)
+        means.append(mean_between(time, vout, end - WINDOW_S, end))
+    return means
+
+
+def pick_code(means, target=TARGET_V):
+    """Code whose mean lies nearest target; on an exact tie the lower code."""
+    if len(means) != CODES:
+        raise WaveformError(f"{len(means)} step means, {CODES} expected")
+    return min(range(CODES), key=lambda code: (abs(means[code] - target), code))
+
+
+def window_error_mv(time, vout, t0, t1, target=TARGET_V):
+    """Worst |VOUT - target| over [t0, t1], in mV."""
+    low, high = extreme_between(time, vout, t0, t1)
+    return 1e3 * max(abs(low - target), abs(high - target))
+
+
+def pwl_text(points):
+    return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def deck(title, header, netlist, root, vdd, temp, trim_lines, stop_s, table):
+    """A whole-IP deck: VIN source through 1 kohm, 100 pF + 0.2 uA, RANGE by window."""
+    return f"""* {title}
+.include {header}
+.temp {temp}
+.include {netlist}
+.include {root}/netlist/velvet_pump.spice
+Vsrc vsrc 0 {vdd}
+Rsrc vsrc vinp 1k
+Xvp vinp vout 0 range trim3 trim2 trim1 trim0 velvet_pump
+Cload vout 0 100p
+Iload vout 0 0.2u
+Vrsel rsel 0 {vdd if vdd >= 0.40 else 0.0}
+Rrsel rsel range 10k
+{trim_lines}
+.tran 10n {stop_s:.9g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vo = v(vout)
+wrdata {table} vo
+quit
+.endc
+.end
+"""
+
+
+def run_ngspice(workdir, name, text):
+    """Write and run one deck; return the path of its table or raise."""
+    path = os.path.join(workdir, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(workdir, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise WaveformError(f"ngspice failed on {name}.sp (exit {result.returncode}); see {name}.log")
+    return os.path.join(workdir, name + ".dat")
+
+
+def write_spiceinit(workdir, root):
+    """ngspice set-up for the kit's compiled models, one thread; includes resolve from the project root."""
+    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        os.environ["PDK_ROOT"]
+    except (KeyError, ValueError) as err:
+        print(f"trim.py: run by signoff as a command bench; missing or bad {err}", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+    write_spiceinit(workdir, root)
+    try:
+        search_lines = "\n".join(
+            f"Vt{bit} ts{bit} 0 {pwl_text(bit_pwl(bit))}\nRt{bit} ts{bit} trim{bit} 10k" for bit in range(4))
+        table = run_ngspice(workdir, "search", deck(
+            "trim search at 27 C", header, netlist, root, vdd, SEARCH_TEMP_C, search_lines,
+            step_start(CODES), "search.dat"))
+        data = read_table(table)
+        means = step_means(column(data, "time"), column(data, "vo"))
+        code = pick_code(means)
+        strap = "\n".join(
+            f"Rt{bit} trim{bit} {'vout' if (code >> bit) & 1 else '0'} 10k" for bit in range(4))
+        table = run_ngspice(workdir, "check", deck(
+            f"trimmed check, code {code:04b}", header, netlist, root, vdd, temp, strap,
+            CHECK_TO_S, "check.dat"))
+        data = read_table(table)
+        time, vout = column(data, "time"), column(data, "vo")
+        err = window_error_mv(time, vout, CHECK_FROM_S, CHECK_TO_S)
+        vmean = mean_between(time, vout, CHECK_FROM_S, CHECK_TO_S)
+    except WaveformError as err_text:
+        print(f"trim.py: {err_text}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"err_mv = {err:.4g}")
+    print(f"vout_trimmed_v = {vmean:.5g}")
+    print(f"vout_code0000_v = {means[0]:.5g}")
+    print(f"vout_code1000_v = {means[8]:.5g}")
+    print(f"vout_code1111_v = {means[15]:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+# Design notes: failures, causes and fixes
+
+Each entry: what failed, why, and what was changed. Figures name the run that made them
+(scratch block runs are plain ngspice decks at the stated corner, not committed; bench
+runs are `signoff sim signoff/velvet_pump.toml BENCH --corner C`). All figures here are
+from schematics unless said otherwise.
+
+## Kit and simulator
+
+- **Wide single fingers do not scale in the lv MOS model.** A 64 um / 0.3 um single-finger
+  PMOS gave 2.7 nA at |Vgs| = 0.3 V (tt), against 2.3 uA for the same width as ng = 8
+  (DC run, tt 27 C); a 40 um / 1 um NMOS gave 104 uA single-finger against 47 uA as
+  ng = 8. Fix: every device keeps W/ng at or below 5 um (oscillator, level shifter and
+  driver netlists were changed; the pump core was written that way).
+- **A subcircuit parameter named `ln`** collided with ngspice's ln() and the netlist did
+  not parse. Fix: the stage's parameters are `wsn`/`lsn`.
+
+## Pump core (vp_pump_core, vp_stage, vp_rangesw)
+
+- **Lower tap on the complementary node gave the transfer PMOS only VIN of gate drive**
+  (about 30 nA/um at 0.30 V); loaded VOUT was 0.25 V at 40 us (tt, block run, ideal
+  clocks through 1 kohm). Fix: the lower tap is the same branch's node one stage below
+  (2 VIN of drive), S1 referenced to the complementary clock, and the PMOS gate-control
+  switch cascoded because its gate swings 3 VIN.
+- **Sa too narrow for cold start**: 4 um with about VIN of gate drive left S3's input at
+  0.06 V. Fix: 20 um.
+- **Aux stage starved, parallel tap selects half on in series** (review O3): a 2 um,
+  L = 1 um aux NMOS with 1 pF let the aux low level sag 0.1 V below VOUT, and a tap-select
+  gate pulled up by a PMOS gated from VOUT turned off once the aux rail fell below VOUT,
+  draining aux into X3; no-load VOUT stalled at 0.97 V. Fix: aux NMOS 8 um at L = 0.5 um,
+  2 pF a branch, a latched pull-up plus a weak always-on one on the select gate rail.
+  Settled VOUT at 0.30 V, 0.5 uA went from 0.872 V to 1.085 V (tt block run).
+- **Parallel chains unbalanced** (4.6 against 7.3 uA): MNc at 40 um against MNo at 60 um.
+  Fix: both 60 um (with the aux fix): 7.54 and 8.31 uA, 9.7% apart (tt, 0.50 V, 3 MHz,
+  VOUT held at 1.00 V, block run).
+- **Open: series mode at ss_cold.** From 0.85 V, VOUT decays to 0.48 V in 200 us at
+  0.30 V, 0.5 uA; no-load VOUT reaches 0.52 V at 150 us (ss 0 C block runs). Cause: the
+  output end is starved: S4's transfer PMOS gets 0.34 V of gate drive and the output NMOS
+  MNo 0.26 V (aux swings 0.33-0.60 V while VOUT is 0.34 V). Candidate fixes: isolated NMOS
+  for MNo (review O1), more gate drive at the chain end, a start-up bypass.
+
+## Oscillator and clock driver (vp_osc, vp_clkdrv)
+
+- **Five-stage ring starved at the NMOS side only** swung 0.3-0.63 V at 0.64 V (tt): the
+  unstarved PMOS beat the starved footers. Fix: mirrored PMOS headers, both sides starved.
+- **No oscillation at 0.26 V ss 0 C**: a 1 um / 0.5 um switch NMOS carried 6 nA, and the
+  output-buffer NMOS at L = 0.3 um could not switch. Fix: 2 um / 1 um switch, L = 1 um.
+- **Driver stuck at 0.07-0.24 V at 0.22-0.30 V** (tt, real pump load): the wide
+  single-finger PMOS of the first cut did almost nothing (kit note above), and the
+  feedback inverters were too slow, so phase 1's window shrank to nothing. Fix: fingers
+  of at most 5 um, feedback PMOS 6 um, every PMOS in a forward-biased well (NWD, pulled to
+  GND by a diode-connected NMOS).
+- **Open: the driver at 0.26 V ss 0 C.** The lv PMOS gives about 4 nA/um at 0.26 V ss 0 C
+  even with forward body bias, so the 160 um final PMOS is about 75 kohm against the
+  10 kohm budget (review C1). Next attempt: boosted gate drive for the final stage (a small
+  local doubler, NMOS gate at 2 VIN).
+
+## Monitor and limiter (vp_monitor, vp_limiter)
+
+- **Attempt 1, a MOS divider of 38 diode PMOS units with a fine trim string and a
+  leakage-referenced trip PMOS**: the trip Vsg was about 0.1 V, so every tap error was
+  multiplied about 10x; the nA string lagged VOUT at start-up (false trip at 0.75 V at
+  ss 0 C), the later inverters had no current limit, and the tt 27 -> 70 C shift at code
+  1000 was about 150 mV (block ramp runs). Replaced.
+- **Attempt 2, a stack (2 diode PMOS + 1 junction diode) into a gate-grounded reference,
+  node X driving an NMOS inverter**: the stack's DC trip was flat over temperature
+  (1.126 / 1.121 / 1.114 V at tt 0 / 27 / 70 C), but the NMOS inverter's switching level
+  on X added its own -1.2 mV/K: the regulated VOUT moved 1.109 -> 1.032 V from 27 to 70 C
+  (tt, monitor + limiter against a 1.6 V / 20 kohm pump stand-in, 100 pF). Also, the
+  inverter's pull-up biased from the stack's first node collapsed below the trip, so DET
+  latched high at 0.69 V. Fix (attempt 3): a current comparison, the stack current mirrored
+  into Z against the trimmed reference, so no inverter threshold enters the trip.
+- **Without a fast path the loop limit-cycles**: 0.2-0.5 V peak to peak at tt 0 / 27 /
+  70 C (same stand-in), the nA stack and reference being far too slow for a pump that
+  slews VOUT at 0.2-0.6 V/us. Fix: 6 fF from VOUT to Z; ripple then 3 mV pp at tt 0 C and
+  below 1 mV at 27 and 70 C, and regulation at 1.078 / 1.078 / 1.080 V at tt 0 / 27 / 70 C
+  and 1.112 V at ff 70 C (code 1000).
+- **Open: ss 0 C.** The reference is a few pA at ss 0 C, so the 6 fF feed-forward lifts Z
+  on any ramp faster than about 1 mV/us and the shunt throttles VOUT (0.84 V at 120 us in
+  the stand-in run). A 13.5 fF capacitor from VOUT to the mirror gate N1 removed the
+  stack's share of the lag (tt 0 C ripple from 80 mV to 3 mV) but not the feed-forward's.
+
+## Level shifter (vp_levelshift)
+
+- **A diode PMOS stack into a gate-grounded NMOS as VOUT-good detector** spread its trip
+  from 0.47 V (ff 70 C) to 1.0 V (ss 0 C). Then **an 11-unit PMOS divider with a leakage
+  pull-up** lagged the ramp to 1.10 V at tt and never tripped at ss 0 C: the nA pull-up
+  discharges about 20 fF. Fix: the monitor's current-comparison detector (stack mirror
+  against a gate-grounded reference), DC trip near 0.71-0.75 V.
+- **Restoring inverters with L = 0.5 um NMOS** leaked past their on PMOS at ff 70 C with
+  VOUT at 0.1-0.2 V, so SER_H followed VOUT. Fix: NMOS L = 0.13 um, PMOS 0.3/0.5 um.
