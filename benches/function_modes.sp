@@ -1,17 +1,17 @@
 function_modes: cold start in series at 0.30 V, then 0.50 V in parallel, then 0.64 V
-* VIN's open-circuit value: 0.30 V from cold, 0.50 V from 150 us, 0.64 V from 250 us,
+* VIN's open-circuit value: 0.30 V from cold, 0.50 V from 150 us, 0.64 V from 200 us,
 * each step with a 1 us edge. RANGE is driven from the tag side through 10 kohm with a
-* 100 ns edge: 0 until 160 us, then at the VIN level. Code 1000, 0.5 uA load.
+* 100 ns edge: 0 until 155 us, then at the VIN level. Code 1000, 0.5 uA load.
 * vout_min_v: lowest VOUT after VOUT first reaches 0.80 V. modes.dat is for make sim's plot.
 .include benches/fixture_ip.spice
 .include benches/code1000.spice
-Vsrc   vsrc 0 PWL(0 0 1u 0.30 150u 0.30 151u 0.50 250u 0.50 251u 0.64)
-Vrsel  rsel 0 PWL(0 0 160u 0 160.1u 0.50 250u 0.50 251u 0.64)
+Vsrc   vsrc 0 PWL(0 0 1u 0.30 150u 0.30 151u 0.50 200u 0.50 201u 0.64)
+Vrsel  rsel 0 PWL(0 0 155u 0 155.1u 0.50 200u 0.50 201u 0.64)
 Rrange range rsel 10k
 .param iload = 0.5u
 .include benches/load.spice
 .save v(vout) v(vinp) v(xvp.ser_h) v(xvp.par_h)
-.tran 10n 350u
+.tran 10n 250u
 .control
 set wr_singlescale
 set wr_vecnames
@@ -22,8 +22,8 @@ let ser_h = v(xvp.ser_h)
 let par_h = v(xvp.par_h)
 wrdata modes.dat vout vpin ser_h par_h
 meas tran t080 when v(vout)=0.80 rise=1
-meas tran m_vout_min_v min v(vout) from=$&t080 to=350u
-meas tran m_vout_end_v avg v(vout) from=330u to=350u
+meas tran m_vout_min_v min v(vout) from=$&t080 to=250u
+meas tran m_vout_end_v avg v(vout) from=230u to=250u
 echo "vout_min_v = $&m_vout_min_v"
 echo "vout_end_v = $&m_vout_end_v"
 .endc
