@@ -8,7 +8,7 @@ CONFIG := signoff/velvet_pump.toml
 JOBS ?= 8
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff lock pending clean
+.PHONY: all sim test pytest signoff lock pending clean review
 
 all: test
 
@@ -33,3 +33,10 @@ pending:
 
 clean:
 	rm -rf build
+
+# The design review's own figures (docs/review.md), at the typical corner; not part of CI.
+review:
+	signoff sim review/review.toml review_parallel --corner tt --at vdd=0.5
+	signoff sim review/review.toml review_coldstart --corner tt --at vdd=0.3
+	signoff sim review/review.toml review_range1 --corner tt --at vdd=0.3
+	signoff sim review/review.toml review_change --corner tt --at vdd=0.5

@@ -23,6 +23,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import WaveformError, read_table  # noqa: E402
+
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 TERMINALS = ("d", "g", "s", "b")
 GLOBAL = {"0", "gnd!"}
@@ -124,23 +127,10 @@ def devices(lines, subckts, prefix="", mapping=None):
 def read_all(path):
     """{vector: values} from `wrdata ... all` (repeated time columns allowed if equal)."""
     try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as err:
-        raise StressError(f"cannot read {path}: {err}") from err
-    if len(rows) < 2:
-        raise StressError(f"{path}: no data rows")
-    names = [n.lower() for n in rows[0]]
-    table = {}
-    for col, name in enumerate(names):
-        try:
-            values = [float(row[col]) for row in rows[1:]]
-        except (ValueError, IndexError) as err:
-            raise StressError(f"{path}: column {name} is garbled") from err
-        if name in table and table[name] != values:
-            raise StressError(f"{path}: two different columns named {name}")
-        table[name] = values
-    return table
+        table = read_table(path, equal_repeats=True)
+    except WaveformError as err:
+        raise StressError(str(err)) from err
+    return {name.lower(): values for name, values in table.items()}
 
 
 def worst(devs, table):

@@ -85,19 +85,18 @@ def pwl_text(points):
 
 
 def deck(title, header, netlist, root, vdd, temp, trim_lines, stop_s, table):
-    """A whole-IP deck: VIN source through 1 kohm, 100 pF + 0.2 uA, RANGE by window."""
+    """A whole-IP deck: VIN source through 1 kohm (rising from 0 V in 1 us, so the operating
+    point has every node at 0 V), 100 pF + 0.2 uA (benches/fixture_ip.spice, benches/load.spice), RANGE strapped through
+    10 kohm to the VIN pin (parallel) at 0.40 V and above, else to GND."""
     return f"""* {title}
 .include {header}
 .temp {temp}
 .include {netlist}
-.include {root}/netlist/velvet_pump.spice
-Vsrc vsrc 0 {vdd}
-Rsrc vsrc vinp 1k
-Xvp vinp vout 0 range trim3 trim2 trim1 trim0 velvet_pump
-Cload vout 0 100p
-Iload vout 0 0.2u
-Vrsel rsel 0 {vdd if vdd >= 0.40 else 0.0}
-Rrsel rsel range 10k
+.include {root}/benches/fixture_ip.spice
+Vsrc vsrc 0 PWL(0 0 1u {vdd})
+.param iload = 0.2u
+.include {root}/benches/load.spice
+Rrange range {'vinp' if vdd >= 0.40 else '0'} 10k
 {trim_lines}
 .tran 10n {stop_s:.9g}
 .control

@@ -14,8 +14,11 @@ class WaveformError(Exception):
     """The table cannot give the measurement asked for."""
 
 
-def read_table(path):
-    """Return {name: [values]} from an ngspice wrdata file (header line first)."""
+def read_table(path, equal_repeats=False):
+    """Return {name: [values]} from an ngspice wrdata file (header line first).
+
+    `wrdata ... all` repeats the time column; with equal_repeats a repeated name is
+    accepted where its values are the same, and refused where they differ."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -24,20 +27,25 @@ def read_table(path):
     if len(lines) < 3:
         raise WaveformError(f"{path}: fewer than two data rows")
     names = lines[0]
-    columns = {name: [] for name in names}
-    if len(columns) != len(names):
+    if len(set(names)) != len(names) and not equal_repeats:
         raise WaveformError(f"{path}: repeated column names {names}")
+    raw = [[] for _ in names]
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
             raise WaveformError(f"{path}:{number}: {len(row)} fields, header has {len(names)}")
-        for name, field in zip(names, row):
+        for col, (name, field) in enumerate(zip(names, row)):
             try:
                 value = float(field)
             except ValueError as err:
                 raise WaveformError(f"{path}:{number}: not a number: {field!r}") from err
             if not math.isfinite(value):
                 raise WaveformError(f"{path}:{number}: {name} is {field}")
-            columns[name].append(value)
+            raw[col].append(value)
+    columns = {}
+    for name, values in zip(names, raw):
+        if name in columns and columns[name] != values:
+            raise WaveformError(f"{path}: two different columns named {name}")
+        columns[name] = values
     time = columns[names[0]]
     if any(b <= a for a, b in zip(time, time[1:])):
         raise WaveformError(f"{path}: time column {names[0]!r} does not rise")

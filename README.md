@@ -34,7 +34,8 @@ VIN; a current-comparison monitor with a 4-bit trim drives a stacked shunt limit
 
 ## Results
 
-RESULTS_TABLE
+<!-- results:start -->
+<!-- results:end -->
 
 ## Use
 

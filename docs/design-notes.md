@@ -50,12 +50,27 @@ from schematics unless said otherwise.
   feedback inverters were too slow, so phase 1's window shrank to nothing. Fix: fingers
   of at most 5 um, feedback PMOS 6 um, every PMOS in a forward-biased well (NWD, pulled to
   GND by a diode-connected NMOS).
+- **Parallel-range clock too fast for the input-power row.** With the wide-finger fix the
+  clock at 0.50 V tt rose to 4.1 MHz; the whole-IP high_range run (`sim high_range tt`)
+  then delivered 19.0 uA at 29.9 uW into the VIN pin (row limit 20 uW). Halving the
+  starving current in parallel gave 2.1 MHz, 14.4 uA and 22.4 uW: the pump is partly
+  switch-limited, so the power falls slower than the clock. Fix: the starving mirrors are
+  split 4 um + 8 um, the 8 um part switched in by not-RANGE, so the parallel range runs at
+  a third of the series current: 1.62 MHz, 12.3 uA, 19.3 uW, PCE 64.0% (same bench).
 - **Open: the driver at 0.26 V ss 0 C.** The lv PMOS gives about 4 nA/um at 0.26 V ss 0 C
   even with forward body bias, so the 160 um final PMOS is about 75 kohm against the
   10 kohm budget (review C1). Next attempt: boosted gate drive for the final stage (a small
   local doubler, NMOS gate at 2 VIN).
 
 ## Monitor and limiter (vp_monitor, vp_limiter)
+
+- **The kit's dpantenna stopped a whole-IP transient** ("timestep too small ... trouble
+  with dparea-instance" at 1.9 us, `sim high_range tt`). Fix: the temperature-balancing
+  junction is the p+/n-well diode of a shorted PMOS (PSP junction model). At W = 5 um the
+  junction was too large (regulated VOUT 1.063 / 1.048 / 1.018 V at tt 0 / 27 / 70 C, the
+  junction's fall with temperature then too strong); at W = 1 um: 1.112 / 1.112 / 1.099 V,
+  and 1.143 V at ff 70 C (monitor + limiter against the 1.6 V / 20 kohm stand-in, code
+  1000).
 
 - **Attempt 1, a MOS divider of 38 diode PMOS units with a fine trim string and a
   leakage-referenced trip PMOS**: the trip Vsg was about 0.1 V, so every tap error was
@@ -81,6 +96,14 @@ from schematics unless said otherwise.
   stack's share of the lag (tt 0 C ripple from 80 mV to 3 mV) but not the feed-forward's.
 
 ## Level shifter (vp_levelshift)
+
+- **Range drives floated at cold start.** With VOUT near 0 the VOUT-domain drivers are
+  unpowered, and the pump's clock ripple, coupled through the range switches' gates, lifted
+  SER_H and PAR_H to about 0.1 V (whole-IP low_range deck with node probes, tt 0.30 V,
+  0.5 uA): 0.1 V less gate drive on the series PMOS Sa. VOUT was 0.148 / 0.417 / 0.627 /
+  0.852 V at 50 / 100 / 150 / 300 us. Fix: a VIN-supplied inverter on VOUT holds both
+  drives at GND until VOUT passes about VIN/2 (it draws nothing once VOUT is above VIN):
+  0.290 / 0.643 / 0.833 V at 50 / 100 / 150 us and 0.914 V at 200 us (same deck).
 
 - **A diode PMOS stack into a gate-grounded NMOS as VOUT-good detector** spread its trip
   from 0.47 V (ff 70 C) to 1.0 V (ss 0 C). Then **an 11-unit PMOS divider with a leakage
