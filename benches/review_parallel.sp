@@ -1,7 +1,8 @@
 review_parallel: high_range condition with the pump core's device currents (review O2, O3, L5)
 * As benches/high_range.sp (VIN 0.50 V, parallel, VOUT held at 1.00 V), 60 us, plus the
 * currents of the devices named in the schematic (probe names hold for the schematic only):
-* chain 1 delivers through Sc (xrs.xsca/xscb, drain on VOUT), chain 2 through the output
+* chain 1 delivers through Sc (xrs.xsca/xscb, drain on VOUT; the PSP [ids] of a PMOS is positive
+* from source to drain, so delivery into VOUT reads positive), chain 2 through the output
 * NMOS MNo (xnoa/xnob, source on VOUT); the series-range tap selects (xrs.xsusa/xsusb on
 * S2's upper tap, xrs.xl3sa/xl3sb on S3's lower tap) and Sa (xrs.xsaa/xsab) are off here.
 * Averages over 50-60 us. Not a row: the review table's figures.
@@ -20,7 +21,7 @@ Vhold  hold 0 1.00
 .tran 10n 60u
 .control
 run
-let ich1 = -(@n.xvp.xcore.xrs.xsca.nsg13_lv_pmos[ids] + @n.xvp.xcore.xrs.xscb.nsg13_lv_pmos[ids])
+let ich1 = @n.xvp.xcore.xrs.xsca.nsg13_lv_pmos[ids] + @n.xvp.xcore.xrs.xscb.nsg13_lv_pmos[ids]
 let ich2 = @n.xvp.xcore.xnoa.nsg13_lv_nmos[ids] + @n.xvp.xcore.xnob.nsg13_lv_nmos[ids]
 let isus = abs(@n.xvp.xcore.xrs.xsusa.nsg13_lv_pmos[ids]) + abs(@n.xvp.xcore.xrs.xsusb.nsg13_lv_pmos[ids])
 let il3s = abs(@n.xvp.xcore.xrs.xl3sa.nsg13_lv_pmos[ids]) + abs(@n.xvp.xcore.xrs.xl3sb.nsg13_lv_pmos[ids])

@@ -28,7 +28,7 @@ def main(argv):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    ax.plot(t, series["vout"], label="VOUT", lw=1.2)
+    ax.plot(t, series["vout"], label="VOUT", lw=1.2, zorder=5)
     ax.plot(t, series["vpin"], label="VIN pin", lw=1.0)
     ax.plot(t, series["ser_h"], label="SER_H", lw=0.8, ls="--")
     ax.plot(t, series["par_h"], label="PAR_H", lw=0.8, ls=":")

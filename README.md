@@ -35,7 +35,70 @@ VIN; a current-comparison monitor with a 4-bit trim drives a stacked shunt limit
 ## Results
 
 <!-- results:start -->
+| row | figure | where | value | limit | margin | netlist | status |
+|---|---|---|---|---|---|---|---|
+| low_range_vout | low_range.vout_v | tt vdd=0.3 | 0.9045 V | >= 0.8 V | +0.105 | schematic | met |
+| low_range_vout | low_range.vout_v | ss_cold vdd=0.3 | 5.253e-05 V | >= 0.8 V | -0.8 | schematic | missed |
+| low_range_vout | low_range.vout_v | ff_hot vdd=0.3 | 1.056 V | >= 0.8 V | +0.256 | schematic | met |
+| high_range_iout | high_range.iout_ua | tt vdd=0.5 | 12.32 uA | >= 5.0 uA | +7.32 | schematic | met |
+| high_range_iout | high_range.iout_ua | ss_cold vdd=0.5 | -78.33 uA | >= 5.0 uA | -83.3 | schematic | missed |
+| high_range_iout | high_range.iout_ua | ff_hot vdd=0.5 | 12.73 uA | >= 5.0 uA | +7.73 | schematic | met |
+| high_range_pce | high_range.pce_pct | tt vdd=0.5 | 63.96 % | >= 20.0 % | +44 | schematic | met |
+| high_range_pce | high_range.pce_pct | ss_cold vdd=0.5 | -615.6 % | >= 20.0 % | -636 | schematic | missed |
+| high_range_pce | high_range.pce_pct | ff_hot vdd=0.5 | 56.92 % | >= 20.0 % | +36.9 | schematic | met |
+| high_range_pin | high_range.pin_uw | tt vdd=0.5 | 19.3 uW | <= 20.0 uW | +0.704 | schematic | met |
+| startup_time | startup.t070_us | | not measured | <= 200.0 us | | | open |
+| trimmed_vout | trim.err_mv | tt temp=0 vdd=0.64 | 31.58 mV | <= 60.0 mV | +28.4 | schematic | met |
+| trimmed_vout | trim.err_mv | tt temp=27 vdd=0.64 | 40.2 mV | <= 60.0 mV | +19.8 | schematic | met |
+| trimmed_vout | trim.err_mv | tt temp=70 vdd=0.64 | 60.91 mV | <= 60.0 mV | -0.91 | schematic | missed |
+| trimmed_vout | trim.err_mv | ss_cold temp=0 vdd=0.64 | 368.9 mV | <= 60.0 mV | -309 | schematic | missed |
+| trimmed_vout | trim.err_mv | ss_cold temp=27 vdd=0.64 | 30.05 mV | <= 60.0 mV | +29.9 | schematic | met |
+| trimmed_vout | trim.err_mv | ss_cold temp=70 vdd=0.64 | 40.6 mV | <= 60.0 mV | +19.4 | schematic | met |
+| trimmed_vout | trim.err_mv | ff_hot temp=0 vdd=0.64 | 33.56 mV | <= 60.0 mV | +26.4 | schematic | met |
+| trimmed_vout | trim.err_mv | ff_hot temp=27 vdd=0.64 | 33.89 mV | <= 60.0 mV | +26.1 | schematic | met |
+| trimmed_vout | trim.err_mv | ff_hot temp=70 vdd=0.64 | 23.21 mV | <= 60.0 mV | +36.8 | schematic | met |
+| monitor_iq | monitor_iq.iq_na | | not measured | <= 100.0 nA | | | open |
+| model_agreement | model.err_pct | | not measured | <= 5.0 % | | | open |
+| threshold_spread (stretch) | threshold.trip_v | tt, sigma of 10 samples | 0.01491 V | reported V |  | schematic | reported |
+| function_window | function_window.vout_v | | not measured | >= 0.7 V | | | open |
+| function_modes | function_modes.vout_min_v | tt | 0.7999 V | >= 0.8 V | -9.2e-05 | schematic | missed |
+| limiter_stability | limiter_step.ring_pp_mv | tt vdd=0.64 | 19.01 mV | <= 120.0 mV | +101 | schematic | met |
+| limiter_stability | limiter_step.ring_pp_mv | ss_cold vdd=0.64 | 29.09 mV | <= 120.0 mV | +90.9 | schematic | met |
+| limiter_stability | limiter_step.ring_pp_mv | ff_hot vdd=0.64 | 33.56 mV | <= 120.0 mV | +86.4 | schematic | met |
+| high_range_pce_stretch (stretch) | high_range.pce_pct | tt vdd=0.5 | 63.96 % | >= 35.0 % | +29 | schematic | met |
+| startup_low_stretch (stretch) | startup.t070_us | | not measured | <= 200.0 us | | | open |
+| device_stress | stress.vstress_v | tt vdd=0.64 | 1.691 V | <= 1.5 V | -0.191 | schematic | missed |
+| device_stress | stress.vstress_v | ss_cold vdd=0.64 | 1.294 V | <= 1.5 V | +0.206 | schematic | met |
+| device_stress | stress.vstress_v | ff_hot vdd=0.64 | 1.737 V | <= 1.5 V | -0.237 | schematic | missed |
+
+Made by `tools/results_table.py` from run S2: signoff run signoff/velvet_pump.toml -j 8, 2026-12-22. 'schematic' means the transistor
+schematics with estimated wire loads; no figure here is from an extracted layout or the model yet.
 <!-- results:end -->
+
+signoff leaves a row out of `values.csv` when any of its runs gave no value, so the table
+above says "not measured" for these rows; the runs of run S2 that did give values, read
+from their run folders' logs, are (schematic):
+
+| row | where | value | limit |
+|---|---|---|---|
+| startup_time | tt vdd=0.3 | 75.7 us | <= 200 us (met) |
+| startup_time | ff_hot vdd=0.3 | 21.2 us | <= 200 us (met) |
+| startup_time | ss_cold vdd=0.3 | VOUT never reaches 0.70 V in 300 us | missed |
+| function_window | tt | 1.112 V | >= 0.70 V (met) |
+| function_window | ff_hot | 1.143 V | >= 0.70 V (met) |
+| function_window | ss_cold | VOUT 0.17 mV; no clock edge to measure | missed |
+| startup_low_stretch | ff_hot vdd=0.22 | 186.0 us | <= 200 us (stretch, met) |
+| startup_low_stretch | tt, ss_cold vdd=0.22 | VOUT never reaches 0.70 V in 300 us | stretch, missed |
+
+monitor_iq is refused by signoff in run S2 (see `signoff/pending`); `signoff sim
+signoff/velvet_pump.toml monitor_iq --corner ff_hot` gave 15.9 nA at code 1000 and
+13.0 nA at code 1111 against 100 nA (schematic, 70 C). What is open, and why, is in
+`signoff/pending`; the design review's figures are in `docs/review.md`.
+
+![function_modes at tt](docs/plots/function_modes_tt.png)
+
+The whole IP from cold at tt (bench function_modes, run S2, schematic): start-up at 0.30 V
+in series, the step to 0.50 V with RANGE to parallel at 155 us, and 0.64 V from 200 us.
 
 ## Use
 
@@ -46,7 +109,10 @@ Two commands on a fresh machine, from the repository's root:
   in `docs/plots/function_modes_tt.png`.
 - `make test`: the tests of the product code (`tools/pce.py`, `tools/trim.py`,
   `tools/stress.py`), then the whole sign-off run on 8 workers. This is what CI runs
-  (`.ci/run`).
+  (`.ci/run`); run S2 took 53 minutes for its spec rows on 8 cores.
+
+`make review` runs the design review's own benches (`review/review.toml`) at tt; their
+figures are in `docs/review.md`.
 
 ### Tools the project needs
 

@@ -15,6 +15,20 @@ from schematics unless said otherwise.
 - **A subcircuit parameter named `ln`** collided with ngspice's ln() and the netlist did
   not parse. Fix: the stage's parameters are `wsn`/`lsn`.
 
+- **"Timestep too small ... trouble with node vinp" from cold at 0.64 V (tt) and at
+  0.50 V (ss_cold, ff_hot)** stopped stress, limiter_step, trim, high_range and
+  function_window runs 1-28 us in (first whole `signoff run`, default charge tolerance).
+  Tried on the stress deck at tt, 0.64 V, each to the failure or to 6-14 us: gmin 1e-15,
+  trapezoidal integration, reltol 1e-3, rshunt 1e12, abstol 1e-14 with vntol 1e-7,
+  itl4 100, maxord 3, the VIN decoupling as plain capacitors, the driver's n-well NWD clamped
+  toward VIN (PMOS diode 1 or 4 um) or decoupled with 2 pF: all still failed, at
+  1.9-10.8 us. The driver's wells tied to VIN ran past 6 us but failed at 10.8 us. A
+  junction sweep of the 160 um driver PMOS (DC, forward bias 0-0.6 V) is smooth. Fix:
+  `chgtol=1e-15` in `[spice]` (1e-16 also ran): the stress deck ran 14 us at tt 0.64 V,
+  function_window ff_hot 20 us and high_range ss_cold 10 us. Cost: about 890 time points
+  per us against about 500 with the default (1220 at 1e-16), so whole-IP runs take about
+  1.8x longer.
+
 ## Pump core (vp_pump_core, vp_stage, vp_rangesw)
 
 - **Lower tap on the complementary node gave the transfer PMOS only VIN of gate drive**
@@ -112,3 +126,56 @@ from schematics unless said otherwise.
   against a gate-grounded reference), DC trip near 0.71-0.75 V.
 - **Restoring inverters with L = 0.5 um NMOS** leaked past their on PMOS at ff 70 C with
   VOUT at 0.1-0.2 V, so SER_H followed VOUT. Fix: NMOS L = 0.13 um, PMOS 0.3/0.5 um.
+
+## Whole circuit: open rows and attempts (run S2 unless said otherwise)
+
+Run S2 is the whole `signoff run` of 2026-12-22 named in the README; every figure here is
+from the schematics.
+
+- **function_modes misses by a ripple trough, not by a droop: attempt 1 of 3.** VOUT first
+  reaches 0.80 V at 137.4 us, still in series at 0.30 V, and the lowest VOUT after that is
+  the next trough, 0.7997 V at 137.5 us (run before S2, default charge tolerance) and
+  0.79991 V (run S2). After 140 us VOUT stays at or above 0.807 V, and through both
+  range changes at or above 1.093 V (modes.dat of the first run). Cause: in series at
+  0.30 V the output stage delivers each half period's charge in about 0.13 us of the
+  0.25 us half period, and the 0.5 uA load then discharges the 100 pF by about 0.45 mV
+  before the next delivery, while VOUT rises only about 0.75 mV a half period at 0.80 V
+  (near its settled 0.90 V). So whether the first trough after the crossing lies under
+  0.80 V depends on where the crossing falls in the cycle. Tried (attempt 1): a faster
+  series clock, the oscillator's switched starving part 8 -> 20 um and 8 -> 44 um
+  (low_range tt, scratch copies): the ring is device-limited at 0.30 V, so the clock
+  moved only from 2.02 to 2.24 / 2.33 MHz and VOUT fell from 0.905 to 0.877 / 0.864 V
+  (the driver's losses grow); reverted. Next attempts: a stronger series chain at 0.30 V,
+  so the pump has more surplus at 0.80 V (the same change that ss_cold needs), and a
+  shorter idle part of the half period.
+- **VOUT overshoots to 1.305 V after the 0.30 -> 0.50 V step in series** (function_modes,
+  first run, 150-155 us), before RANGE changes; the limiter holds 1.093-1.124 V after.
+  The shunt's sink is sized for the parallel pump at 0.64 V; the series pump at 0.50 V
+  outruns the detector on the step. Not a row's miss (the stress row is at code 1111,
+  0.64 V); open for the limiter's next revision.
+- **ss_cold: nothing starts at 0.26-0.30 V.** low_range ss_cold VOUT 0.05 mV, startup
+  ss_cold never reaches 0.70 V, function_window ss_cold 0.17 mV with no clock edge in
+  the measured window. The oscillator runs at 0.53 MHz at 0.30 V ss 0 C (low_range), but
+  the driver's PMOS (about 4 nA/um at 0.26 V ss 0 C) cannot swing the 45 pF phases
+  (review C1). Attempts so far: forward body bias of the driver's wells (the fix that made
+  tt work, see above). Next: a boosted gate drive for the final stage.
+- **The monitor's trip is far too low at ss.** high_range ss_cold (0.50 V, VOUT held at
+  1.00 V) shows -78 uA: the shunt sinks from the holding source, so code 1000 trips
+  below 1.00 V at ss 0 C. The trim search at ss (27 C) found VOUT only 0.75-0.82 V over
+  all codes, and the check run at 0 C settled at 0.750 V (err 369 mV). The reference is
+  a few pA at ss 0 C (see the monitor's open note).
+- **trimmed_vout at tt 70 C: 60.9 mV against 60 mV.** Code 0100 chosen at 27 C; the
+  check runs give 1.097 / 1.067 / 1.048 V at 0 / 27 / 70 C. The search mean at the chosen
+  code was near 1.10 V, yet the check from cold at 27 C with the same code settles 33 mV
+  lower: in the search a 1 is driven at the tester's 1.10 V, in the check it is strapped
+  to VOUT through 10 kohm, and the code steps upward from below; which of the two sets the
+  gap is not found yet. ff_hot: 33.6 / 33.9 / 23.2 mV (met). ss_cold: see above.
+- **device_stress: 1.691 V at tt** (VIN 0.64 V, code 1111, VOUT 1.18 V), between the gate
+  and the body of the output NMOS MNo (xnob): its gate swings on the aux line (VOUT + VIN)
+  while its body is the substrate. The tap drivers, with their low side on VIN and
+  cascoded inputs, are not the worst pair. Fixes to try: MNo as an isolated NMOS with its
+  body on its source (review O1; needs a one-device extraction check first) or a PMOS
+  output switch.
+- **The review bench's chain-1 current had the wrong sign** (review_parallel printed
+  -6.81 uA): the PSP model's [ids] of a PMOS is positive from source to drain. Fixed in the
+  deck and rerun: 6.81 uA.
