@@ -109,7 +109,8 @@ Two commands on a fresh machine, from the repository's root:
   in `docs/plots/function_modes_tt.png`.
 - `make test`: the tests of the product code (`tools/pce.py`, `tools/trim.py`,
   `tools/stress.py`), then the whole sign-off run on 8 workers. This is what CI runs
-  (`.ci/run`); run S2 took 53 minutes for its spec rows on 8 cores.
+  (`.ci/run`); run S2 took 53 minutes for its spec rows on 8 cores, and `.ci/run` on a
+  clean clone with an empty HOME (same commit's sources) took 50 minutes and ended SIGNOFF OPEN.
 
 `make review` runs the design review's own benches (`review/review.toml`) at tt; their
 figures are in `docs/review.md`.
