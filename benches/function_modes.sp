@@ -2,7 +2,9 @@ function_modes: cold start in series at 0.30 V, then 0.50 V in parallel, then 0.
 * VIN's open-circuit value: 0.30 V from cold, 0.50 V from 150 us, 0.64 V from 200 us,
 * each step with a 1 us edge. RANGE is driven from the tag side through 10 kohm with a
 * 100 ns edge: 0 until 155 us, then at the VIN level. Code 1000, 0.5 uA load.
-* vout_min_v: lowest VOUT after VOUT first reaches 0.80 V. modes.dat is for make sim's plot.
+* vout_min_v: lowest VOUT from the first VIN step (150 us) to the end; t080_us says when VOUT
+* first reached 0.80 V in series before it (a run whose VOUT never got there prints no
+* vout_min_v, so the row has no figure). modes.dat is for make sim's plot.
 .include benches/fixture_ip.spice
 .include benches/code1000.spice
 Vsrc   vsrc 0 PWL(0 0 1u 0.30 150u 0.30 151u 0.50 200u 0.50 201u 0.64)
@@ -21,10 +23,15 @@ let vpin = v(vinp)
 let ser_h = v(xvp.ser_h)
 let par_h = v(xvp.par_h)
 wrdata modes.dat vout vpin ser_h par_h
+let t080 = 1
 meas tran t080 when v(vout)=0.80 rise=1
-meas tran m_vout_min_v min v(vout) from=$&t080 to=250u
+let t080_us = t080 * 1e6
+echo "t080_us = $&t080_us"
+if t080 < 150e-6
+  meas tran m_vout_min_v min v(vout) from=150u to=250u
+  echo "vout_min_v = $&m_vout_min_v"
+end
 meas tran m_vout_end_v avg v(vout) from=230u to=250u
-echo "vout_min_v = $&m_vout_min_v"
 echo "vout_end_v = $&m_vout_end_v"
 .endc
 .end
