@@ -4,7 +4,10 @@ function_modes: cold start in series at 0.30 V, then 0.50 V in parallel, then 0.
 * 100 ns edge: 0 until 155 us, then at the VIN level. Code 1000, 0.5 uA load.
 * vout_min_v: lowest VOUT from the first VIN step (150 us) to the end; t080_us says when VOUT
 * first reached 0.80 V in series before it (a run whose VOUT never got there prints no
-* vout_min_v, so the row has no figure). modes.dat is for make sim's plot.
+* vout_min_v, so the row has no figure). modes.dat is for make sim's plot. Every node,
+* resampled every 10 ns (linearize), goes to modes_stress.dat: tools/stress.py (post) takes
+* every sg13_lv device's largest terminal-pair voltage over the whole run, steps and range
+* changes included (the project's row device_stress_modes, review D6).
 .include benches/fixture_ip.spice
 .include benches/code1000.spice
 Vsrc   vsrc 0 PWL(0 0 1u 0.30 150u 0.30 151u 0.50 200u 0.50 201u 0.64)
@@ -12,7 +15,6 @@ Vrsel  rsel 0 PWL(0 0 155u 0 155.1u 0.50 200u 0.50 201u 0.64)
 Rrange range rsel 10k
 .param iload = 0.5u
 .include benches/load.spice
-.save v(vout) v(vinp) v(xvp.ser_h) v(xvp.par_h)
 .tran 10n 250u
 .control
 set wr_singlescale
@@ -33,5 +35,9 @@ if t080 < 150e-6
 end
 meas tran m_vout_end_v avg v(vout) from=230u to=250u
 echo "vout_end_v = $&m_vout_end_v"
+meas tran m_vout_peak_v max v(vout) from=150u to=250u
+echo "vout_peak_v = $&m_vout_peak_v"
+linearize
+wrdata modes_stress.dat all
 .endc
 .end

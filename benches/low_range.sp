@@ -1,8 +1,11 @@
 low_range: series range, VIN 0.30 V, 0.5 uA load, settled VOUT
-* The row sets VIN with at.vdd = 0.30 (the source rises from 0 in 1 us, all nodes from 0 V);
-* RANGE strapped to GND through 10 kohm (series);
-* code 1000. Starts from all nodes at 0 V; VOUT is averaged over 180-200 us (at tt it is
-* then still rising by about 1.5 mV/us, so the figure is a lower bound of the settled value).
+* The row sets VIN with at.vdd = 0.30 (the source rises from 0 in 1 us); RANGE strapped to
+* GND through 10 kohm (series); code 1000. The row asks for the settled VOUT, not a
+* start-up: VOUT starts at the limit, 0.80 V (.ic; the other nodes from the operating point
+* with VIN at 0 V), and the pump either lifts it or lets it fall toward its settled level.
+* vout_v is the mean over 50-60 us; dvdt_mv_us says which way VOUT still moves (from the
+* mean over 30-40 us to 50-60 us): positive, the figure is a lower bound of the settled
+* value; negative, an upper bound.
 .include benches/fixture_ip.spice
 .include benches/code1000.spice
 Vsrc   vsrc 0 PWL(0 0 1u {vdd})
@@ -10,15 +13,19 @@ Rrange range 0 10k
 .param iload = 0.5u
 .include benches/load.spice
 .save v(vout) v(vinp) v(xvp.osc)
-.tran 10n 200u
+.ic v(vout)=0.80
+.tran 10n 60u
 .control
 run
-meas tran m_vout_v avg v(vout) from=180u to=200u
-meas tran m_vin_pin_v avg v(vinp) from=180u to=200u
+meas tran m_vout_v avg v(vout) from=50u to=60u
+meas tran m_vout_early_v avg v(vout) from=30u to=40u
+let dvdt = (m_vout_v - m_vout_early_v) / 20 * 1e3
+meas tran m_vin_pin_v avg v(vinp) from=50u to=60u
 let vmid = m_vin_pin_v / 2
-meas tran tper10 trig v(xvp.osc) val=$&vmid rise=1 td=180u targ v(xvp.osc) val=$&vmid rise=11 td=180u
+meas tran tper10 trig v(xvp.osc) val=$&vmid rise=1 td=50u targ v(xvp.osc) val=$&vmid rise=11 td=50u
 let fclk = 10 / tper10 / 1e6
 echo "vout_v = $&m_vout_v"
+echo "dvdt_mv_us = $&dvdt"
 echo "vin_pin_v = $&m_vin_pin_v"
 echo "fclk_mhz = $&fclk"
 .endc

@@ -63,12 +63,29 @@ def test_missing_net_is_an_error(tmp_path):
 def test_garbled_or_absent_table_fails(tmp_path):
     bad = tmp_path / "g.dat"
     bad.write_text("time n1 n2 xa.inner\n0 0.1 zz 0\n")
-    assert stress.main(["--deck", DECK, "--table", str(bad)]) == 1
-    assert stress.main(["--deck", DECK, "--table", str(tmp_path / "none.dat")]) == 1
+    assert stress.main(["--deck", DECK, "--tables", str(bad)]) == 1
+    assert stress.main(["--deck", DECK, "--tables", str(tmp_path / "none.dat")]) == 1
 
 
 def test_command_prints_the_figure(tmp_path, capsys):
     path = table(tmp_path, [0, 1.0, 0.2], [0, 0.4, 0.3], [0, 0, 0])
-    assert stress.main(["--deck", DECK, "--table", path]) == 0
+    assert stress.main(["--deck", DECK, "--tables", path]) == 0
     out = capsys.readouterr().out
     assert "vstress_v = 1" in out
+
+
+def test_worst_over_several_tables_in_both_orders(tmp_path, capsys):
+    # one run peaks at 1.6 V (n1 to GND), the other at 1.2 V; either order gives 1.6 V
+    high = write_table(tmp_path / "high.dat", ("time", "n1", "n2", "xa.inner"),
+                       [(0, 0, 0, 0), (1e-9, 1.6, 0.4, 0), (2e-9, 0.2, 0.2, 0)])
+    low = write_table(tmp_path / "low.dat", ("time", "n1", "n2", "xa.inner"),
+                      [(0, 0, 0, 0), (1e-9, 1.2, 0.4, 0), (2e-9, 0.2, 0.2, 0)])
+    for order in ([high, low], [low, high]):
+        assert stress.main(["--deck", DECK, "--tables", *order]) == 0
+        assert "vstress_v = 1.6" in capsys.readouterr().out
+
+
+def test_one_missing_table_of_several_fails(tmp_path):
+    good = write_table(tmp_path / "good.dat", ("time", "n1", "n2", "xa.inner"),
+                       [(0, 0, 0, 0), (1e-9, 1.0, 0.4, 0)])
+    assert stress.main(["--deck", DECK, "--tables", good, str(tmp_path / "none.dat")]) == 1

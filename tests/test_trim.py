@@ -124,3 +124,15 @@ def test_window_past_the_run_is_an_error():
     time = [k * 1e-7 for k in range(101)]
     with pytest.raises(WaveformError, match="outside the table"):
         trim.window_error_mv(time, [1.1] * 101, 5e-6, 2e-5)
+
+
+def test_check_agreement_both_signs():
+    # within 10 mV either way agrees; 20 mV (twice the limit) does not, above or below
+    assert trim.check_agrees(1.100, 1.1095)
+    assert trim.check_agrees(1.1095, 1.100)
+    assert not trim.check_agrees(1.100, 1.120)
+    assert not trim.check_agrees(1.120, 1.100)
+    assert not trim.check_agrees(1.100, 1.1105)
+    assert not trim.check_agrees(1.1105, 1.100)
+    # the review's 33 mV gap at tt is refused
+    assert not trim.check_agrees(1.100, 1.067)

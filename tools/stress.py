@@ -6,14 +6,15 @@ gate-drain, drain-source, and each to the body), PMOS as well as NMOS. This
 script flattens the deck that ran (following its .include lines, as ngspice
 does, from the run folder and then the project root), finds every
 sg13_lv_nmos / sg13_lv_pmos instance, and reads the node voltages that the
-bench wrote with `wrdata stress.dat all` (a window of the run). For each
-device and each of its six terminal pairs it takes the largest |V(a) - V(b)|
-over the window, and prints:
+bench wrote with `wrdata TABLE all`, one table or several (--tables, names
+in the run folder: one a run of the deck). For each device and each of its
+six terminal pairs it takes the largest |V(a) - V(b)| over every table, and
+prints:
 
     vstress_v = <the largest of them>
     stress_device: <instance path> <pair> (a line for the log, not a figure)
 
-Run as a bench's post step it reads $SIGNOFF_DIR/run.sp and stress.dat.
+Run as a bench's post step it reads $SIGNOFF_DIR/run.sp and the tables.
 A deck with no device, a net missing from the table, or a garbled table is
 an error (exit 1): a check that cannot run never reads as a pass.
 """
@@ -171,7 +172,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="largest MOS terminal-pair voltage")
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     parser.add_argument("--deck", default=os.path.join(run_dir, "run.sp"))
-    parser.add_argument("--table", default=os.path.join(run_dir, "stress.dat"))
+    parser.add_argument("--tables", nargs="+", default=["stress.dat"],
+                        help="wrdata tables, relative to the run folder")
     parser.add_argument("--root", default=os.getcwd(), help="project root, for includes")
     parser.add_argument("--under", default="", help="only devices whose path starts with this")
     args = parser.parse_args(argv)
@@ -179,7 +181,7 @@ def main(argv=None):
         search = {"deck": args.deck, "roots": [args.root], "first": True}
         top, subckts = parse(logical_lines(args.deck, search))
         devs = [d for d in devices(top, subckts) if d[0].startswith(args.under.lower())]
-        volts, path, pair = worst(devs, read_all(args.table))
+        volts, path, pair = max(worst(devs, read_all(os.path.join(run_dir, name))) for name in args.tables)
     except StressError as err:
         print(f"stress.py: {err}", file=sys.stderr)
         return 1

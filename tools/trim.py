@@ -1,24 +1,31 @@
 #!/usr/bin/env python3
 """Production trim of velvet-pump's output threshold, and the trimmed-VOUT check.
 
-The procedure (architecture, "Trim procedure"), two transients an instance:
+The procedure (architecture, "Trim procedure"), two transients an instance,
+each started from a settled state near the rail (VOUT at START_V, the IP's
+inner nodes from the operating point with VIN at 0 V, then VIN rising in
+1 us), never from a cold start:
 
 1. Search, at 27 C: the whole IP at the row's VIN with 0.2 uA load settles at
-   code 0000, then the code steps upward 0000 -> 1111, one step every
-   STEP_S, driven on the TRIM pins by piecewise-linear sources through
+   code 0000 for SETTLE_S, then the code steps upward 0000 -> 1111, one step
+   every STEP_S, driven on the TRIM pins by piecewise-linear sources through
    10 kohm with real edges (upward, so that the pump and not the 0.2 uA load
    moves VOUT). The mean VOUT over the last WINDOW_S of each step is that
    code's output; the code whose mean lies nearest TARGET_V is kept.
-2. Check, at the row's temperature: the whole IP from cold with that code
-   strapped (a 1 to VOUT, a 0 to GND, each through 10 kohm); err_mv is the
-   worst |VOUT - TARGET_V| over the settled window CHECK_FROM_S..CHECK_TO_S.
+2. Check, at the row's temperature: the IP with that code strapped (a 1 to
+   VOUT, a 0 to GND, each through 10 kohm); err_mv is the worst
+   |VOUT - TARGET_V| over the settled window CHECK_FROM_S..CHECK_TO_S.
+   Where the row's temperature is the search's (27 C), the check's mean must
+   lie within AGREE_V of the chosen code's search mean, or the search did not
+   read a settled VOUT and the script fails (review D5).
 
 Run by signoff as a command bench: it reads $SIGNOFF_HEADER (models, corner,
 temperature, seed) and $SIGNOFF_NETLIST (the cells), runs ngspice in
 $SIGNOFF_DIR and prints "name = value" lines: code, err_mv, the search's
-means at codes 0000, 1000 and 1111 (the spread before trim, reported), and
-the check run's mean VOUT. It exits non-zero when a simulation fails or its
-output is missing or garbled.
+means at codes 0000, 1000 and 1111 (the spread before trim, reported), the
+chosen code's search mean and the check run's mean VOUT. It exits non-zero
+when a simulation fails, its output is missing or garbled, or the 27 C check
+disagrees with the search.
 """
 
 import os
@@ -30,13 +37,16 @@ from waveform import WaveformError, column, extreme_between, mean_between, read_
 
 TARGET_V = 1.10        # the specification's rail
 CODES = 16             # TRIM3..TRIM0, TRIM3 the most significant bit
-SETTLE_S = 60e-6       # at code 0000 before the first step
-STEP_S = 5e-6          # one code step
+START_V = 1.00         # VOUT's initial condition in both transients: near the rail, below
+                       # every code's trip, so the pump (not the shunt) brings VOUT up to it
+SETTLE_S = 20e-6       # at code 0000 before the first step
+STEP_S = 6e-6          # one code step
 WINDOW_S = 2e-6        # averaged at the end of each step
 EDGE_S = 20e-9         # tester edge on a TRIM pin
 HIGH_V = 1.10          # tester level for a 1 during the search: the nominal rail
-CHECK_TO_S = 120e-6    # check run length, from cold
-CHECK_FROM_S = 90e-6   # settled window of the check run
+CHECK_TO_S = 50e-6     # check run length, from VOUT = START_V
+CHECK_FROM_S = 30e-6   # settled window of the check run
+AGREE_V = 0.010        # largest |check mean - search mean| at 27 C (review D5)
 SEARCH_TEMP_C = 27.0
 
 
@@ -80,14 +90,20 @@ def window_error_mv(time, vout, t0, t1, target=TARGET_V):
     return 1e3 * max(abs(low - target), abs(high - target))
 
 
+def check_agrees(search_mean, check_mean, limit=AGREE_V):
+    """True where the 27 C check's mean lies within limit of the search's mean at its code."""
+    return abs(check_mean - search_mean) <= limit
+
+
 def pwl_text(points):
     return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
 def deck(title, header, netlist, root, vdd, temp, trim_lines, stop_s, table):
-    """A whole-IP deck: VIN source through 1 kohm (rising from 0 V in 1 us, so the operating
-    point has every node at 0 V), 100 pF + 0.2 uA (benches/fixture_ip.spice, benches/load.spice), RANGE strapped through
-    10 kohm to the VIN pin (parallel) at 0.40 V and above, else to GND."""
+    """A whole-IP deck: VIN source through 1 kohm (rising from 0 V in 1 us), VOUT starting at
+    START_V (.ic: the operating point holds it there with VIN at 0 V), 100 pF + 0.2 uA
+    (benches/fixture_ip.spice, benches/load.spice), RANGE strapped through 10 kohm to the
+    VIN pin (parallel) at 0.40 V and above, else to GND."""
     return f"""* {title}
 .include {header}
 .temp {temp}
@@ -98,6 +114,7 @@ Vsrc vsrc 0 PWL(0 0 1u {vdd})
 .include {root}/benches/load.spice
 Rrange range {'vinp' if vdd >= 0.40 else '0'} 10k
 {trim_lines}
+.ic v(vout)={START_V}
 .tran 10n {stop_s:.9g}
 .control
 set wr_singlescale
@@ -167,12 +184,18 @@ def main():
     except WaveformError as err_text:
         print(f"trim.py: {err_text}", file=sys.stderr)
         return 1
-    print(f"code = {code}")
-    print(f"err_mv = {err:.4g}")
-    print(f"vout_trimmed_v = {vmean:.5g}")
     print(f"vout_code0000_v = {means[0]:.5g}")
     print(f"vout_code1000_v = {means[8]:.5g}")
     print(f"vout_code1111_v = {means[15]:.5g}")
+    print(f"vout_search_v = {means[code]:.5g}")
+    print(f"vout_trimmed_v = {vmean:.5g}")
+    if temp == SEARCH_TEMP_C and not check_agrees(means[code], vmean):
+        print(f"trim.py: the {temp:g} C check settles at {vmean:.4f} V, {1e3 * (vmean - means[code]):+.1f} mV from "
+              f"the search's {means[code]:.4f} V at code {code:04b} (at most {1e3 * AGREE_V:g} mV): the search "
+              "did not read a settled VOUT", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"err_mv = {err:.4g}")
     return 0
 
 
