@@ -1,8 +1,9 @@
 low_range: series range, VIN 0.30 V, 0.5 uA load, settled VOUT
 * The row sets VIN with at.vdd = 0.30 (the source rises from 0 in 1 us); RANGE strapped to
 * GND through 10 kohm (series); code 1000. The row asks for the settled VOUT, not a
-* start-up: VOUT starts at the limit, 0.80 V (.ic; the other nodes from the operating point
-* with VIN at 0 V), and the pump either lifts it or lets it fall toward its settled level.
+* start-up: VOUT starts at the limit, 0.80 V, with the stage nodes on the ideal ladder below
+* it (benches/settled.spice), and the pump either lifts it or lets it fall toward its
+* settled level.
 * vout_v is the mean over 50-60 us; dvdt_mv_us says which way VOUT still moves (from the
 * mean over 30-40 us to 50-60 us): positive, the figure is a lower bound of the settled
 * value; negative, an upper bound.
@@ -13,7 +14,9 @@ Rrange range 0 10k
 .param iload = 0.5u
 .include benches/load.spice
 .save v(vout) v(vinp) v(xvp.osc)
-.ic v(vout)=0.80
+.param vset = 0.80
+.param nch = 1
+.include benches/settled.spice
 .tran 10n 60u
 .control
 run

@@ -37,8 +37,8 @@ from waveform import WaveformError, column, extreme_between, mean_between, read_
 
 TARGET_V = 1.10        # the specification's rail
 CODES = 16             # TRIM3..TRIM0, TRIM3 the most significant bit
-START_V = 1.00         # VOUT's initial condition in both transients: near the rail, below
-                       # every code's trip, so the pump (not the shunt) brings VOUT up to it
+START_V = 1.00         # VOUT's initial condition in both transients: near the rail and below
+                       # the middle codes' trips, so the pump (not the shunt) brings VOUT up
 SETTLE_S = 20e-6       # at code 0000 before the first step
 STEP_S = 6e-6          # one code step
 WINDOW_S = 2e-6        # averaged at the end of each step
@@ -101,9 +101,10 @@ def pwl_text(points):
 
 def deck(title, header, netlist, root, vdd, temp, trim_lines, stop_s, table):
     """A whole-IP deck: VIN source through 1 kohm (rising from 0 V in 1 us), VOUT starting at
-    START_V (.ic: the operating point holds it there with VIN at 0 V), 100 pF + 0.2 uA
-    (benches/fixture_ip.spice, benches/load.spice), RANGE strapped through 10 kohm to the
-    VIN pin (parallel) at 0.40 V and above, else to GND."""
+    START_V with the stage nodes on the ladder below it (benches/settled.spice), 100 pF +
+    0.2 uA (benches/fixture_ip.spice, benches/load.spice), RANGE strapped through 10 kohm
+    to the VIN pin (parallel) at 0.40 V and above, else to GND."""
+    parallel = vdd >= 0.40
     return f"""* {title}
 .include {header}
 .temp {temp}
@@ -112,9 +113,11 @@ def deck(title, header, netlist, root, vdd, temp, trim_lines, stop_s, table):
 Vsrc vsrc 0 PWL(0 0 1u {vdd})
 .param iload = 0.2u
 .include {root}/benches/load.spice
-Rrange range {'vinp' if vdd >= 0.40 else '0'} 10k
+Rrange range {'vinp' if parallel else '0'} 10k
 {trim_lines}
-.ic v(vout)={START_V}
+.param vset = {START_V}
+.param nch = {2 if parallel else 1}
+.include {root}/benches/settled.spice
 .tran 10n {stop_s:.9g}
 .control
 set wr_singlescale
