@@ -179,3 +179,49 @@ from the schematics.
 - **The review bench's chain-1 current had the wrong sign** (review_parallel printed
   -6.81 uA): the PSP model's [ids] of a PMOS is positive from source to drain. Fixed in the
   deck and rerun: 6.81 uA.
+
+## Benches, trim script and sign-off run time
+
+Runs named "sim BENCH C" here are `signoff sim signoff/velvet_pump.toml BENCH --corner C`
+made on the first circuit's blocks (the netlists of run S2), schematic.
+
+- **function_modes' window (review D7).** The locked row now takes the lowest VOUT from the
+  first VIN step (150 us), VOUT having reached 0.80 V in series before it; the bench prints
+  t080_us and gives no vout_min_v when VOUT never got there. sim function_modes tt: VOUT
+  first reaches 0.80 V at 137.1 us, lowest VOUT from 150 us 0.835 V (met), 1.112 V at the
+  end. VOUT's peak after the 0.30 -> 0.50 V step is 1.302 V (review D6, the limiter's).
+- **Settled starts, attempt 1: VOUT alone.** low_range with only `.ic v(vout)=0.80` (the
+  stage nodes from the operating point at VIN = 0) fell to about 0.72 V in the first 30 us
+  and read 0.774 V at 50-60 us, rising 2.3 mV/us (sim low_range tt): the empty pump
+  capacitors of S3-S4 filled from VOUT through the output switches. Fix: the fixture
+  benches/settled.spice puts every stage node on the ideal ladder below VOUT (series or
+  parallel); the same bench then read 0.828 V at 50-60 us, still rising 1.3 mV/us, a lower
+  bound of the settled value (S2 from cold: 0.905 V at 180-200 us). limiter_step from
+  VOUT = 1.00 V gave the same ring as from cold (19.0 mV pp, sim limiter_step tt) in half
+  the time.
+- **Trim search against the monitor loop (review D5).** With the search and check from the
+  settled state (sim trim tt, 27 C: 11 minutes for both transients against 17-20 from cold),
+  code 0110 was chosen, the check settled at 1.0957 V against the search's 1.0993 V
+  (3.6 mV apart, agreement limit 10 mV) and err 12.6 mV. But the search waveform shows
+  what the 33 mV gap of run S2 came from: at every code step VOUT drops 100-150 mV
+  (1.002 -> 0.855 V at the 0000 -> 0001 step) and then overshoots (up to 1.33 V), and
+  the check run from 1.00 V peaks at 1.42 V at 6 us. The TRIM edge moves the comparison
+  node and the shunt answers with its full sink; the loop is far from proportional. The
+  step means at 6 us a code still drift by 5-10 mV/us, so the agreement at tt is luck, not
+  settling. The monitor's revision owns the cause; the script now fails when the 27 C
+  check and the search disagree by more than 10 mV.
+- **Stress over whole start-ups (review D6).** One deck running both 0.64 V start-ups
+  (parallel, then series with alterparam and reset), 80 us each with every node written,
+  took 21 minutes at tt (the series run alone 15 minutes: the shunt sinks 127 uA there),
+  over the 20-minute limit for one run. Fix: two benches (stress, stress_series) of 50 us
+  each, run side by side. The first run's figures (sim stress tt, code 1111): 1.921 V in
+  the parallel start-up across the level shifter's stacked PMOS xdsp1/xdsp2 (source to
+  body, a transient), 1.717 V on the aux-line devices (MNo, MNc and the aux NMOS, gate or
+  source to body), 1.690 V in the series start-up; VOUT peaks 1.233 V (parallel) and
+  1.222 V (series), the series start-up draws 162 uA peak and 127 uA settled from VIN.
+- **Stress over function_modes.** sim function_modes tt with every node written (15.8
+  minutes with the stress scan): 5.76 V between source and body of the level shifter's
+  stacked PMOS xdsp2/xdsp3 at 155 us, the range change: their inner nodes ds2/ds3 swing to
+  -4.5 / -2.6 V while SER_B falls. An inner node of a stack of long PMOS with nothing but
+  gate coupling to hold it; the level shifter's revision owns it (project row
+  device_stress_modes).
