@@ -16,9 +16,12 @@ run
 meas tran m_vout_v avg v(vout) from=130u to=150u
 meas tran vin_pin_v avg v(vinp) from=130u to=150u
 let vmid = vin_pin_v / 2
+let tper10 = 0
 meas tran tper10 trig v(xvp.osc) val=$&vmid rise=1 td=130u targ v(xvp.osc) val=$&vmid rise=11 td=130u
-let fclk = 10 / tper10 / 1e6
 echo "vout_v = $&m_vout_v"
-echo "fclk_mhz = $&fclk"
+if tper10 > 0
+  let fclk = 10 / tper10 / 1e6
+  echo "fclk_mhz = $&fclk"
+end
 .endc
 .end

@@ -25,11 +25,14 @@ meas tran m_vout_early_v avg v(vout) from=30u to=40u
 let dvdt = (m_vout_v - m_vout_early_v) / 20 * 1e3
 meas tran m_vin_pin_v avg v(vinp) from=50u to=60u
 let vmid = m_vin_pin_v / 2
+let tper10 = 0
 meas tran tper10 trig v(xvp.osc) val=$&vmid rise=1 td=50u targ v(xvp.osc) val=$&vmid rise=11 td=50u
-let fclk = 10 / tper10 / 1e6
 echo "vout_v = $&m_vout_v"
 echo "dvdt_mv_us = $&dvdt"
 echo "vin_pin_v = $&m_vin_pin_v"
-echo "fclk_mhz = $&fclk"
+if tper10 > 0
+  let fclk = 10 / tper10 / 1e6
+  echo "fclk_mhz = $&fclk"
+end
 .endc
 .end
