@@ -16,7 +16,8 @@ review_clkdrv: oscillator and clock driver on the pump core (review C1, D2, B1, 
 *   ron_p_kohm         final PMOS of P1: mean drop (VIN pin - P1) / mean current, over the
 *                      time P1 sits above the middle (its average current while on)
 *   ron_n_kohm         final NMOS of P1: mean P1 / mean current, while P1 is below it
-*   t_rise_ns, t_fall_ns  P1's 10-90 % edges of its own swing (first edges after 25 us)
+*   t_rise_ns, t_fall_ns  P1's edges between 10 % and 90 % of the VIN pin's voltage (first
+*                      edges after 25 us; meaningless where p1_swing_pct is small)
 *   rise_pct, fall_pct  each edge against the clock period
 *   iosc_ua, idrv_ua   supply current of the oscillator and of the driver
 *   iload_ua           current the final PMOS of both phases deliver into the phases
@@ -91,9 +92,9 @@ meas tran m_dn avg dn from=25u to=40u
 meas tran m_in avg in from=25u to=40u
 let ron_p_kohm = m_dp / (abs(m_ip) + 1e-15) / 1e3
 let ron_n_kohm = m_dn / (abs(m_in) + 1e-15) / 1e3
-* edges: 10-90 % of P1's own swing
-let v10 = p1min + 0.1 * (p1max - p1min)
-let v90 = p1min + 0.9 * (p1max - p1min)
+* edges: 10-90 % of the VIN pin's voltage
+let v10 = 0.1 * vpin
+let v90 = 0.9 * vpin
 meas tran tr trig v(p1) val=$&v10 rise=1 td=25u targ v(p1) val=$&v90 rise=1 td=25u
 meas tran tf trig v(p1) val=$&v90 fall=1 td=25u targ v(p1) val=$&v10 fall=1 td=25u
 let t_rise_ns = tr * 1e9

@@ -12,10 +12,10 @@
 * section 4.2.5 b). Each NAND drives three inverters tapered about 4x.
 * The lv PMOS is 20-50x weaker per um than the NMOS at 0.26-0.30 V, so the
 * PMOS of every gate sit in one n-well NWD that is forward body
-* biased: NWD goes to GND through a diode-connected NMOS (MWD). At 0.26-0.40 V
-* the source-well junctions draw pA-nA and NWD stays within tens of mV of GND
-* (5x more PMOS current at 0.30 V); at 0.64 V the junction current lifts NWD
-* until MWD carries it, which caps the forward bias and the well current.
+* biased: NWD goes to GND through a diode-connected NMOS (MWD), and a diode from
+* VIN (MWC) lifts it as the forward bias nears 0.4 V: about 0.25 V of forward bias at
+* 0.26-0.30 V (5x more PMOS current), 0.35 V at 0.50 V tt, 0.41 V at 0.64 V ff_hot
+* (review_clkdrv runs).
 * The vertical PNP that a forward-biased source-well junction forms with the
 * substrate is not in the kit's MOS model; its collector current (beta times
 * the well current) is not simulated.
@@ -88,8 +88,17 @@ XCB2 B2 GND cparasitic c=3f
 XCC2 C2 GND cparasitic c=10f
 
 * --- well bias for the wide PMOS: NWD to GND through a diode NMOS ---
-* MWD 1 um / 1 um: carries pA-nA at 0.26-0.40 V (NWD near GND), about 0.1-0.5 uA
-* at 0.64 V ff 70 C where the junctions would otherwise draw several uA.
-XMWD NWD NWD GND GND sg13_lv_nmos w=1u l=1u
+* MWD 16 um / 1 um (was 1 um): the wells' capacitance, pumped by the switching drains,
+* held NWD 0.13-0.17 V above GND at 0.26-0.30 V ss 0 C (review_clkdrv), and P1's path
+* through the gate pair (three weak PMOS rises in a row: F2, B1, P1) then never finished
+* within OSC's half period: P1 stayed at GND while P2 toggled (ss_cold 0.30 V, whole IP
+* from cold and the block bench alike). With 16 um the forward bias there is 0.25 V and
+* both phases swing (block bench, VOUT held at 0 V: P1 0.26 V, P2 0.28 V high).
+* MWC 1 um / 0.13 um: diode from VIN (the high-threshold length) that lifts NWD as the
+* forward bias nears 0.4 V at high VIN: 0.41 V at 0.64 V ff_hot (0.425 V with the 1 um
+* MWD and no MWC), 0.35 V at 0.50 V tt, 0.25 V at 0.30 V tt (block bench). With MWC but
+* the 1 um MWD the bias at 0.30 V tt fell to 0.21 V and low_range at tt to 0.832 V.
+XMWD NWD NWD GND GND sg13_lv_nmos w=16u l=1u ng=4
+XMWC VIN VIN NWD GND sg13_lv_nmos w=1u l=0.13u
 
 .ends vp_clkdrv

@@ -42,7 +42,7 @@ XCNB NB GND cparasitic c=3f
 * Forward body bias gives the lv PMOS 5-7x more current at 0.26-0.30 V, but no n-well
 * may be forward-biased by more than 0.4 V, and RANGE is 0 at a cold start whatever
 * VIN is (the tag's logic is asleep), so the wells no longer follow RANGE.
-* MWP pulls NWO to GND with a 1:40 copy of IREF (5-30 nA over VIN and corner);
+* MWP pulls NWO to GND with a 1:20 copy of IREF (about 5-50 nA over VIN and corner);
 * the diode MWC (L 0.13 um, the high-threshold length) lifts NWO once VIN - NWO
 * approaches its threshold, so the forward bias is about VIN at 0.26-0.30 V and levels
 * off near 0.35-0.40 V at 0.64 V. The wells' own junction current only lifts NWO further.
@@ -85,8 +85,8 @@ XCBP BP GND cparasitic c=3f
 *     0.5 um switch carried only 6 nA at 0.26 V ss 0 C and stalled the ring);
 *     1.5 um rather than 2 um: the NMOS gate was the larger part of each ring
 *     node's load (0.286 -> 0.330 MHz at 0.26 V ss 0 C with RREF l 960 um)
-* SW: the series-range switches stay at L 0.13 um: at L 0.3-0.5 um (on at 0.26 V,
-*     0.40-0.44 MHz at 0.26 V ss 0 C) the ring stalled at a DC point in series at
+* SW: the series-range switches stay at L 0.13 um: at L 0.2-0.5 um (on at 0.26 V,
+*     0.34-0.44 MHz at 0.26 V ss 0 C) the ring stalled at a DC point in series at
 *     0.64 V tt (every node at 0.347 V, the headers in triode), the cold start with
 *     RANGE = 0 at a strong field; at L 0.13 um the 8 um parts barely conduct below
 *     about 0.4 V, so the series range runs near the parallel current at 0.26 V
