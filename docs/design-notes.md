@@ -76,6 +76,108 @@ from schematics unless said otherwise.
   10 kohm budget (review C1). Next attempt: boosted gate drive for the final stage (a small
   local doubler, NMOS gate at 2 VIN).
 
+- **The oscillator's n-wells hung on RANGE** (review D9): at a cold start with a strong
+  field RANGE is 0 whatever VIN is, so at 0.64 V every ring PMOS well was forward-biased
+  by 0.64 V. Oscillator block run (vp_osc alone, source through 1 kohm, 100 pF on VIN,
+  15 fF on OSC, series range, 0.64 V ff_hot): no clock edge in 30 us, 4.5 uW drawn. Fix:
+  every ring, header, mirror and buffer PMOS n-well on NWO, pulled to GND by a 1:20 copy
+  of the reference current (MWP) and lifted by a diode from VIN (MWC, L 0.13 um) as the
+  forward bias nears 0.4 V. Forward bias (same block runs): 0.25 V at 0.26 V ss_cold,
+  0.23 V at 0.30 V tt, 0.35 V at 0.50 V ss_cold, 0.37 V at 0.64 V ss_cold, 0.23 V at
+  0.64 V ff_hot; the series range at 0.64 V ff_hot then runs at 6.8 MHz.
+- **Oscillator frequency over corners** (oscillator block runs as above; review_clkdrv
+  runs, the oscillator loaded by the driver, in brackets). The ring was lightened (switch
+  NMOS 2 -> 1.5 um, output buffers 3/1 -> 1.5/0.5 um and 6/2 -> 4/1.5 um) and RREF raised
+  from 500 to 680 kohm (l 960 -> 1300 um) to hold the parallel clock at tt: series
+  0.29 MHz at 0.26 V ss_cold (0.29), 0.51 at 0.30 V ss_cold (0.51), 2.04 at 0.30 V tt
+  (1.91), 6.0 at 0.64 V tt, 6.8 at 0.64 V ff_hot; parallel 1.25 MHz at 0.50 V ss_cold
+  (1.15), 1.68 at 0.50 V tt (1.60), 1.90 at 0.64 V ff_hot (1.77). Met: 0.30 V tt
+  (1.5-3 MHz), 0.64 V ff_hot parallel (<= 5 MHz). Missed: 0.26 V ss_cold (0.29 against
+  0.35 MHz) and parallel 0.50 V ss_cold (1.15 against 1.3 MHz). Attempts: ring PMOS 4 ->
+  6 um (0.28 MHz at 0.26 V ss_cold: its own gate load ate the gain); headers and their
+  mirror 12 -> 18 um (0.284 MHz, and the parallel tt clock fell to 1.49 MHz); switch NMOS
+  2 -> 1.2 um (0.313 MHz, RREF 500 kohm, but 2.15 MHz parallel at tt, over the input-power
+  row's reach); series-range switches at L 0.2 / 0.3 / 0.5 um instead of 0.13 um (0.34 /
+  0.40 / 0.44 MHz at 0.26 V ss_cold: at L 0.13 um they hardly conduct below 0.4 V, so the
+  series range runs near the parallel current there), but each of these stalled the ring
+  in series at 0.64 V tt: every ring node settled at 0.347 V with the headers in triode, no
+  clock at all (a cold start at a strong field). Kept at L 0.13 um. The parallel miss is
+  the reference's spread: tt / ss_cold = 1.34-1.39 at 0.50 V, while the 20 uW input-power
+  row at tt caps the tt clock near 1.65 MHz (high_range tt 19.0 uW at 1.60 MHz).
+- **low_range at ss_cold now has no figure**: the bench counts ten OSC periods in its last
+  20 us, and at 0.30 V ss_cold the clock (about 0.5 MHz) gives fewer; the log shows VOUT
+  0.05 mV, as before (`sim low_range ss_cold`). The row fails either way (the driver).
+- **P1 never rose at 0.30 V ss_cold, P2 toggled.** Whole IP from cold (scratch deck with
+  the startup bench's set-up and node probes, ss_cold 0.30 V, 100 us, landed driver with
+  the new oscillator): P1 stayed within 8 mV of GND, P2 swung 0 .. 0.31 V at 0.51 MHz,
+  VOUT 7 mV. The review_clkdrv run showed the same (P1 swing 1.5 % of VIN). Cause: P1 may
+  rise only after P2 has fallen, through three weak PMOS rises in a row (F2, B1, P1),
+  which did not finish within OSC's half period, while P2's path waits on F1, which sat
+  high; and the wells' capacitance, pumped by the switching drains, held NWD 0.13-0.17 V
+  above GND (review_clkdrv, ss_cold 0.26 / 0.30 V), so the forward bias was well under
+  VIN. Fix: the well's diode pull-down MWD 1 -> 16 um: forward bias 0.25 V at ss_cold
+  0.30 V, both phases swing (review_clkdrv: P1 0.262 / 0.007 V, P2 0.279 / 0.009 V; whole
+  IP from cold: P1 up to 0.286 V, P2 up to 0.294 V). A 4 um MWD gave 0.22 V and a
+  74 kohm final PMOS (P1 high 0.23 V). At 0.26 V ss_cold P1 still does not rise (swing
+  2 % of VIN, forward bias 0.22 V).
+- **NWD forward bias over 0.4 V at high VIN**: with the 1 um MWD it sat 0.425 V below VIN
+  in the review_clkdrv run at ff_hot 0.64 V (0.48 V in a DC sweep of NWD with 500 um of
+  PMOS junction at ss_cold and tt), and a stronger MWD raises it. Fix: a diode from VIN
+  (MWC, 1 um / 0.13 um): 0.41 V at 0.64 V ff_hot with the 16 um MWD (review_clkdrv).
+  With MWC but the 1 um MWD the bias at 0.30 V tt fell from 0.24 to 0.21 V and low_range
+  at tt from 0.917 to 0.832 V (`sim low_range tt`), hence both changes together: 0.25 V
+  at 0.30 V tt, low_range tt 0.911 V. Cost: the 16 um diode conducts at high VIN; the
+  oscillator + driver gate power at 0.64 V ff_hot rose from 2.68 to 4.44 uW (no budget
+  there; 1.03 uW at 0.50 V tt against 2 uW).
+- **Boosted gate drive for the final stages (review C1, D2): four attempts, none starts by
+  itself; the driver stays the forward-biased inverter taper.** Scratch block runs (vp_osc +
+  the trial driver, 45 pF on each phase, source through 1 kohm, 4 x 25 pF on VIN). The plan:
+  a rail VPOS of about 2 VIN pumped by the phases through 6 pF flying caps, the
+  non-overlap gates and taper on VPOS, each final NMOS gate on the taper output Xk
+  (0 .. 2 VIN) and each final PMOS gate GPk on Xk through 2 pF, clamped at VIN by a PMOS
+  gated by the other phase's GP, so GPk swings VIN .. about -0.7 VIN (DC runs: 49 kohm x um
+  for an lv PMOS at L 0.3 um with its gate at -VIN and 8 kohm x um for an NMOS at L 0.5 um
+  with its gate at 2 VIN, 20 mV drop, 0.26 V ss 0 C, against about 75 kohm for the 160 um
+  PMOS of this driver). Attempt 1, a cross-coupled level shifter from OSC into VPOS with
+  VPOS precharged by two PMOS gated by the flying-cap tops: VPOS reached only 0.03 V
+  (tt 0.30 V), the precharge cut off as the tops charged. Attempt 2, the reservoir on VIN
+  (VPOS follows VIN up at power-on), a current-limited shifter: VPOS = VIN, but both shifter
+  outputs stayed low (a PMOS at Vsg = VIN lifts its node too slowly at 2 MHz), so both
+  phases were held low. Attempt 3, the boosted domain's PMOS wells pulled to GND while
+  both phases rest low, NMOS-only drivers for the flying caps and a PMOS restore of their
+  tops: the gates toggled for 2-6 us, then VPOS sagged from 0.26 to 0.17 V in 12 us (tt
+  0.30 V): the doubler delivered 5 nA against about 50 nA drawn by the shifter and taper,
+  because phases that do not yet swing pump nothing. Attempt 4, a diagnostic with VPOS
+  held at 2 VIN from a source through 1 kohm (an ideal source, not a design): at tt 0.30 V
+  P1 swung 0 .. 0.29 V and GP1 -0.32 .. 0.27 V, so the boosted stage works once VPOS
+  exists; at ss_cold 0.26 V it still stuck, the VIN-level OSC inverter (PMOS well on VIN)
+  swinging only 0 .. 0.13 V. Cause: a boosted domain must start from VPOS = VIN, where
+  every VIN-level PMOS is 1-13 nA/um and its own gate charge exceeds what a doubler gets
+  from phases that do not yet swing. Next: VPOS clamped near VIN + 0.3 V (so an inverter
+  can enter the domain without a ratioed shifter, and the wells on VIN see at most 0.3 V of
+  forward bias), and a separate start-up doubler whose switches are NMOS at Vgs = VIN
+  (about 44 nA/um at 0.26 V ss 0 C, 10-40x an lv PMOS).
+- **Clock block figures, this driver and oscillator** (benches/review_clkdrv.sp, schematic,
+  `signoff sim review/review.toml review_clkdrv --corner C --at vdd=V`; VOUT held at
+  0.80 V in series and 1.00 V in parallel). ss_cold 0.26 V (series): clock 0.29 MHz; P1 does not rise
+  (swing 2 % of VIN), P2 0.245 / 0.018 V; no edges; final NMOS 4.2 kohm; gate power
+  0.05 uW. ss_cold 0.30 V: 0.50 MHz; P1 0.262 / 0.007 V, P2 0.279 / 0.009 V; final PMOS
+  35 kohm, NMOS 11 kohm (budget 10 kohm); edges 125 / 108 ns, 6.3 / 5.4 % of the period
+  (budget 5 %); gate power 0.13 uW. tt 0.30 V: 1.91 MHz; P1 0.274 / 0.007 V, P2 0.275 /
+  0.007 V; 3.2 / 1.8 kohm; edges 18.7 / 14.0 ns (3.6 / 2.7 %); oscillator 0.42 uA, driver
+  5.65 uA of which 4.79 uA into the phases; gate power 0.38 uW (budget 1 uW). tt 0.50 V
+  (parallel): 1.60 MHz; P1 0.454 / 0.008 V; 0.19 / 0.27 kohm; fall 1.2 ns, rise to 90 % of
+  the VIN pin 293 ns (the phase climbs its last tenth while the pump draws its charge);
+  gate power 1.03 uW (budget 2 uW). ss_cold 0.50 V: 1.15 MHz (budget 1.3 MHz); P1 0.467 /
+  0.007 V; 0.28 / 0.39 kohm (budget 2 kohm); edges 3.0 / 1.9 ns; gate power 0.69 uW.
+  ff_hot 0.64 V: 1.77 MHz; P1 0.558 / 0.009 V; 0.08 / 0.15 kohm; rise 53 ns (9.4 %), fall
+  0.9 ns; gate power 4.44 uW; NWD forward bias 0.41 V. Whole IP (schematic, `sim`):
+  low_range tt 0.911 V at 1.91 MHz (was 0.905 V at 2.02 MHz); high_range tt 12.17 uA,
+  19.05 uW, PCE 64.0 % at 1.60 MHz (was 12.3 uA, 19.3 uW, 64.0 % at 1.62 MHz); startup
+  ss_cold never reaches 0.70 V (0.30 and 0.22 V); from cold at ss_cold 0.30 V both phases
+  swing (above) but VOUT reaches only 14 mV in 100 us: the pump core's chain end
+  (review D1) is the next limit there, besides the 35 kohm final PMOS.
+
 ## Monitor and limiter (vp_monitor, vp_limiter)
 
 - **The kit's dpantenna stopped a whole-IP transient** ("timestep too small ... trouble
