@@ -106,7 +106,7 @@ from schematics unless said otherwise.
   row at tt caps the tt clock near 1.65 MHz (high_range tt 19.0 uW at 1.60 MHz).
 - **low_range at ss_cold now has no figure**: the bench counts ten OSC periods in its last
   20 us, and at 0.30 V ss_cold the clock (about 0.5 MHz) gives fewer; the log shows VOUT
-  0.05 mV, as before (`sim low_range ss_cold`). The row fails either way (the driver).
+  0.05 mV, as before (`sim low_range ss_cold`, landed driver), and 6.0 mV with the driver's well fix below. The row fails either way.
 - **P1 never rose at 0.30 V ss_cold, P2 toggled.** Whole IP from cold (scratch deck with
   the startup bench's set-up and node probes, ss_cold 0.30 V, 100 us, landed driver with
   the new oscillator): P1 stayed within 8 mV of GND, P2 swung 0 .. 0.31 V at 0.51 MHz,
@@ -119,7 +119,9 @@ from schematics unless said otherwise.
   0.30 V, both phases swing (review_clkdrv: P1 0.262 / 0.007 V, P2 0.279 / 0.009 V; whole
   IP from cold: P1 up to 0.286 V, P2 up to 0.294 V). A 4 um MWD gave 0.22 V and a
   74 kohm final PMOS (P1 high 0.23 V). At 0.26 V ss_cold P1 still does not rise (swing
-  2 % of VIN, forward bias 0.22 V).
+  2 % of VIN, forward bias 0.22 V); doubling the sensor PMOS (6 -> 12 um) and the first
+  taper PMOS (16 -> 32 um) changed nothing there (review_clkdrv ss_cold 0.26 V: P1 swing
+  2.1 %; 0.30 V: final PMOS 32 against 35 kohm), so it was not kept.
 - **NWD forward bias over 0.4 V at high VIN**: with the 1 um MWD it sat 0.425 V below VIN
   in the review_clkdrv run at ff_hot 0.64 V (0.48 V in a DC sweep of NWD with 500 um of
   PMOS junction at ss_cold and tt), and a stronger MWD raises it. Fix: a diode from VIN
