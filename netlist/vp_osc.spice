@@ -46,6 +46,11 @@ XCNB NB GND cparasitic c=3f
 * the diode MWC (L 0.13 um, the high-threshold length) lifts NWO once VIN - NWO
 * approaches its threshold, so the forward bias is about VIN at 0.26-0.30 V and levels
 * off near 0.35-0.40 V at 0.64 V. The wells' own junction current only lifts NWO further.
+* Forward bias (oscillator block runs, 15 fF on OSC): 0.25 V at 0.26 V ss_cold, 0.23 V
+* at 0.30 V tt, 0.35 V at 0.50 V ss_cold, 0.37 V at 0.64 V ss_cold, 0.23 V at 0.64 V
+* ff_hot. The vertical PNP that each forward-biased source-well junction forms with the
+* substrate (the kit's pnpMPA) is not in the MOS model; its collector current is not
+* simulated.
 XMWC VIN VIN NWO GND sg13_lv_nmos w=2u l=0.13u
 XMWP NWO NB GND GND sg13_lv_nmos w=2u l=1u
 XCNWO NWO GND cparasitic c=3f
