@@ -84,7 +84,13 @@ from schematics unless said otherwise.
   of the reference current (MWP) and lifted by a diode from VIN (MWC, L 0.13 um) as the
   forward bias nears 0.4 V. Forward bias (same block runs): 0.25 V at 0.26 V ss_cold,
   0.23 V at 0.30 V tt, 0.35 V at 0.50 V ss_cold, 0.37 V at 0.64 V ss_cold, 0.23 V at
-  0.64 V ff_hot; the series range at 0.64 V ff_hot then runs at 6.8 MHz.
+  0.64 V ff_hot; the series range at 0.64 V ff_hot then runs at 6.8 MHz. Whole IP from
+  cold at 0.64 V with RANGE at GND through 10 kohm, 0.2 uA, 40 us (scratch deck with the
+  low_range set-up): tt: clock 5.25 MHz, oscillator wells forward-biased by 0.28 V and the
+  driver's by 0.38 V, VIN pin 0.507 V, VOUT peak 1.176 V; ff_hot: 6.39 MHz, 0.20 / 0.36 V,
+  VIN pin 0.475 V, VOUT peak 1.284 V (the same peaks as before the change: the overshoot
+  is the limiter's, review D9). The VIN-pin current and device stress of these runs were
+  not measured.
 - **Oscillator frequency over corners** (oscillator block runs as above; review_clkdrv
   runs, the oscillator loaded by the driver, in brackets). The ring was lightened (switch
   NMOS 2 -> 1.5 um, output buffers 3/1 -> 1.5/0.5 um and 6/2 -> 4/1.5 um) and RREF raised
