@@ -89,8 +89,8 @@ from schematics unless said otherwise.
   low_range set-up): tt: clock 5.25 MHz, oscillator wells forward-biased by 0.28 V and the
   driver's by 0.38 V, VIN pin 0.507 V, VOUT peak 1.176 V; ff_hot: 6.39 MHz, 0.20 / 0.36 V,
   VIN pin 0.475 V, VOUT peak 1.284 V (the same peaks as before the change: the overshoot
-  is the limiter's, review D9). The VIN-pin current and device stress of these runs were
-  not measured.
+  is the limiter's, review D9). The VIN-pin current, from the pin voltage averaged over
+  30-40 us, is about 133 uA (tt) and 165 uA (ff_hot); device stress was not measured.
 - **Oscillator frequency over corners** (oscillator block runs as above; review_clkdrv
   runs, the oscillator loaded by the driver, in brackets). The ring was lightened (switch
   NMOS 2 -> 1.5 um, output buffers 3/1 -> 1.5/0.5 um and 6/2 -> 4/1.5 um) and RREF raised
