@@ -6,7 +6,7 @@
 *   VIN -> S1 -> S2 -> MNc -> Sc -> VOUT                           ideal no-load 3 VIN
 *   VIN -> Sb -> S3 -> S4 -> MNo -> VOUT
 * Pumped nodes and clocks: X1A X3A AUXA and X2B X4B on P1; X2A X4A AUXB and X1B X3B on P2
-* (each phase carries 4 x 10 pF + 2 pF; 84 pF in all). Sk's transfer PMOS passes charge
+* (each phase carries 4 x 10 pF + 3 pF; 86 pF in all). Sk's transfer PMOS passes charge
 * from XkA to the next stage. Taps (branch A; B is the mirror):
 *   lower tap of Sk = X(k-1)A (low while XkA is high, so the transfer PMOS gets
 *     Vsg = 2 VIN, not VIN: about 50x the current at 0.3 V in); S1: P2, the first-stage
@@ -22,40 +22,52 @@
 
 .subckt vp_pump_core VIN VOUT GND P1 P2 SER_H PAR_H
 
+* Secondary NMOS of every stage at L = 1 um: at ss 0 C its gate drive is only VIN and
+* the 1 um device's lower threshold gave more current per gate area than 0.5 um there
+* (core alone, ss_cold, 0.30 V, 0.5 MHz: settled VOUT 0.80 V against 0.65 V at the same
+* widths, benches/review_core_series.sp; docs/design-notes.md). Widths grow up the chain
+* with the source-body bias (isolated NMOS not used: see the design notes).
 * S1: lower tap = clock of the complementary branch (the first-stage reference: 0 while
-* X1A is high); secondary NMOS source at VIN, little body effect: 20 um at L = 0.5 um
+* X1A is high); secondary source at VIN, little body effect: 30 um
 XS1 VIN VIN X1A X1B O1A O1B P2 P1 X2A X2B X2B X2A P1 P2 GND vp_stage
-+ wsn=20u ngs=4
-* S2: secondary source near 2 VIN, 0.6 V of source-body bias: 30 um (body effect)
++ wsn=30u ngs=6 lsn=1u
+* S2: secondary source near 2 VIN, 0.6 V of source-body bias: 40 um (body effect)
 XS2 O1A O1B X2A X2B S2OA S2OB X1A X1B TA TB TB TA P2 P1 GND vp_stage
-+ wsn=30u ngs=6
++ wsn=40u ngs=8 lsn=1u
 * S3: fed through Sa (series) or Sb (parallel); lower taps L3A/L3B = X2A/X2B in series,
 * the first-stage reference P2/P1 in parallel (selects in vp_rangesw); secondary source
-* near 3 VIN: about 0.2 V of threshold lost at body GND, sized for it (40 um), isolated
+* near 3 VIN: about 0.2 V of threshold lost at body GND, sized for it (60 um), isolated
 * NMOS not used in this cut
 XS3 S3IA S3IB X3A X3B O3A O3B L3A L3B X4A X4B X4B X4A P1 P2 GND vp_stage
-+ wsn=40u ngs=8
-* S4: secondary source near 4 VIN, same reasoning as S3 (60 um)
++ wsn=60u ngs=12 lsn=1u
+* S4: secondary source near 4 VIN, same reasoning as S3 (80 um)
 XS4 O3A O3B X4A X4B O4A O4B X3A X3B AUXA AUXB AUXB AUXA P2 P1 GND vp_stage
-+ wsn=60u ngs=12
++ wsn=80u ngs=16 lsn=1u
 
 * output connection: secondary NMOS of the chain end, S4 out -> VOUT, gated by the aux
-* node that is high while X4 of the branch is high; source at VOUT (body effect), 60 um
-XNOA O4A AUXB VOUT GND sg13_lv_nmos w=60u l=0.5u ng=12
-XNOB O4B AUXA VOUT GND sg13_lv_nmos w=60u l=0.5u ng=12
+* node that is high while X4 of the branch is high; source at VOUT, so about 0.2 V of
+* threshold lost to the body (GND) and only the aux swing (0.93 VIN) as gate drive: the
+* chain's weakest switch at ss 0 C. L = 1 um and 80 um (16 fingers of 5 um): 0.78 V
+* against 0.73 V at 60 um x 1 um (core alone, ss_cold, 0.30 V, 0.5 MHz, 200 us from
+* 0.85 V); 120 um gave no more at ss_cold and cost 0.3 uA at ff_hot (benches/core.sp).
+* It is kept, not replaced by S4's transfer PMOS alone: without it the PMOS conducts
+* backwards through the dead time (its upper tap is low then), 55 uA peaks, and the
+* parallel core delivered 4.3 uA instead of 10.6 uA (docs/design-notes.md)
+XNOA O4A AUXB VOUT GND sg13_lv_nmos w=80u l=1u ng=16
+XNOB O4B AUXA VOUT GND sg13_lv_nmos w=80u l=1u ng=16
 
-* aux stage: cross-coupled NMOS from VOUT, 2 pF a branch (36.5 um side at 1.5 fF/um2):
-* the gates of MNo and MNc (about 0.3 pF) hang on each aux node, and 2 pF keeps its swing
-* near 0.85 VIN; the NMOS is 8 um at L = 0.5 um to refill the aux low level toward VOUT
+* aux stage: cross-coupled NMOS from VOUT, 3 pF a branch (44.7 um side at 1.5 fF/um2):
+* the gates of MNo and MNc (80 um x 1 um each) hang on each aux node, and 3 pF keeps its
+* swing near 0.9 VIN; the NMOS is 8 um at L = 0.5 um to refill the aux low level toward VOUT
 * against the tap charge drawn each cycle (at Vgs = VIN with about 1 V of body bias)
 XNXA VOUT AUXB AUXA GND sg13_lv_nmos w=8u l=0.5u ng=2
 XNXB VOUT AUXA AUXB GND sg13_lv_nmos w=8u l=0.5u ng=2
-XCXA AUXA P1 cap_cmim w=36.5u l=36.5u
-XCXB AUXB P2 cap_cmim w=36.5u l=36.5u
+XCXA AUXA P1 cap_cmim w=44.7u l=44.7u
+XCXB AUXB P2 cap_cmim w=44.7u l=44.7u
 * aux bottom-plate stray (Metal5 over substrate, scaled from the 10 pF estimate) and the
 * aux-line wiring to S4, S2's tap selects, MNc and the rectifier, about 20 fF
-XSXA P1 GND cparasitic c=12f
-XSXB P2 GND cparasitic c=12f
+XSXA P1 GND cparasitic c=18f
+XSXB P2 GND cparasitic c=18f
 XWXA AUXA GND cparasitic c=20f
 XWXB AUXB GND cparasitic c=20f
 * stage-output nets between a transfer PMOS and the next secondary NMOS, about 10 fF

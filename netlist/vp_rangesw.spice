@@ -37,11 +37,11 @@ XSBB S3IB PAR_H VIN GND sg13_lv_nmos w=10u l=0.3u ng=2
 
 * ---- chain S1-S2 output in parallel: S2 out -> MNc -> Sc -> VOUT ----
 * MNc is the dual-switch secondary of this chain end, gated by the aux node that is high
-* while the branch's S2 node is high; Vgs = VIN with its source at VOUT, so L = 0.5 um
+* while the branch's S2 node is high; Vgs = VIN with its source at VOUT, so L = 1 um
 * (low threshold) and wide for the body effect (body at GND, about 1 V of source); the
-* same 60 um as the S4-end MNo so the two parallel chains balance
-XNCA S2OA AUXB MCA GND sg13_lv_nmos w=60u l=0.5u ng=12
-XNCB S2OB AUXA MCB GND sg13_lv_nmos w=60u l=0.5u ng=12
+* same 80 um at L = 1 um as the S4-end MNo so the two parallel chains balance
+XNCA S2OA AUXB MCA GND sg13_lv_nmos w=80u l=1u ng=16
+XNCB S2OB AUXA MCB GND sg13_lv_nmos w=80u l=1u ng=16
 * Sc: PMOS at Vsg = VOUT when closed (1 uA/um at 1 V is plenty); gate and n-well on the
 * rail max(S2 out, VOUT) when open, so it stays open while VOUT is still below S2 out
 XSCA VOUT GSCA MCA RCA sg13_lv_pmos w=4u l=0.13u

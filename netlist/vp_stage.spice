@@ -36,9 +36,9 @@
 + wp=12u lp=0.13u ngp=4 wsn=20u lsn=0.5u ngs=4 wx=2u lx=0.5u wy=4u ly=0.13u cs=57.7u cm=2
 
 * ---- branch A ----
-* secondary NMOS: in subthreshold at Vgs = VIN; L = 0.5 um is the low-threshold length of
-* this kit (30x the current of 0.13 um at 0.3 V, best current per gate area with 1 V of
-* source-body bias); wsn per stage from the core (wider up the chain for the body effect)
+* secondary NMOS: in subthreshold at Vgs = VIN; the core sets L = 1 um (lower threshold
+* than 0.5 um, more current per gate area at ss 0 C with up to 1 V of source-body bias);
+* wsn per stage from the core (wider up the chain for the body effect)
 XMNA INA XB XA GND sg13_lv_nmos w={wsn} l={lsn} ng={ngs}
 * transfer PMOS: Vsg = 2 VIN while conducting (about 2 uA/um at 50 mV, 0.3 V in), so 12 um
 * keeps the drop near 20 mV at the series current; minimum L keeps its gate charge small
