@@ -39,9 +39,11 @@ XSBB S3IB PAR_H VIN GND sg13_lv_nmos w=10u l=0.3u ng=2
 * MNc is the dual-switch secondary of this chain end, gated by the aux node that is high
 * while the branch's S2 node is high; Vgs = VIN with its source at VOUT, so L = 1 um
 * (low threshold) and wide for the body effect (body at GND, about 1 V of source); the
-* same 80 um at L = 1 um as the S4-end MNo so the two parallel chains balance
-XNCA S2OA AUXB MCA GND sg13_lv_nmos w=80u l=1u ng=16
-XNCB S2OB AUXA MCB GND sg13_lv_nmos w=80u l=1u ng=16
+* same 80 um at L = 1 um as the S4-end MNo so the two parallel chains balance, and
+* isolated the same way (p-well and ring on VIN: gate on the aux line within 1.5 V of the
+* body; with MNo alone isolated the chains split and the core gave 3.5 uA at ff_hot)
+XNCA S2OA AUXB MCA VIN sg13_lv_nmos w=80u l=1u ng=16
+XNCB S2OB AUXA MCB VIN sg13_lv_nmos w=80u l=1u ng=16
 * Sc: PMOS at Vsg = VOUT when closed (1 uA/um at 1 V is plenty); gate and n-well on the
 * rail max(S2 out, VOUT) when open, so it stays open while VOUT is still below S2 out
 XSCA VOUT GSCA MCA RCA sg13_lv_pmos w=4u l=0.13u
@@ -67,6 +69,14 @@ XWMB MCB GND cparasitic c=5f
 * and the GSP pull-up load it
 XRX1 AUXR AUXB AUXA AUXR sg13_lv_pmos w=1u l=0.13u
 XRX2 AUXR AUXA AUXB AUXR sg13_lv_pmos w=1u l=0.13u
+* and off S3's nodes: at cold start in series X3A/X3B (S2's upper tap, up to 4 VIN) run
+* ahead of the aux line (VOUT + VIN, VOUT still low), so AUXR = max(aux, X3) keeps the
+* parallel tap selects' gate (GSP) and n-well at or above both of their sides (review O3:
+* with gate and well on the aux line they conducted 98 nA from X3 into the aux line,
+* review_coldstart tt 0.30 V). Once VOUT is up, X3 high (4 VIN) lies below the aux high
+* (5 VIN) in series and far below it in parallel (2 VIN), so the pair is off.
+XRT1 AUXR X3B X3A AUXR sg13_lv_pmos w=1u l=0.13u
+XRT2 AUXR X3A X3B AUXR sg13_lv_pmos w=1u l=0.13u
 * hold capacitor referred to VOUT (sees VIN only), 0.2 pF keeps the ripple of the rail
 * under 10 mV against the select gates' switching charge
 XCRX AUXR VOUT cap_cmim w=11.5u l=11.5u
@@ -85,7 +95,10 @@ XGN1 GSP VOUT GMX GND sg13_lv_nmos w=2u l=0.5u
 XGN2 GMX PAR_H VIN GND sg13_lv_nmos w=2u l=0.5u
 * GSS: gate of the series selects, the inverse of GSP between VIN and AUXR
 XSS1 GSS GSP AUXR AUXR sg13_lv_pmos w=1u l=0.13u
-XSS2 GSS GSP VIN GND sg13_lv_nmos w=1u l=0.5u
+XSS2 GSS GSP VIN VIN sg13_lv_nmos w=1u l=0.5u
+* XSS2 in an isolated p-well on VIN (its drain GSS is AUXR, up to 1.8 V, in parallel);
+* the isolated regions here (MNc, XSS2, about 400 um2) put about 40 fF on VIN
+XSISR VIN GND cparasitic c=40f
 XWGP GSP GND cparasitic c=3f
 XWGS GSS GND cparasitic c=3f
 
@@ -93,9 +106,9 @@ XWGS GSS GND cparasitic c=3f
 * series select: X3 -> tap line, n-well on the tap line (the aux line in parallel)
 XSUSA TA GSS X3A TA sg13_lv_pmos w=2u l=0.13u
 XSUSB TB GSS X3B TB sg13_lv_pmos w=2u l=0.13u
-* parallel select: aux line -> tap line, n-well on the aux line
-XSUPA TA GSP AUXA AUXA sg13_lv_pmos w=2u l=0.13u
-XSUPB TB GSP AUXB AUXB sg13_lv_pmos w=2u l=0.13u
+* parallel select: aux line -> tap line, n-well on AUXR (at or above the aux line and X3)
+XSUPA TA GSP AUXA AUXR sg13_lv_pmos w=1u l=0.13u
+XSUPB TB GSP AUXB AUXR sg13_lv_pmos w=1u l=0.13u
 * tap-line wiring from the aux stage to S2, about 15 fF each
 XWTA TA GND cparasitic c=15f
 XWTB TB GND cparasitic c=15f

@@ -30,9 +30,14 @@
 *   VA VB    gate signals of MYA1/MYB1 (the complement of UA/UB)
 *   CKA CKB  clocks of the A and B pump capacitors (P1/P2 or P2/P1)
 *   GND
+*   BX       body of the gate-control NMOS MXA/MXB: GND, or VIN where the stage's upper tap
+*            is the aux line (S2 in parallel, S4): then MXA/MXB sit in an isolated p-well
+*            (the kit's isolbox: nBuLay under an n-well ring, ring and p-well on VIN), so
+*            their drain, which rises to the aux line (VOUT + VIN, up to 1.8 V at 0.64 V),
+*            stays within 1.5 V of the body
 * Parameters: transfer PMOS wp/lp, secondary NMOS wsn/lsn, gate-control NMOS wx/lx and PMOS
 * wy/ly, pump capacitor side cs (um-valued) and count cm per branch.
-.subckt vp_stage INA INB XA XB OA OB LA LB UA UB VA VB CKA CKB GND
+.subckt vp_stage INA INB XA XB OA OB LA LB UA UB VA VB CKA CKB GND BX
 + wp=12u lp=0.13u ngp=4 wsn=20u lsn=0.5u ngs=4 wx=2u lx=0.5u wy=4u ly=0.13u cs=57.7u cm=2
 
 * ---- branch A ----
@@ -45,7 +50,7 @@ XMNA INA XB XA GND sg13_lv_nmos w={wsn} l={lsn} ng={ngs}
 XMPA OA GA XA OA sg13_lv_pmos w={wp} l={lp} ng={ngp}
 * gate-control pull-down to the lower tap at Vgs = 2 VIN: 2 um moves the 12 um gate
 * (about 30 fF) within 10 ns
-XMXA GA XA LA GND sg13_lv_nmos w={wx} l={lx}
+XMXA GA XA LA BX sg13_lv_nmos w={wx} l={lx}
 * gate-control pull-up to the upper tap at Vsg = VIN, and its cascode (Vsg = 2 VIN);
 * 4 um: at 0.3 V a PMOS at Vsg = VIN needs it to lift the gate 3 VIN within the phase;
 * n-wells on the upper tap, the highest node either sees
@@ -64,7 +69,7 @@ XWGA GA GND cparasitic c=3f
 * ---- branch B (mirror) ----
 XMNB INB XA XB GND sg13_lv_nmos w={wsn} l={lsn} ng={ngs}
 XMPB OB GB XB OB sg13_lv_pmos w={wp} l={lp} ng={ngp}
-XMXB GB XB LB GND sg13_lv_nmos w={wx} l={lx}
+XMXB GB XB LB BX sg13_lv_nmos w={wx} l={lx}
 XMYB1 NYB VB UB UB sg13_lv_pmos w={wy} l={ly}
 XMYB2 GB XB NYB UB sg13_lv_pmos w={wy} l={ly}
 XCB XB CKB cap_cmim w={cs} l={cs} m={cm}
