@@ -106,9 +106,11 @@ XWGS GSS GND cparasitic c=3f
 * series select: X3 -> tap line, n-well on the tap line (the aux line in parallel)
 XSUSA TA GSS X3A TA sg13_lv_pmos w=2u l=0.13u
 XSUSB TB GSS X3B TB sg13_lv_pmos w=2u l=0.13u
-* parallel select: aux line -> tap line, n-well on AUXR (at or above the aux line and X3)
-XSUPA TA GSP AUXA AUXR sg13_lv_pmos w=1u l=0.13u
-XSUPB TB GSP AUXB AUXR sg13_lv_pmos w=1u l=0.13u
+* parallel select: aux line -> tap line, n-well on AUXR (at or above the aux line and X3);
+* 1 um at L = 0.5 um: in parallel it passes only S2's gate-control charge at Vsg near VOUT,
+* and at cold start in series it must stay off (review O3, review_coldstart)
+XSUPA TA GSP AUXA AUXR sg13_lv_pmos w=1u l=0.5u
+XSUPB TB GSP AUXB AUXR sg13_lv_pmos w=1u l=0.5u
 * tap-line wiring from the aux stage to S2, about 15 fF each
 XWTA TA GND cparasitic c=15f
 XWTB TB GND cparasitic c=15f

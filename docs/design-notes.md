@@ -53,6 +53,81 @@ from schematics unless said otherwise.
   MNo 0.26 V (aux swings 0.33-0.60 V while VOUT is 0.34 V). Candidate fixes: isolated NMOS
   for MNo (review O1), more gate drive at the chain end, a start-up bypass.
 
+Second round on the core (review D1, O1, O3; runs below are schematic; "core series" is
+`signoff sim review/review.toml review_core_series --corner ss_cold --at vdd=0.30`, the
+core alone with two-phase clocks of 0 to VIN at 0.5 MHz, 10 ns edges, 20 ns dead time,
+2 kohm each, VIN through 1 kohm, 100 pF + 0.5 uA, 200 us from VOUT = 0.85 V; "core
+parallel" is `signoff sim signoff/vp_pump_core.toml core --corner C`, 0.50 V, 1.5 MHz,
+VOUT held at 1.00 V; variants were scratch copies of the netlists run with the same decks).
+
+- **Core series at ss_cold: 0.587 V and falling** (0.83 mV/us at 200 us) with the landed
+  core. Per-stage drop (branch A, voltage from one pumped node to the next at the end of
+  its conduction half period): 24 / 80 / 141 / 159 / 329 mV for VIN -> X1, X1 -> X2,
+  X2 -> X3, X3 -> X4, X4 -> VOUT. Cause: every secondary NMOS has only VIN (0.30 V) of gate
+  drive with its source at 1-4 VIN over a GND body, and the output NMOS MNo only the aux
+  swing; at ss 0 C all sit deep in subthreshold, worse up the chain.
+- **Attempt: secondary NMOS gated from its own transfer-PMOS gate** (GA swings 3 VIN, so
+  2 VIN on and -VIN off): the chain collapsed, VOUT 0.044 V (core series). GA is driven by
+  2-4 um gate-control switches, the PMOS pull-up at only VIN of drive; the 20-60 um
+  secondaries' gates (0.1-0.3 pF) made GA swing only 0.1-0.2 V at ss 0 C. Reverted.
+- **Attempt: secondary NMOS gated from the next stage's node** (X(k+1)A: 2 VIN on, but VIN
+  of reverse drive once XkA rises): VOUT 0.147 V at ss_cold and 1.04 V against 1.09 V at
+  tt 0.30 V (core series): it conducts backwards at every edge. Reverted.
+- **Attempt: no output NMOS, S4's transfer PMOS straight into VOUT** (2 VIN of drive from
+  its lower tap X3): core series 0.65 V at ss_cold (0.59 V before), but the core parallel
+  at tt fell from 10.6 to 4.3 uA. Cause: the transfer PMOS stays on through the dead time
+  (its pull-down NMOS is gated by X4A, which falls only to X3A + VIN, and its upper tap
+  is low then), so VOUT flows back into X4A at 55-60 uA for about 60 ns at each P2 fall
+  (0 V sources put into a scratch copy). Giving it a DC upper tap (AUXR) did not help
+  (7.3 uA): the pull-up then has only VIN of drive; gating the pull-down from X3B as well
+  gave 0.89 V at ss_cold but 5.7 uA at tt. MNo stays: it is what opens at the P2 fall.
+- **Secondary NMOS at L = 1 um**: at the same widths, core series at ss_cold 0.80 V
+  against 0.65 V at L = 0.5 um (lower threshold; the body effect still there). Widths
+  30 / 40 / 60 / 80 um (S1-S4) for 0.86 V; 60 / 100 / 140 um gave 0.98 V but about 2 pF
+  of gate on X4B (alpha), so not taken. MNo and MNc at 80 um x 1 um: 0.78 V (60 um x
+  0.5 um: 0.73 V; 120 um: 0.78 V and 0.3 uA less in core parallel at ff_hot).
+- **Isolated NMOS, one device checked**: a 5 um / 1 um sg13_lv_nmos PCell, body on its
+  source through a ptap1, inside the kit's isolbox PCell (10 um, wellwidth 1.05 um,
+  contact ring "O"; its Recog.diode shape deleted, since the PCell draws it even with
+  diode_layer "nil"), Metal1 labels D G S NW: kit KLayout DRC clean and the Magic/netgen
+  LVS match pass (`signoff run --only drc,lvs` on a scratch analog configuration of that
+  one cell); Magic extracts `sg13_lv_nmos` with the isolated p-well as its body, and the
+  ring and nBuLay as a separate well net. First draw: the Metal1 pin of the ring lay
+  0.1 um outside its metal (Pin.e); the first LVS had the source strap over the drain
+  (D and S shorted). The scratch script is not committed; the core's layout script will
+  draw the same structure.
+- **Isolated MNo and MNc with the body on their source (VOUT side)**: core series 0.85 V
+  at ss_cold, but core parallel at ff_hot 3.5 uA (5.4 uA with the body on GND): the
+  zero-body-bias threshold and the p-well's junction to O4A let VOUT flow back while O4A
+  follows X4A down in the dead time. Body on the input side (O4A): 3.6 uA. Body on VIN
+  (p-well and ring on VIN; source-body bias VOUT - VIN): 5.0 uA with MNo and MNc, 3.5 uA
+  with MNo alone (the chains split), 5.8 uA with the aux NMOS in the same well. Taken:
+  MNo, MNc and the aux NMOS isolated on VIN, core series 0.867 V at ss_cold (still rising
+  0.3 mV/us at 200 us); per-stage drop 10 / 36 / 91 / 105 / 163 mV. The secondaries of
+  S2-S4 in the VIN well as well gave 0.89-0.94 V but 4.5-4.7 uA at ff_hot: not taken.
+- **The aux refill NMOS is a narrow optimum at ff_hot** (body on GND, core parallel):
+  4 um 1.8 uA, 8 um 5.4 uA, 20 um 3.1 uA; gating it from S4's transfer gate (off at -VIN)
+  gave 2.7-3.0 uA. Kept at 8 um; the aux line at ff_hot swung 0.76-1.23 V with VOUT at
+  1.00 V (low level 0.24 V under VOUT), which is where the parallel current goes at ff.
+- **Device stress on the aux line (L3, R2-1)**: the NMOS whose gate or drain rises to the
+  aux line (MNo, MNc, the aux NMOS, the gate-control NMOS of S2 and S4, the GSS driver)
+  are now in isolated p-wells on VIN, so none of their terminals is more than
+  AUX - VIN (about 1.1-1.2 V at 0.64 V) above its body.
+- **PSP [ids] is not a device's terminal current**: 0 V sources put in series with S4's
+  output in a scratch copy read 0.98 uA where [ids] of the transfer PMOS read 6.1 uA (tt,
+  core parallel). benches/core.sp therefore prints iout_ua and vin_ua only; the per-chain
+  split of review_parallel (which uses [ids]) is in doubt.
+- **Aux-line tap selects at cold start (review O3)**: with gate (GSP = AUXR) and n-well on
+  the aux line, S2's parallel selects conducted 98 nA mean, 362 nA peak from X3 (S2's
+  series upper tap, which runs ahead of the aux line while VOUT is low) into the aux line.
+  Fix: AUXR also rectified off X3A/X3B (two 1 um PMOS) and the selects' n-wells on AUXR:
+  47.5 nA mean, 202 nA peak (review_coldstart, tt, 0.30 V, 1-20 us). Selects 1 um wide:
+  46.7 / 223 nA; at L = 0.5 um: 45.2 / 225 nA. A 0 V source put at the select's tap side
+  (scratch copy of the review run) reads the same mean signed (-46 nA, and -83 nA over
+  10-20 us): it is a real flow from X3 toward the aux side, not edge charge, and it does
+  not scale with the select's width or length, so it is not the select's channel. Open:
+  where it flows (the selects' junctions to AUXR while AUXR lags X3, or the GSP latch).
+
 ## Oscillator and clock driver (vp_osc, vp_clkdrv)
 
 - **Five-stage ring starved at the NMOS side only** swung 0.3-0.63 V at 0.64 V (tt): the
