@@ -23,12 +23,29 @@
 .subckt vp_rangesw S2OA S2OB S3IA S3IB X2A X2B X3A X3B AUXA AUXB L3A L3B TA TB P1 P2 VIN VOUT
 + GND SER_H PAR_H
 
-* ---- Sa: series link S2 out -> S3 in, PMOS, gate SER_H (low = closed) ----
+* ---- Sa: series link S2 out -> S3 in, PMOS, gate GSAA/GSAB (low = closed) ----
 * carries the series chain current (about 1-2 uA peak) at Vsg = 3 VIN (0.8 V settled, but
 * only about VIN while S2 out rises at cold start, hence as wide as a transfer PMOS);
 * n-well on S2 out, the higher side in parallel (VOUT against VIN)
-XSAA S3IA SER_H S2OA S2OA sg13_lv_pmos w=20u l=0.13u ng=4
-XSAB S3IB SER_H S2OB S2OB sg13_lv_pmos w=20u l=0.13u ng=4
+XSAA S3IA GSAA S2OA S2OA sg13_lv_pmos w=20u l=0.13u ng=4
+XSAB S3IB GSAB S2OB S2OB sg13_lv_pmos w=20u l=0.13u ng=4
+* Sa's gate (and the S3 lower-tap select's) follows SER_H with the off level of the rail
+* max(S2 out, VOUT) (RCA/RCB, below), as Sc's does (review D6: in parallel at 0.64 V S2 out
+* peaks above VOUT, so a gate at SER_H = VOUT leaves Sa and the select partly on).
+* Series (SER_H = 0, and at cold start with every drive at 0): the NMOS pass (gate VIN)
+* holds the gate at SER_H = 0. Parallel: SER_H = VOUT turns the pass off (its gate VIN
+* lies below both sides) and, through the inverter on the rail, turns on the pull-up to
+* the rail. Keyed on SER_H, so Sa still opens before Sb and Sc close (break-before-make).
+XSNAP NSAA SER_H RCA RCA sg13_lv_pmos w=1u l=0.13u
+XSNAN NSAA SER_H GND GND sg13_lv_nmos w=1u l=0.13u
+XSGAU GSAA NSAA RCA RCA sg13_lv_pmos w=1u l=0.13u
+XSGAD GSAA VIN SER_H GND sg13_lv_nmos w=4u l=0.5u
+XSNBP NSAB SER_H RCB RCB sg13_lv_pmos w=1u l=0.13u
+XSNBN NSAB SER_H GND GND sg13_lv_nmos w=1u l=0.13u
+XSGBU GSAB NSAB RCB RCB sg13_lv_pmos w=1u l=0.13u
+XSGBD GSAB VIN SER_H GND sg13_lv_nmos w=4u l=0.5u
+XWGSA GSAA GND cparasitic c=8f
+XWGSB GSAB GND cparasitic c=8f
 
 * ---- Sb: VIN -> S3 in, NMOS, gate PAR_H (VOUT level = closed) ----
 * feeds chain S3-S4 (about 3 uA a branch average, 6 uA peak at 0.50 V) at Vgs = VOUT - VIN
@@ -115,10 +132,11 @@ XSUPB TB GSP AUXB AUXR sg13_lv_pmos w=1u l=0.5u
 XWTA TA GND cparasitic c=15f
 XWTB TB GND cparasitic c=15f
 * ---- S3 lower-tap selects (they pass only the charge of S3's transfer-PMOS gates) ----
-* series: PMOS X2 -> L3, gate SER_H (Vsg = 2 VIN or more in series; open in parallel,
-* where X2 >= VOUT - VIN sits above L3 = 0 .. VIN); n-well on X2, the higher side
-XL3SA L3A SER_H X2A X2A sg13_lv_pmos w=2u l=0.13u
-XL3SB L3B SER_H X2B X2B sg13_lv_pmos w=2u l=0.13u
+* series: PMOS X2 -> L3, gate GSAA/GSAB as Sa (Vsg = 2 VIN or more in series; open in
+* parallel, where X2 >= VOUT - VIN sits above L3 = 0 .. VIN and the gate is on the rail
+* max(S2 out, VOUT)); n-well on X2, the higher side
+XL3SA L3A GSAA X2A X2A sg13_lv_pmos w=2u l=0.13u
+XL3SB L3B GSAB X2B X2B sg13_lv_pmos w=2u l=0.13u
 * parallel: NMOS clock -> L3, gate PAR_H (passes 0 .. VIN with Vgs >= VOUT - VIN; in
 * series its gate is 0 and L3 >= 2 VIN, so it is off)
 XL3PA L3A PAR_H P2 GND sg13_lv_nmos w=2u l=0.13u
