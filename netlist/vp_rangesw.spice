@@ -44,8 +44,10 @@ XSNBP NSAB SER_H RCB RCB sg13_lv_pmos w=1u l=0.13u
 XSNBN NSAB SER_H GND GND sg13_lv_nmos w=1u l=0.13u
 XSGBU GSAB NSAB RCB RCB sg13_lv_pmos w=1u l=0.13u
 XSGBD GSAB VIN SER_H GND sg13_lv_nmos w=4u l=0.5u
-XWGSA GSAA GND cparasitic c=8f
-XWGSB GSAB GND cparasitic c=8f
+* gate-net wiring to Sa and the S3 select, about 10 fF each (8 fF stopped a whole-IP run
+* at 0.67 us on "timestep too small" at the VIN pin, high_range tt; 10 fF ran to the end)
+XWGSA GSAA GND cparasitic c=10f
+XWGSB GSAB GND cparasitic c=10f
 
 * ---- Sb: VIN -> S3 in, NMOS, gate PAR_H (VOUT level = closed) ----
 * feeds chain S3-S4 (about 3 uA a branch average, 6 uA peak at 0.50 V) at Vgs = VOUT - VIN

@@ -127,6 +127,18 @@ VOUT held at 1.00 V; variants were scratch copies of the netlists run with the s
   10-20 us): it is a real flow from X3 toward the aux side, not edge charge, and it does
   not scale with the select's width or length, so it is not the select's channel. Open:
   where it flows (the selects' junctions to AUXR while AUXR lags X3, or the GSP latch).
+- **Sa and S3's lower-tap select held off only by SER_H = VOUT in parallel (review D6).**
+  Fix: their gates (GSAA/GSAB) go to the rail max(S2 out, VOUT) in parallel through a
+  pull-up PMOS driven by an inverter on that rail, keyed on SER_H (so Sa still opens
+  before Sb and Sc close), and to SER_H = 0 in series and at cold start through an NMOS
+  pass whose gate is VIN (off in parallel, where both its sides lie above VIN). Core
+  parallel went from 9.71 / 9.83 / 5.82 uA to 10.00 / 9.87 / 6.66 uA at tt / ss_cold /
+  ff_hot: at ff 70 C the old gate let Sa leak S2's output back to VIN through Sb. Core
+  series at ss_cold 0.862 V (0.867 V before).
+- **"Timestep too small ... node vinp" at 0.67 us in high_range tt** after that change,
+  with 8 fF of estimated wiring on GSAA/GSAB; reproduced in a 3 us scratch copy of the
+  run (6 s). 10 fF, or the pass at L = 0.3 um, ran; 10 fF taken (the gate net reaches Sa
+  and the S3 select), and the full high_range tt run then completed.
 
 ## Oscillator and clock driver (vp_osc, vp_clkdrv)
 
