@@ -139,6 +139,31 @@ VOUT held at 1.00 V; variants were scratch copies of the netlists run with the s
   with 8 fF of estimated wiring on GSAA/GSAB; reproduced in a 3 us scratch copy of the
   run (6 s). 10 fF, or the pass at L = 0.3 um, ran; 10 fF taken (the gate net reaches Sa
   and the S3 select), and the full high_range tt run then completed.
+- **Attempt: AUXR fed from X3 through diode-connected PMOS** instead of the cross-coupled
+  pair (which also pulls AUXR toward X3's low level at the edges: in the stress run at
+  ff_hot, 0.64 V, AUXR swung 0.95-1.27 V under an aux high of 1.63 V). Cold-start select
+  current 23.3 nA mean, 111 nA peak (review_coldstart tt 0.30 V), but core parallel at
+  ff_hot fell from 6.66 to 4.19 uA (4.19 uA also at L = 0.5 um): with AUXR at the aux
+  high the parallel selects' gate latch and the series selects behave differently at
+  ff 70 C, not yet found how. Reverted to the pair; open.
+- **Result of this round** (schematic, final netlists): core series at ss_cold, 0.5 MHz:
+  0.862 V, still rising 0.31 mV/us at 200 us; per-stage drop 10 / 37 / 92 / 107 / 166 mV
+  (the last is S4's PMOS and MNo; the budget of 50 mV a stage is met only by S1 and S2).
+  At 0.35 MHz (the ss_cold clock budget's floor; scratch copy of the deck): 0.763 V,
+  falling 0.20 mV/us: unmet there. Core parallel (benches/core.sp): 10.00 / 9.88 /
+  6.66 uA at tt / ss_cold / ff_hot. Whole IP at tt: low_range 1.002 V (0.905 V before),
+  startup 69.8 us (75.7 us), high_range 10.89 uA, 19.19 uW, PCE 56.9 % (12.3 uA,
+  19.3 uW, 64.0 % before: the wider, longer secondaries and the 3 pF aux caps add stray),
+  review_change: Sa peak 83.0 uA during the change against 83.0 uA in series before it,
+  VOUT at least 1.073 V; review_coldstart: Sb 0.37 nA, Sc 0.11 nA, aux-line selects
+  44.8 nA mean, 221 nA peak. Device stress (`sim stress`, 0.64 V, code 1111): 1.429 V at
+  tt (S4's secondary NMOS, source to body), 1.508 V at ff_hot (S4's secondary, gate X4B
+  to body GND: X4 peaks 0.24 V above VOUT = 1.26 V while S4 delivers): the aux-line
+  pairs (1.69 / 1.74 V before) are gone, the S4 secondaries now set it; open.
+- **Whole IP at ss_cold with the landed clock driver** (before the off-level change):
+  low_range 9 uV (oscillator 0.53 MHz), startup never reaches 0.70 V: the driver does not
+  swing the phases (review D2), so the core's ss_cold figure above is not yet seen in the
+  whole IP.
 
 ## Oscillator and clock driver (vp_osc, vp_clkdrv)
 
