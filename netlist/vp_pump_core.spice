@@ -26,7 +26,10 @@
 * the 1 um device's lower threshold gave more current per gate area than 0.5 um there
 * (core alone, ss_cold, 0.30 V, 0.5 MHz: settled VOUT 0.80 V against 0.65 V at the same
 * widths, benches/review_core_series.sp; docs/design-notes.md). Widths grow up the chain
-* with the source-body bias (isolated NMOS not used: see the design notes).
+* with the source-body bias. Not isolated: in the VIN well (as MNo below) S2-S4's
+* secondaries gave 0.89-0.94 V there but 4.5-4.7 uA from the parallel core at ff_hot.
+* Last port of each stage: body of its gate-control NMOS, VIN (isolated p-well) in S2 and
+* S4, whose transfer gates rise to the aux line.
 * S1: lower tap = clock of the complementary branch (the first-stage reference: 0 while
 * X1A is high); secondary source at VIN, little body effect: 30 um
 XS1 VIN VIN X1A X1B O1A O1B P2 P1 X2A X2B X2B X2A P1 P2 GND GND vp_stage
@@ -54,7 +57,7 @@ XS4 O3A O3B X4A X4B O4A O4B X3A X3B AUXA AUXB AUXB AUXA P2 P1 GND VIN vp_stage
 * and netgen LVS match (docs/design-notes.md). Body on VIN rather than on the source:
 * with the body on VOUT the p-well's junction to O4A, and the lower threshold, let VOUT
 * flow back at ff 70 C (core 3.5 uA). L = 1 um, 80 um (16 fingers of 5 um): core alone,
-* ss_cold, 0.30 V, 0.5 MHz: 0.87 V settled, 0.78 V with the body on GND (and 0.73 V at
+* ss_cold, 0.30 V, 0.5 MHz: 0.86 V at 200 us, still rising, 0.78 V with the body on GND (0.73 V at
 * 60 um); 120 um with the body on GND gave no more and cost 0.3 uA at ff_hot.
 * It is kept, not replaced by S4's transfer PMOS alone: without it the PMOS conducts
 * backwards through the dead time (its upper tap is low then), 55 uA peaks, and the
