@@ -160,8 +160,8 @@ VOUT held at 1.00 V; variants were scratch copies of the netlists run with the s
   tt (S4's secondary NMOS, source to body), 1.508 V at ff_hot (S4's secondary, gate X4B
   to body GND: X4 peaks 0.24 V above VOUT = 1.26 V while S4 delivers): the aux-line
   pairs (1.69 / 1.74 V before) are gone, the S4 secondaries now set it; open.
-- **Whole IP at ss_cold with the landed clock driver** (before the off-level change):
-  low_range 9 uV (oscillator 0.53 MHz), startup never reaches 0.70 V: the driver does not
+- **Whole IP at ss_cold with the landed clock driver** (final netlists of this round):
+  low_range -9 uV (oscillator 0.53 MHz), startup never reaches 0.70 V: the driver does not
   swing the phases (review D2), so the core's ss_cold figure above is not yet seen in the
   whole IP.
 
