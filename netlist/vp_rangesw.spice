@@ -23,12 +23,31 @@
 .subckt vp_rangesw S2OA S2OB S3IA S3IB X2A X2B X3A X3B AUXA AUXB L3A L3B TA TB P1 P2 VIN VOUT
 + GND SER_H PAR_H
 
-* ---- Sa: series link S2 out -> S3 in, PMOS, gate SER_H (low = closed) ----
+* ---- Sa: series link S2 out -> S3 in, PMOS, gate GSAA/GSAB (low = closed) ----
 * carries the series chain current (about 1-2 uA peak) at Vsg = 3 VIN (0.8 V settled, but
 * only about VIN while S2 out rises at cold start, hence as wide as a transfer PMOS);
 * n-well on S2 out, the higher side in parallel (VOUT against VIN)
-XSAA S3IA SER_H S2OA S2OA sg13_lv_pmos w=20u l=0.13u ng=4
-XSAB S3IB SER_H S2OB S2OB sg13_lv_pmos w=20u l=0.13u ng=4
+XSAA S3IA GSAA S2OA S2OA sg13_lv_pmos w=20u l=0.13u ng=4
+XSAB S3IB GSAB S2OB S2OB sg13_lv_pmos w=20u l=0.13u ng=4
+* Sa's gate (and the S3 lower-tap select's) follows SER_H with the off level of the rail
+* max(S2 out, VOUT) (RCA/RCB, below), as Sc's does (review D6: in parallel at 0.64 V S2 out
+* peaks above VOUT, so a gate at SER_H = VOUT leaves Sa and the select partly on).
+* Series (SER_H = 0, and at cold start with every drive at 0): the NMOS pass (gate VIN)
+* holds the gate at SER_H = 0. Parallel: SER_H = VOUT turns the pass off (its gate VIN
+* lies below both sides) and, through the inverter on the rail, turns on the pull-up to
+* the rail. Keyed on SER_H, so Sa still opens before Sb and Sc close (break-before-make).
+XSNAP NSAA SER_H RCA RCA sg13_lv_pmos w=1u l=0.13u
+XSNAN NSAA SER_H GND GND sg13_lv_nmos w=1u l=0.13u
+XSGAU GSAA NSAA RCA RCA sg13_lv_pmos w=1u l=0.13u
+XSGAD GSAA VIN SER_H GND sg13_lv_nmos w=4u l=0.5u
+XSNBP NSAB SER_H RCB RCB sg13_lv_pmos w=1u l=0.13u
+XSNBN NSAB SER_H GND GND sg13_lv_nmos w=1u l=0.13u
+XSGBU GSAB NSAB RCB RCB sg13_lv_pmos w=1u l=0.13u
+XSGBD GSAB VIN SER_H GND sg13_lv_nmos w=4u l=0.5u
+* gate-net wiring to Sa and the S3 select, about 10 fF each (8 fF stopped a whole-IP run
+* at 0.67 us on "timestep too small" at the VIN pin, high_range tt; 10 fF ran to the end)
+XWGSA GSAA GND cparasitic c=10f
+XWGSB GSAB GND cparasitic c=10f
 
 * ---- Sb: VIN -> S3 in, NMOS, gate PAR_H (VOUT level = closed) ----
 * feeds chain S3-S4 (about 3 uA a branch average, 6 uA peak at 0.50 V) at Vgs = VOUT - VIN
@@ -37,11 +56,13 @@ XSBB S3IB PAR_H VIN GND sg13_lv_nmos w=10u l=0.3u ng=2
 
 * ---- chain S1-S2 output in parallel: S2 out -> MNc -> Sc -> VOUT ----
 * MNc is the dual-switch secondary of this chain end, gated by the aux node that is high
-* while the branch's S2 node is high; Vgs = VIN with its source at VOUT, so L = 0.5 um
+* while the branch's S2 node is high; Vgs = VIN with its source at VOUT, so L = 1 um
 * (low threshold) and wide for the body effect (body at GND, about 1 V of source); the
-* same 60 um as the S4-end MNo so the two parallel chains balance
-XNCA S2OA AUXB MCA GND sg13_lv_nmos w=60u l=0.5u ng=12
-XNCB S2OB AUXA MCB GND sg13_lv_nmos w=60u l=0.5u ng=12
+* same 80 um at L = 1 um as the S4-end MNo so the two parallel chains balance, and
+* isolated the same way (p-well and ring on VIN: gate on the aux line within 1.5 V of the
+* body; with MNo alone isolated the chains split and the core gave 3.5 uA at ff_hot)
+XNCA S2OA AUXB MCA VIN sg13_lv_nmos w=80u l=1u ng=16
+XNCB S2OB AUXA MCB VIN sg13_lv_nmos w=80u l=1u ng=16
 * Sc: PMOS at Vsg = VOUT when closed (1 uA/um at 1 V is plenty); gate and n-well on the
 * rail max(S2 out, VOUT) when open, so it stays open while VOUT is still below S2 out
 XSCA VOUT GSCA MCA RCA sg13_lv_pmos w=4u l=0.13u
@@ -67,6 +88,14 @@ XWMB MCB GND cparasitic c=5f
 * and the GSP pull-up load it
 XRX1 AUXR AUXB AUXA AUXR sg13_lv_pmos w=1u l=0.13u
 XRX2 AUXR AUXA AUXB AUXR sg13_lv_pmos w=1u l=0.13u
+* and off S3's nodes: at cold start in series X3A/X3B (S2's upper tap, up to 4 VIN) run
+* ahead of the aux line (VOUT + VIN, VOUT still low), so AUXR = max(aux, X3) keeps the
+* parallel tap selects' gate (GSP) and n-well at or above both of their sides (review O3:
+* with gate and well on the aux line they conducted 98 nA from X3 into the aux line,
+* review_coldstart tt 0.30 V). Once VOUT is up, X3 high (4 VIN) lies below the aux high
+* (5 VIN) in series and far below it in parallel (2 VIN), so the pair is off.
+XRT1 AUXR X3B X3A AUXR sg13_lv_pmos w=1u l=0.13u
+XRT2 AUXR X3A X3B AUXR sg13_lv_pmos w=1u l=0.13u
 * hold capacitor referred to VOUT (sees VIN only), 0.2 pF keeps the ripple of the rail
 * under 10 mV against the select gates' switching charge
 XCRX AUXR VOUT cap_cmim w=11.5u l=11.5u
@@ -85,7 +114,10 @@ XGN1 GSP VOUT GMX GND sg13_lv_nmos w=2u l=0.5u
 XGN2 GMX PAR_H VIN GND sg13_lv_nmos w=2u l=0.5u
 * GSS: gate of the series selects, the inverse of GSP between VIN and AUXR
 XSS1 GSS GSP AUXR AUXR sg13_lv_pmos w=1u l=0.13u
-XSS2 GSS GSP VIN GND sg13_lv_nmos w=1u l=0.5u
+XSS2 GSS GSP VIN VIN sg13_lv_nmos w=1u l=0.5u
+* XSS2 in an isolated p-well on VIN (its drain GSS is AUXR, up to 1.8 V, in parallel);
+* the isolated regions here (MNc, XSS2, about 400 um2) put about 40 fF on VIN
+XSISR VIN GND cparasitic c=40f
 XWGP GSP GND cparasitic c=3f
 XWGS GSS GND cparasitic c=3f
 
@@ -93,17 +125,20 @@ XWGS GSS GND cparasitic c=3f
 * series select: X3 -> tap line, n-well on the tap line (the aux line in parallel)
 XSUSA TA GSS X3A TA sg13_lv_pmos w=2u l=0.13u
 XSUSB TB GSS X3B TB sg13_lv_pmos w=2u l=0.13u
-* parallel select: aux line -> tap line, n-well on the aux line
-XSUPA TA GSP AUXA AUXA sg13_lv_pmos w=2u l=0.13u
-XSUPB TB GSP AUXB AUXB sg13_lv_pmos w=2u l=0.13u
+* parallel select: aux line -> tap line, n-well on AUXR (at or above the aux line and X3);
+* 1 um at L = 0.5 um: in parallel it passes only S2's gate-control charge at Vsg near VOUT,
+* and at cold start in series it must stay off (review O3, review_coldstart)
+XSUPA TA GSP AUXA AUXR sg13_lv_pmos w=1u l=0.5u
+XSUPB TB GSP AUXB AUXR sg13_lv_pmos w=1u l=0.5u
 * tap-line wiring from the aux stage to S2, about 15 fF each
 XWTA TA GND cparasitic c=15f
 XWTB TB GND cparasitic c=15f
 * ---- S3 lower-tap selects (they pass only the charge of S3's transfer-PMOS gates) ----
-* series: PMOS X2 -> L3, gate SER_H (Vsg = 2 VIN or more in series; open in parallel,
-* where X2 >= VOUT - VIN sits above L3 = 0 .. VIN); n-well on X2, the higher side
-XL3SA L3A SER_H X2A X2A sg13_lv_pmos w=2u l=0.13u
-XL3SB L3B SER_H X2B X2B sg13_lv_pmos w=2u l=0.13u
+* series: PMOS X2 -> L3, gate GSAA/GSAB as Sa (Vsg = 2 VIN or more in series; open in
+* parallel, where X2 >= VOUT - VIN sits above L3 = 0 .. VIN and the gate is on the rail
+* max(S2 out, VOUT)); n-well on X2, the higher side
+XL3SA L3A GSAA X2A X2A sg13_lv_pmos w=2u l=0.13u
+XL3SB L3B GSAB X2B X2B sg13_lv_pmos w=2u l=0.13u
 * parallel: NMOS clock -> L3, gate PAR_H (passes 0 .. VIN with Vgs >= VOUT - VIN; in
 * series its gate is 0 and L3 >= 2 VIN, so it is off)
 XL3PA L3A PAR_H P2 GND sg13_lv_nmos w=2u l=0.13u
