@@ -1,10 +1,12 @@
 # velvet-pump: build, simulate and sign off.
 #   make sim    the main job at the typical corner: the whole IP from cold through both
 #               ranges (bench function_modes), with its plot in docs/plots/
-#   make test   the product code's tests, then the whole sign-off run on 8 workers
+#   make test   the product code's tests, then the whole sign-off run on 8 workers: the IP
+#               (signoff/velvet_pump.toml) and the pump core alone (signoff/vp_pump_core.toml)
 #   make pending  print the open items (signoff/pending)
 SHELL := /bin/bash
 CONFIG := signoff/velvet_pump.toml
+CORE_CONFIG := signoff/vp_pump_core.toml
 JOBS ?= 8
 PYTHON ?= python3
 
@@ -23,6 +25,7 @@ lock:
 	signoff lock
 
 signoff: lock
+	signoff run $(CORE_CONFIG) -j 3
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: pytest pending signoff
@@ -40,3 +43,5 @@ review:
 	signoff sim review/review.toml review_coldstart --corner tt --at vdd=0.3
 	signoff sim review/review.toml review_range1 --corner tt --at vdd=0.3
 	signoff sim review/review.toml review_change --corner tt --at vdd=0.5
+	signoff sim review/review.toml review_clkdrv --corner tt --at vdd=0.3
+	signoff sim review/review.toml review_core_series --corner ss_cold --at vdd=0.3
