@@ -7,10 +7,10 @@
 * - Bias core: two kit PNPs (Q1 one unit, Q2 four units, collectors on the substrate) fed
 *   from equal PMOS sources; an amplifier holds A2 = E1, so R1 carries Vt ln 4 (36 mV at
 *   27 C, PTAT, no MOS parameter in it) and the core current is Ib = Vt ln 4 / R1, about
-*   3 nA at tt 27 C. Every other branch is a mirror of Ib.
+*   2.8 nA at tt 27 C. Every other branch is a mirror of Ib.
 * - W = VOUT - Vbe(Q3): the PNP Q3 with its emitter on VOUT and its base on W (collector on
 *   the substrate), base current sunk by a mirror of Ib/2; Vbe falls about 2 mV/K.
-* - T: a string of rhigh (the same film as R1) fed by 2 Ib; its taps are 13.5 mV apart,
+* - T: a string of rhigh (the same film as R1) fed by 4 Ib; its taps are 13.5 mV apart,
 *   one selected by the code through a tree of NMOS switches. T is R2/R1 times a PTAT
 *   voltage, so the trip depends on the film only through the ratio and on the absolute
 *   current only through Vbe (Vt ln). rhigh, not rppd: the ratio cancels rhigh's corner
@@ -27,7 +27,8 @@
 * Equal PMOS sources (same size, same drain voltage: E1 = A2) feed Q1 and R1 + Q2; the
 * amplifier holds A2 = E1, so R1 carries Vbe(Q1) - Vbe(Q2) = Vt ln 4. Headroom:
 * VOUT >= Vbe + Vsd(XP1), about 0.75 V at ss 0 C.
-XP1 E1 PB VOUT VOUT sg13_lv_pmos w=4u l=4u        ; source Ib into Q1 (L 4 um: low DIBL)
+XP1 E1 PB VOUT VOUT sg13_lv_pmos w=4u l=4u        ; source Ib into Q1 (4/4 um units: low DIBL; their gates, about 1.3 pF
+*                                                   on PB in all, keep the core's start-up from ringing)
 XP2 A2 PB VOUT VOUT sg13_lv_pmos w=4u l=4u        ; source Ib into R1 and Q2
 XQ1 GND GND E1 pnpMPA a=2p p=6u                   ; PNP one unit (2 um2), Vbe about 0.58 V at 3 nA, 27 C
 XR1 A2 E2 GND rhigh w=0.5u l=4.78m                ; R1 13 Mohm (9.6k squares of rhigh, 1360 ohm/sq): 36 mV / R1 = 2.8 nA at 27 C
@@ -39,11 +40,13 @@ XA1 PB E1 AT GND sg13_lv_nmos w=2u l=2u           ; input on E1 (output side): E
 XA2 AD A2 AT GND sg13_lv_nmos w=2u l=2u           ; input on A2 (diode side): A2 up -> PB up -> less current
 XA3 AD AD VOUT VOUT sg13_lv_pmos w=4u l=4u        ; mirror diode
 XA4 PB AD VOUT VOUT sg13_lv_pmos w=4u l=4u        ; mirror output
-XA5 AT ND GND GND sg13_lv_nmos w=1u l=2u          ; amplifier tail Ib
+XA5 AT ND GND GND sg13_lv_nmos w=0.3u l=4u          ; amplifier tail Ib
 XCP PB VOUT cap_cmim w=4u l=4u                    ; 24 fF: PB the loop's dominant node
 * NMOS bias line ND: Ib into a diode
 XP3 ND PB VOUT VOUT sg13_lv_pmos w=4u l=4u        ; copy of Ib
-XN3 ND ND GND GND sg13_lv_nmos w=1u l=2u          ; NMOS diode: gate line ND for every sink
+XN3 ND ND GND GND sg13_lv_nmos w=0.3u l=4u        ; NMOS diode: gate line ND for every sink; narrow and long so ND
+*                                                   stays above 4 Vt at ff 70 C (a 1/2 um diode sat at 60 mV there,
+*                                                   and its copies ran at 2-3 Ib)
 * start-up: a rise of VOUT lifts SU through XSC; SU pulls PB down and keeps its charge until
 * Q1 conducts well (E1 near a Vbe), when XS2, a short-L NMOS with the kit's highest threshold,
 * clears it. No static current.
@@ -55,26 +58,28 @@ XS3 S1 SU GND GND sg13_lv_nmos w=0.15u l=0.13u    ; series, so the off leak from
 XS2 SU E1 GND GND sg13_lv_nmos w=0.15u l=0.13u    ; clears SU once E1 is near 0.5-0.6 V
 * ---- 2. W = VOUT - Vbe(Q3) ----
 XQ3 GND W VOUT pnpMPA a=2p p=6u                   ; emitter on VOUT, base (n-well) on W, collector on the substrate
-XW1 W ND GND GND sg13_lv_nmos w=0.5u l=2u         ; base sink about Ib/2: emitter current (1 + beta) Ib/2
+XW1 W ND WS GND sg13_lv_nmos w=0.3u l=4u          ; base sink about Ib/2: two units of the ND diode in series
+XW2 WS ND GND GND sg13_lv_nmos w=0.3u l=4u        ; (one 0.15 um wide device sank 7 nA at ff 70 C: narrow-width effect)
 XCW VOUT W cap_cmim w=6u l=6u                     ; 54 fF: W follows VOUT down as fast as up
-* ---- 3. string T: 2 Ib through rhigh, taps 13.5 mV apart ----
-XP4 T15 PB VOUT VOUT sg13_lv_pmos w=4u l=4u m=4   ; 4 Ib into the top of the string (its film RC sets the soft start)
-XR20 T0 GND GND rhigh w=0.5u l=13.42m             ; base: 36.5 Mohm (26.8k squares), tap 0 at 0.40 V (11 nA, tt 27 C)
-XR21 T1 T0 GND rhigh w=0.5u l=0.441m              ; each segment 1.2 Mohm (882 squares): 13.3 mV at 11 nA, 13.5 mV at VOUT
-XR22 T2 T1 GND rhigh w=0.5u l=0.441m
-XR23 T3 T2 GND rhigh w=0.5u l=0.441m
-XR24 T4 T3 GND rhigh w=0.5u l=0.441m
-XR25 T5 T4 GND rhigh w=0.5u l=0.441m
-XR26 T6 T5 GND rhigh w=0.5u l=0.441m
-XR27 T7 T6 GND rhigh w=0.5u l=0.441m
-XR28 T8 T7 GND rhigh w=0.5u l=0.441m
-XR29 T9 T8 GND rhigh w=0.5u l=0.441m
-XR2A T10 T9 GND rhigh w=0.5u l=0.441m
-XR2B T11 T10 GND rhigh w=0.5u l=0.441m
-XR2C T12 T11 GND rhigh w=0.5u l=0.441m
-XR2D T13 T12 GND rhigh w=0.5u l=0.441m
-XR2E T14 T13 GND rhigh w=0.5u l=0.441m
-XR2F T15 T14 GND rhigh w=0.5u l=0.441m
+* ---- 3. string T: 4 Ib through rhigh, taps 13.5 mV apart at VOUT ----
+XP4 T15 PB VOUT VOUT sg13_lv_pmos w=4u l=4u m=4   ; 4 Ib into the top of the string: its film RC (about 2 pF over
+*                                                   50 Mohm) and the core set how fast the trip settles from cold
+XR20 T0 GND GND rhigh w=0.5u l=13.70m             ; base: 37.3 Mohm (27.4k squares), tap 0 at 0.40 V (11 nA, tt 27 C)
+XR21 T1 T0 GND rhigh w=0.5u l=0.406m              ; each segment 1.1 Mohm (812 squares): 12.3 mV at 11 nA, 13.5 mV at VOUT
+XR22 T2 T1 GND rhigh w=0.5u l=0.406m
+XR23 T3 T2 GND rhigh w=0.5u l=0.406m
+XR24 T4 T3 GND rhigh w=0.5u l=0.406m
+XR25 T5 T4 GND rhigh w=0.5u l=0.406m
+XR26 T6 T5 GND rhigh w=0.5u l=0.406m
+XR27 T7 T6 GND rhigh w=0.5u l=0.406m
+XR28 T8 T7 GND rhigh w=0.5u l=0.406m
+XR29 T9 T8 GND rhigh w=0.5u l=0.406m
+XR2A T10 T9 GND rhigh w=0.5u l=0.406m
+XR2B T11 T10 GND rhigh w=0.5u l=0.406m
+XR2C T12 T11 GND rhigh w=0.5u l=0.406m
+XR2D T13 T12 GND rhigh w=0.5u l=0.406m
+XR2E T14 T13 GND rhigh w=0.5u l=0.406m
+XR2F T15 T14 GND rhigh w=0.5u l=0.406m
 * ---- 4. tap selection: binary tree of NMOS switches (gate VOUT-high = on) ----
 * complements of the TRIM pins (leakage only: the pins sit at VOUT or GND)
 XI0P B0 TRIM0 VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u
@@ -124,10 +129,11 @@ XC1 CD W  CT GND sg13_lv_nmos w=2u l=2u           ; input on W (diode side)
 XC2 O  TS CT GND sg13_lv_nmos w=2u l=2u           ; input on TS (output side): O rises as W passes TS
 XC3 CD CD VOUT VOUT sg13_lv_pmos w=1u l=2u        ; mirror diode
 XC4 O  CD VOUT VOUT sg13_lv_pmos w=1u l=2u        ; mirror output
-XC5 CT ND GND GND sg13_lv_nmos w=1u l=2u          ; tail Ib
-XG1 O2 O VOUT VOUT sg13_lv_pmos w=1u l=2u         ; common source: O low (about CT, below the trip) turns it hard on, O2 high
-XG2 O2 ND GND GND sg13_lv_nmos w=1u l=2u          ; sink Ib: pulls O2 down once O rises to VOUT (above the trip)
-XOP DET O2 VOUT VOUT sg13_lv_pmos w=1u l=0.13u    ; output inverter: DET = not O2, drives the shunt gates
+XC5 CT ND GND GND sg13_lv_nmos w=0.3u l=4u          ; tail Ib
+XG1 O2 O VOUT VOUT sg13_lv_pmos w=0.3u l=2u         ; common source: O low (about CT, below the trip) turns it hard on, O2 high
+XG2 O2 ND GND GND sg13_lv_nmos w=0.3u l=4u          ; sink Ib: pulls O2 down once O rises to VOUT (above the trip)
+XOP DET O2 VOUT VOUT sg13_lv_pmos w=2u l=0.5u     ; output inverter: DET = not O2, drives the shunt gates; L 0.5 um
+*                                                   (an L 0.13 um PMOS leaked 2 nA at ff 70 C)
 XON DET O2 GND GND sg13_lv_nmos w=0.5u l=0.13u
 * ---- estimated wire loads (local wiring; cap_cmim bottom-plate stray about 10 %)
 XWPB PB GND cparasitic c=2f
