@@ -15,7 +15,7 @@
 *   voltage, so the trip depends on the film only through the ratio and on the absolute
 *   current only through Vbe (Vt ln). rhigh, not rppd: the ratio cancels rhigh's corner
 *   spread, and rppd would need 5x the area for the same 80 Mohm.
-* - Comparator W against T (NMOS pair), a common-source stage, and an inverter to DET.
+* - Comparator W against T (PMOS pair), a slope path from VOUT, two inverters to DET.
 * T rises about +1.7 mV/K against Vbe's -2 mV/K: the trip falls about 0.3 mV/K at a
 *   fixed code (1.10 V is below the 1.2 V zero-TC sum, by choice of the range).
 * Start-up: the core has a zero-current state. A rise of VOUT lifts SU through 30 fF; SU
@@ -124,14 +124,22 @@ XK11 K1 TRIM2 L3 GND sg13_lv_nmos w=0.3u l=0.13u
 * level 3 (TRIM3) -> TS
 XJ00 TS B3 K0 GND sg13_lv_nmos w=0.3u l=0.13u
 XJ01 TS TRIM3 K1 GND sg13_lv_nmos w=0.3u l=0.13u
-* ---- 5. comparator W against TS, second stage, output ----
-XC1 CD W  CT GND sg13_lv_nmos w=2u l=2u           ; input on W (diode side)
-XC2 O  TS CT GND sg13_lv_nmos w=2u l=2u           ; input on TS (output side): O rises as W passes TS
-XC3 CD CD VOUT VOUT sg13_lv_pmos w=1u l=2u        ; mirror diode
-XC4 O  CD VOUT VOUT sg13_lv_pmos w=1u l=2u        ; mirror output
-XC5 CT ND GND GND sg13_lv_nmos w=0.3u l=4u          ; tail Ib
-XG1 O2 O VOUT VOUT sg13_lv_pmos w=0.3u l=2u         ; common source: O low (about CT, below the trip) turns it hard on, O2 high
-XG2 O2 ND GND GND sg13_lv_nmos w=0.3u l=4u          ; sink Ib: pulls O2 down once O rises to VOUT (above the trip)
+* ---- 5. comparator W against TS (PMOS pair, inputs near 0.5 V), output buffer to DET ----
+XT1 CT PB VOUT VOUT sg13_lv_pmos w=4u l=4u        ; tail Ib
+XC1 CD W  CT CT sg13_lv_pmos w=2u l=4u            ; input on W (diode side), own n-well on CT
+XC2 O  TS CT CT sg13_lv_pmos w=2u l=4u            ; input on TS (output side): O rises as W passes TS
+XC3 CD CD GND GND sg13_lv_nmos w=0.3u l=8u        ; mirror diode
+XC4 O  CD GND GND sg13_lv_nmos w=0.3u l=8u        ; mirror output: O swings from GND to about CT (0.8 V)
+XCF VOUT O cap_cmim w=1.5u l=1.5u                 ; 3.4 fF slope path: a VOUT rise faster than about 1 V/us
+*                                                   (Ib / 3.4 fF) lifts O at once, so the shunt answers a
+*                                                   pump overshoot without waiting for the nA comparator
+* output: two inverters, O -> O2 -> DET, fast both ways (a current-source load on O2 made the
+* release slow and the loop limit-cycled 0.4 V pp, ff 27 C stand-in run). O's high level is
+* CT (about VOUT - 0.25 V) and its balance level the mirror's (0.1-0.2 V), so the first
+* inverter's PMOS is long and narrow: its switching level sits low, near the balance level,
+* and its leak with O high is a few nA at most; below the trip O is at GND and it is off.
+XG1 O2 O VOUT VOUT sg13_lv_pmos w=0.15u l=8u      ; O2 = not O
+XG2 O2 O GND GND sg13_lv_nmos w=0.3u l=0.5u
 XOP DET O2 VOUT VOUT sg13_lv_pmos w=2u l=0.5u     ; output inverter: DET = not O2, drives the shunt gates; L 0.5 um
 *                                                   (an L 0.13 um PMOS leaked 2 nA at ff 70 C)
 XON DET O2 GND GND sg13_lv_nmos w=0.5u l=0.13u
@@ -141,6 +149,7 @@ XWND ND GND cparasitic c=2f
 XWW W GND cparasitic c=5f
 XWTS TS GND cparasitic c=2f
 XWO O GND cparasitic c=1f
+XWCT CT GND cparasitic c=1f
 XWO2 O2 GND cparasitic c=1f
 XWSU SU GND cparasitic c=1f
 .ends vp_monitor
