@@ -1,0 +1,28 @@
+review_ls_good: level shifter's VOUT-good trip and idle current (review D3)
+* The level shifter alone: VIN pin from the corner's open-circuit VIN through 1 kohm,
+* RANGE strapped to GND through 10 kohm, SER_H and PAR_H loaded with 1 pF each (the
+* range switches' gates). Its VOUT pin is held at 0.40 V for 100 us (cold bias, below
+* the trip), ramped to 1.00 V at 2 mV/us, and held there to 500 us. trip_v is VOUT where
+* the detector's restored output GD crosses half of VOUT going up; idle_na is the mean
+* VOUT-pin current over 450-500 us at 1.00 V (GOOD high, series). Not a row.
+Vsrc   vsrc 0 {vdd}
+Rsrc   vsrc vinp 1k
+Vsup   vsup 0 PWL(0 0 5u 0.40 100u 0.40 400u 1.00)
+Vmeter vsup vsm 0
+Rs     vsm vo 1k
+Rrange range 0 10k
+Xls    vinp vo 0 range ser_h par_h vp_levelshift
+Cser   ser_h 0 1p
+Cpar   par_h 0 1p
+.save v(vo) v(xls.gd) i(vmeter)
+.tran 50n 500u
+.control
+run
+let above = v(xls.gd) - v(vo) / 2
+meas tran m_trip find v(vo) when above=0 rise=1 td=100u
+meas tran m_idle avg i(vmeter) from=450u to=500u
+let idle_na = m_idle * 1e9
+echo "trip_v = $&m_trip"
+echo "idle_na = $&idle_na"
+.endc
+.end
