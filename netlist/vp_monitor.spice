@@ -56,6 +56,10 @@ XS3 S1 SU GND GND sg13_lv_nmos w=0.15u l=0.13u    ; series, so the off leak from
 *                                                   (one L 1 um device leaked about 0.6 nA there and set a 19 mV
 *                                                   offset in the core)
 XS2 SU E1 GND GND sg13_lv_nmos w=0.15u l=0.13u    ; clears SU once E1 is near 0.5-0.6 V
+XS4 O SU GND GND sg13_lv_nmos w=0.3u l=0.13u      ; holds the comparator output O (and so DET) low while SU is up:
+*                                                   before the core runs, W (coupled to VOUT) stood above the
+*                                                   unfed string and DET followed VOUT from 0.23 to 0.51 V
+*                                                   (ss 0 C, 0 -> 1.05 V in 200 us, review_mon_start)
 * ---- 2. W = VOUT - Vbe(Q3) ----
 XQ3 GND W VOUT pnpMPA a=2p p=6u                   ; emitter on VOUT, base (n-well) on W, collector on the substrate
 XW1 W ND WS GND sg13_lv_nmos w=0.3u l=4u          ; base sink about Ib/2: two units of the ND diode in series
@@ -139,7 +143,7 @@ XCF VOUT O cap_cmim w=1.5u l=1.5u                 ; 3.4 fF slope path: a VOUT ri
 * inverter's PMOS is long and narrow: its switching level sits low, near the balance level,
 * and its leak with O high is a few nA at most; below the trip O is at GND and it is off.
 XG1 O2 O VOUT VOUT sg13_lv_pmos w=0.15u l=8u      ; O2 = not O
-XG2 O2 O GND GND sg13_lv_nmos w=0.3u l=0.5u
+XG2 O2 O GND GND sg13_lv_nmos w=0.15u l=0.13u
 XOP DET O2 VOUT VOUT sg13_lv_pmos w=2u l=0.5u     ; output inverter: DET = not O2, drives the shunt gates; L 0.5 um
 *                                                   (an L 0.13 um PMOS leaked 2 nA at ff 70 C)
 XON DET O2 GND GND sg13_lv_nmos w=0.5u l=0.13u
