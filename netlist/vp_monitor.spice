@@ -3,7 +3,7 @@
 * code TRIM3..TRIM0 (TRIM3 the MSB, 1000 the design centre).
 *
 * Trip condition, a band-gap comparison made of ratios:
-*     VOUT_trip = Vbe(Q3) + T(code),   T(code) = (R2(code) / R1) x 2 x Vt ln 4
+*     VOUT_trip = Vbe(Q3) + T(code),   T(code) = (R2(code) / R1) x 4 x Vt ln 4
 * - Bias core: two kit PNPs (Q1 one unit, Q2 four units, collectors on the substrate) fed
 *   from equal PMOS sources; an amplifier holds A2 = E1, so R1 carries Vt ln 4 (36 mV at
 *   27 C, PTAT, no MOS parameter in it) and the core current is Ib = Vt ln 4 / R1, about
@@ -14,14 +14,19 @@
 *   one selected by the code through a tree of NMOS switches. T is R2/R1 times a PTAT
 *   voltage, so the trip depends on the film only through the ratio and on the absolute
 *   current only through Vbe (Vt ln). rhigh, not rppd: the ratio cancels rhigh's corner
-*   spread, and rppd would need 5x the area for the same 80 Mohm.
+*   spread, and rppd would need 5x the area for the same 50 Mohm (about 0.02 mm2 of rhigh).
 * - Comparator W against T (PMOS pair), a slope path from VOUT, two inverters to DET.
 * T rises about +1.7 mV/K against Vbe's -2 mV/K: the trip falls about 0.3 mV/K at a
 *   fixed code (1.10 V is below the 1.2 V zero-TC sum, by choice of the range).
 * Start-up: the core has a zero-current state. A rise of VOUT lifts SU through 30 fF; SU
 *   pulls the PMOS gate line PB down and holds its charge until Q1 conducts (E1 near a
-*   Vbe), which clears it. No static current. String T charges in tens of us after the
-*   core starts, so the trip rises from Vbe to its value: a soft start.
+*   Vbe), which clears it; while SU is up it also holds the comparator output low, so DET
+*   stays low before the core runs. No static current. The string's film capacitance
+*   (about 2 pF) makes the trip rise from Vbe to its value over about 300 us from cold
+*   (tt 27 C): a soft start. A code step only switches taps (microseconds).
+* Results (schematic, block runs; see docs/design-notes.md): trip at code 1000, 2 mV/us
+*   ramp, 1.128 / 1.121 / 1.115 V at tt 0 / 27 / 70 C; 12.9 mV a code; monitor_iq at
+*   70 C 24 / 32 / 50 nA (ss_cold / tt / ff_hot).
 .subckt vp_monitor VOUT GND TRIM3 TRIM2 TRIM1 TRIM0 DET
 * ---- 1. bias core: Ib = Vt ln 4 / R1 ----
 * Equal PMOS sources (same size, same drain voltage: E1 = A2) feed Q1 and R1 + Q2; the

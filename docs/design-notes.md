@@ -109,6 +109,68 @@ from schematics unless said otherwise.
   the stand-in run). A 13.5 fF capacitor from VOUT to the mirror gate N1 removed the
   stack's share of the lag (tt 0 C ripple from 80 mV to 3 mV) but not the feed-forward's.
 
+### Second monitor: a band-gap trip from ratios (review D3, D4, L1, L2, D6)
+
+The leakage reference (attempts 1-3 above) is replaced. Trip condition:
+VOUT_trip = Vbe(Q3) + T(code), T = (R_tap / R1) x 4 x Vt ln 4. Q1/Q2 (kit pnpMPA, 1 and 4
+units, collectors on the substrate) and an amplifier hold Vt ln 4 across R1 and set the bias
+Ib = Vt ln 4 / R1 (2.8 nA at tt 27 C); Q3, emitter on VOUT, base on W, gives W = VOUT - Vbe; a
+PMOS comparator sets W against a tap of an rhigh string fed by 4 Ib. Block runs below are
+plain decks at the stated corner (schematic), VOUT forced unless said.
+
+- **rhigh, not rppd.** T needs about 0.5 V at nA, so the string is about 50 Mohm: 0.02 mm2 of
+  rhigh at its 0.5 um minimum width, five times that in rppd. The trip depends on the film
+  only through the ratio R_tap / R1 (both rhigh), and on the absolute current (rhigh's
+  +-25 % corner spread) only through Vbe (Vt ln): measured tt 2.8 nA, ss 0 C 1.9 nA, ff 70 C
+  4.0 nA a branch. An identical-PMOS divider of (VOUT - Vbe) was tried first: exact ratio,
+  but its units carry 1 pA (ss 0 C) to 5 nA (ff 70 C) at 0.1 V, and its taps had not settled
+  200 us after a ramp at tt 27 C (W / U1 went 3.5 -> 4.3 -> 7.2, 40 / 79 / 200 us).
+- **An NMOS beta multiplier as the core** gave Vr = 70 / 61 / 92 mV at tt 27 / ss 0 / ff 70 C
+  (K = 8): its diode sits below 4 Vt at ff 70 C (57 mV), so Vr is not PTAT; so is the
+  PMOS-type multiplier (68 / 60 / 90 mV). A core with PNPs and NMOS followers (Vittoz type)
+  had the same diode problem with wide devices, and its M2 drain follows VOUT: R1's voltage
+  rose 13 % from VOUT 1.0 to 1.2 V (tt 27 C). Fix: equal PMOS sources into Q1 and R1 + Q2
+  (equal drain voltages) and an NMOS-pair amplifier holding A2 = E1: A2 - E1 under 1 mV at
+  tt / ss 0 C / ff 70 C, E1 - E2 = 36.4 / 32.6 / 41.6 mV (Vt ln 4 = 35.8 / 32.6 / 40.8).
+- **The core oscillated** (about 50 kHz, then fell to zero current, tt 27 C): R1's film
+  capacitance (about 0.4 pF) removes the negative-feedback side at high frequency. Fix:
+  0.43 pF on E1. With 1/2 um PMOS units (less gate on PB) the core rang for 600 us; the 4/4 um
+  units (about 1.3 pF on PB) settle without ringing.
+- **Start-up.** A 30 fF kick from VOUT pulls PB down; an L 1 um kick device leaked 0.6 nA at
+  ff 70 C and set a 19 mV offset in the core: now two L 0.13 um devices in series. The kill
+  device on E1 must not clear SU before Q1 conducts (a W 0.3 / L 0.5 um one did at E1 =
+  0.23 V and the core stayed off). Before the core runs, W (coupled to VOUT) stood above the
+  unfed string and DET followed VOUT from 0.23 to 0.51 V (ss 0 C, 0 -> 1.05 V in 200 us):
+  SU now also clamps the comparator output, and the first output inverter has the kit's
+  highest-threshold NMOS; DET then stays below 0.18 V there (review_mon_start, scratch copy).
+- **Leaks and copies at ff 70 C.** NMOS sinks copied from a 1/2 um diode at 60 mV ran at 2-3 Ib;
+  a 0.15 um wide base sink sank 7 nA against 2 nA (narrow-width effect), and an L 0.13 um
+  output PMOS leaked 2 nA: monitor_iq was 75 nA at ff_hot. Fixes: a narrow, long ND diode
+  (0.3/4 um), the base sink as two 0.3/4 um units in series, the output PMOS at L 0.5 um.
+- **The string's film capacitance sets the settling from cold.** About 2 pF over 50 Mohm:
+  TS reaches 0.354 / 0.437 / 0.498 / 0.508 / 0.510 V at 30 / 100 / 200 / 300 / 450 us (VOUT
+  held at 1.10 V from 20 us, tt 27 C). A replica string at one eighth the resistance
+  precharging the main one was tried: its 32 Ib source put about 4 pF on PB and the start-up
+  overcharged the string to 1.0 V; removed. A code step only moves the tap switches: TS
+  moves within the mux and comparator time (microseconds), not the string's.
+- **Loop (review D6).** A nA comparator cannot hold a 2 MHz crossover; with the comparator
+  alone the stand-in loop (1.8 V / 10 kohm pump stand-in, 100 pF, 0.2 uA) limit-cycled
+  0.6 V pp (tt 27 and ff 70 C). Fix: a 3.4 fF slope path from VOUT to the comparator output,
+  the comparator's output stage fast both ways (an Ib-loaded common-source stage made the
+  release slow: 0.4 V pp, ff 27 C) and longer comparator devices (the first-stage gain at
+  ff 70 C had needed 21-26 mV of overdrive). Stand-in runs, code 1000: ripple under 0.4 mV pp
+  at every corner; regulated 1.098 / 1.094 / 1.093 V tt 0 / 27 / 70 C, 1.088 / 1.082 /
+  1.074 V ss, 1.111 / 1.114 / 1.139 V ff.
+- Trip (review_mon_trip, code 1000, 2 mV/us ramp after 400 us at 1.00 V; the ramp reads
+  about 20 mV above the regulated level): tt 1.128 / 1.121 / 1.115 V at 0 / 27 / 70 C,
+  ss_cold corner 1.126 / 1.117 / 1.104 V, ff_hot corner 1.135 / 1.133 / 1.152 V. Codes
+  (scratch ramp deck, tt 27 C): 0000 1.009, 0111 1.099, 1000 1.110, 1111 1.202 V, 12.9 mV a
+  code on average (the 0111 -> 1000 step read 10.6 mV); 1111 at ff 0 C 1.211 V; 0000 at
+  ss 27 C 1.000 V.
+- **Open:** the settling from cold (about 300 us at tt 27 C) is longer than the whole-IP
+  benches' windows (function_window 130-150 us, the trim check 90-120 us); the string's RC
+  goes as R squared, and 8 Ib into half the resistance would cost about 15 nA more at ff 70 C.
+
 ## Level shifter (vp_levelshift)
 
 - **Range drives floated at cold start.** With VOUT near 0 the VOUT-domain drivers are
@@ -126,6 +188,20 @@ from schematics unless said otherwise.
   against a gate-grounded reference), DC trip near 0.71-0.75 V.
 - **Restoring inverters with L = 0.5 um NMOS** leaked past their on PMOS at ff 70 C with
   VOUT at 0.1-0.2 V, so SER_H followed VOUT. Fix: NMOS L = 0.13 um, PMOS 0.3/0.5 um.
+
+- **VOUT-good detector from ratios (review D3).** The gate-grounded reference is replaced:
+  a weak-inversion beta multiplier (NMOS 1 : 4, rhigh 20 Mohm) gives Vr about 50 mV and
+  Ig about 2 nA; a kit PNP sheds one Vbe from VOUT (WG); a 16 : 1 PMOS pair trips when WG
+  passes Vr by n Vt ln 16. review_ls_good (schematic, level shifter alone, VOUT ramped
+  0.4 -> 1.0 V at 2 mV/us): trip 0.756 V ss_cold, 0.725 V tt, 0.710 V ff_hot; idle from
+  VOUT at 1.00 V 7.2 / 15.0 / 54.1 nA. The first cut of this detector drew 33 nA (tt 27 C)
+  in its output inverter, whose input high level is only about 0.3 V: now an Ig-loaded
+  stage. The ss 0 C ramp stopped on "timestep too small" at the PNP as VOUT passed the
+  trip: 24 fF from VOUT to WG cured it. The old level shifter drew 129 nA (tt 27 C) and
+  521 nA (ff 70 C) from VOUT in the same deck.
+- **Open: idle at ff 70 C** is 54 nA against the 20 nA budget: the NAND's PMOS pair reads
+  10 nA each, the detector's PNP 12 nA (beta about 1.9 at ff 70 C), its core 9.5 nA.
+  Narrowing the NAND's NMOS stack did not change it; not found yet.
 
 ## Whole circuit: open rows and attempts (run S2 unless said otherwise)
 
