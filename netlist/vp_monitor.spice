@@ -41,8 +41,10 @@ XQ2 GND GND E2 pnpMPA a=8p p=18u                  ; PNP four units: Vbe(Q1) - Vb
 XCE E1 GND cap_cmim w=17u l=17u                   ; 0.43 pF: E1, the positive-feedback input, slower than A2 (R1's film
 *                                                   capacitance, about 0.4 pF, makes A2 fall behind at high frequency)
 * core amplifier: NMOS pair E1 / A2 (inputs near 0.6 V), PMOS mirror, output PB
-XA1 PB E1 AT GND sg13_lv_nmos w=2u l=2u           ; input on E1 (output side): E1 up -> PB down -> more current
-XA2 AD A2 AT GND sg13_lv_nmos w=2u l=2u           ; input on A2 (diode side): A2 up -> PB up -> less current
+XA1 PB E1 AT GND sg13_lv_nmos w=4u l=4u           ; input on E1 (output side): E1 up -> PB down -> more current;
+*                                                   16 um2 a side: its offset, times T / (Vt ln 4) = 14, is the
+*                                                   trip's main mismatch term (sigma 32 mV with 4 um2, tt, 10 samples)
+XA2 AD A2 AT GND sg13_lv_nmos w=4u l=4u           ; input on A2 (diode side): A2 up -> PB up -> less current
 XA3 AD AD VOUT VOUT sg13_lv_pmos w=4u l=4u        ; mirror diode
 XA4 PB AD VOUT VOUT sg13_lv_pmos w=4u l=4u        ; mirror output
 XA5 AT ND GND GND sg13_lv_nmos w=0.3u l=4u          ; amplifier tail Ib
