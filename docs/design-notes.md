@@ -167,6 +167,21 @@ plain decks at the stated corner (schematic), VOUT forced unless said.
   (scratch ramp deck, tt 27 C): 0000 1.009, 0111 1.099, 1000 1.110, 1111 1.202 V, 12.9 mV a
   code on average (the 0111 -> 1000 step read 10.6 mV); 1111 at ff 0 C 1.211 V; 0000 at
   ss 27 C 1.000 V.
+- **Mismatch.** threshold (10 fixed-seed samples, code 1000): with a 2/2 um core amplifier pair
+  the trip spread 1.073-1.180 V, sigma 31.8 mV (tt): the pair's offset is multiplied by
+  T / (Vt ln 4), about 14. With 4/4 um: tt 1.108-1.166 V (sigma 19.6 mV), ss_cold
+  1.113-1.171 V (20.1 mV), ff_hot 1.136-1.189 V (17.1 mV) (`sim threshold C -j 1`).
+- monitor_iq (`sim monitor_iq C`, 70 C, worst of codes 1000 and 1111): 24.3 nA ss_cold,
+  31.8 nA tt, 47.7 nA ff_hot; shunt 0.003 / 0.04 / 0.21 nA.
+- **Code step (for the trim script).** Stand-in loop at ss 27 C (scratch deck, TRIM3 driven
+  through 10 kohm with a 20 ns edge at 450 us, after 450 us at code 0000): VOUT goes from
+  0.985 V to within 20 mV of its new value (1.085 V) in about 1 us, then drifts back with
+  the string's RC: within 2 mV of its final value 85 us after the step. The step changes
+  VOUT by 0.1 V, which shifts the string current a little (drain voltage of its PMOS
+  source) and the string answers with its film RC.
+- limiter_step (`sim limiter_step tt`, VIN 0.64 V, an intermediate netlist: before the
+  output-stage, start-up clamp and amplifier-pair changes): ring 46.4 mV pp over 140-160 us,
+  mean VOUT 1.061 V (the trip still rising from the soft start).
 - **Open:** the settling from cold (about 300 us at tt 27 C) is longer than the whole-IP
   benches' windows (function_window 130-150 us, the trim check 90-120 us); the string's RC
   goes as R squared, and 8 Ib into half the resistance would cost about 15 nA more at ff 70 C.
