@@ -179,6 +179,9 @@ plain decks at the stated corner (schematic), VOUT forced unless said.
   the string's RC: within 2 mV of its final value 85 us after the step. The step changes
   VOUT by 0.1 V, which shifts the string current a little (drain voltage of its PMOS
   source) and the string answers with its film RC.
+- Shunt off below the trip: VOUT forced 50 mV under the stand-in's regulated level (block
+  runs, 400 us settle): shunt 5.6 pA, DET 22 nV at tt 27 C (1.044 V); 0.22 nA, DET 0.6 uV at
+  ff 70 C (1.089 V).
 - limiter_step (`sim limiter_step tt`, VIN 0.64 V, an intermediate netlist: before the
   output-stage, start-up clamp and amplifier-pair changes): ring 46.4 mV pp over 140-160 us,
   mean VOUT 1.061 V (the trip still rising from the soft start).
