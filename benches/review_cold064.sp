@@ -15,17 +15,14 @@ Iload  vout 0 0.2u
 run
 let iin = (v(vsrc) - v(vinp)) / 1k
 meas tran m_vout_peak max v(vout) from=0 to=150u
-meas tran m_t_peak when v(vout)=m_vout_peak
 meas tran m_iin_peak max iin from=0 to=150u
 meas tran m_iin_settled avg iin from=130u to=150u
 meas tran m_vout_settled avg v(vout) from=130u to=150u
 let vout_peak_v = m_vout_peak
-let t_peak_us = m_t_peak * 1e6
 let iin_peak_ua = m_iin_peak * 1e6
 let iin_settled_ua = m_iin_settled * 1e6
 let vout_settled_v = m_vout_settled
 echo "vout_peak_v = $&vout_peak_v"
-echo "t_peak_us = $&t_peak_us"
 echo "iin_peak_ua = $&iin_peak_ua"
 echo "iin_settled_ua = $&iin_settled_ua"
 echo "vout_settled_v = $&vout_settled_v"

@@ -185,11 +185,13 @@ plain decks at the stated corner (schematic), VOUT forced unless said.
 - limiter_step (`sim limiter_step tt`, VIN 0.64 V, an intermediate netlist: before the
   output-stage, start-up clamp and amplifier-pair changes): ring 46.4 mV pp over 140-160 us,
   mean VOUT 1.061 V (the trip still rising from the soft start).
-- **review_cold064 (review D9) did not finish here.** At tt (VIN 0.64 V, RANGE to GND, an
-  intermediate netlist before the start-up clamp) the 200 us deck ran past signoff's
-  40-minute limit; the 150 us deck at ff_hot had run 40 minutes at the time of writing.
-  The whole-IP runs with this monitor are much slower than the 160 us limiter_step (19
-  minutes at tt); why is not found yet (a suspect: the long rhigh devices' internal nodes).
+- **review_cold064 (review D9).** ff_hot, VIN 0.64 V, RANGE to GND, 150 us (netlist before the
+  amplifier-pair enlargement): VOUT peak 1.138 V at the end of the run (no overshoot: the
+  trip still rising with the soft start), mean 1.130 V over 130-150 us; VIN-pin current
+  peak 204 uA (2.7 us), mean 162 uA over 130-150 us. The deck's peak-time measure failed at
+  the run's end and was removed. At tt (an earlier netlist, 200 us deck) the run passed
+  signoff's 40-minute limit; not rerun. Whole-IP runs with this monitor are slow (the ff_hot
+  run took about 44 minutes); why is not found yet.
 - **Open:** the settling from cold (about 300 us at tt 27 C) is longer than the whole-IP
   benches' windows (function_window 130-150 us, the trim check 90-120 us); the string's RC
   goes as R squared, and 8 Ib into half the resistance would cost about 15 nA more at ff 70 C.
