@@ -21,8 +21,8 @@
 *      RB can be as low as 0.26 V (series at the bottom of the window), so the RB side is wide;
 *      both pull-downs are stacked pairs to cut their off-state leakage (the latch's only
 *      static current). Node A = not lifted RANGE.
-*   3. VOUT-good detector: VOUT less one PNP Vbe against a PTAT voltage from a small
-*      resistor-set bias loop, tripping near 0.75 V (no leakage reference).
+*   3. VOUT-good detector: a current comparison between a sensing stack's current (mirrored)
+*      and a gate-grounded NMOS reference, as in vp_monitor, tripping near 0.75 V.
 *   4. Delay cells: an inverter with a long series PMOS (SER side) or long series NMOS (PAR side)
 *      charging / discharging a cap_cmim; the starved devices work at Vgs = VOUT in strong
 *      inversion, so the dead time spreads about 2x over corners, not with the leakage.
@@ -76,40 +76,22 @@ XLNB2 lnb RB GND GND sg13_lv_nmos w=6u l=1u ng=2
 XWA A GND cparasitic c=2f   ; latch nodes, about 20 um of metal
 XWB B GND cparasitic c=2f
 
-* ---- 3. VOUT-good detector: OG rises as VOUT passes about 0.75 V ----
-* Trip condition: VOUT = Vbe(QG) + Vr + n Vt ln 8, every term set by a kit device ratio or a
-* resistor-defined current, none by a leakage (review D3):
-* - bias: a weak-inversion beta multiplier (NMOS 1 : 4, bodies on GND) holds Vr (about
-*   50 mV, PTAT) across rhigh RG and sets Ig = Vr / RG, about 2 nA at tt 27 C;
-* - WG = VOUT - Vbe(QG): kit PNP, emitter on VOUT, base on WG, collector on the substrate,
-*   base current sunk by a copy of Ig;
-* - a PMOS pair, 16 : 1, compares WG with Vr: WG must pass Vr by n Vt ln 16 (about 100 mV).
-* Trip (design values): 0.6 + 0.05 + 0.1 = 0.75 V at tt 27 C; Vbe's -2 mV/K moves it
-* to about 0.78 V at 0 C and 0.67 V at 70 C.
-XGB1 GG GG GND GND sg13_lv_nmos w=1u l=2u         ; loop NMOS unit, diode (weak inversion at 2 nA)
-XGB2 GP GG GR GND sg13_lv_nmos w=1u l=2u m=4      ; loop NMOS four units: Vr across RG
-XGR GR GND GND rhigh w=0.5u l=7.35m               ; RG 20 Mohm (14.7k squares of rhigh)
-XGB3 GP GP VOUT VOUT sg13_lv_pmos w=1u l=2u       ; PMOS mirror, diode side
-XGB4 GG GP VOUT VOUT sg13_lv_pmos w=1u l=2u       ; PMOS mirror into the unit NMOS
-XGSC VOUT GSU cap_cmim w=4.5u l=4.5u              ; start-up: 30 fF kick on any rise of VOUT
-XGS1 GP GSU GND GND sg13_lv_nmos w=0.15u l=0.13u  ; pulls the mirror gate down while GSU is up
-XGS2 GSU GG GND GND sg13_lv_nmos w=0.3u l=0.5u    ; the running loop (GG about 0.15 V) clears GSU
-XQG GND WG VOUT pnpMPA a=2p p=6u                  ; WG = VOUT - Vbe
-XGCW VOUT WG cap_cmim w=4u l=4u                   ; 24 fF: WG follows VOUT smoothly (without it the ss 0 C ramp stopped on
-*                                                   "timestep too small" at this PNP as VOUT passed the trip)
-XGW WG GG WGS GND sg13_lv_nmos w=1u l=2u         ; base sink about Ig/2: two units in series
-XGW2 WGS GG GND GND sg13_lv_nmos w=1u l=2u
-XGT GT GP GT2 VOUT sg13_lv_pmos w=1u l=2u        ; comparator tail about Ig/2: two units in series
-XGT2 GT2 GP VOUT VOUT sg13_lv_pmos w=1u l=2u
-XGPA GD1 WG GT GT sg13_lv_pmos w=1u l=2u m=16     ; input on WG, sixteen units (diode side)
-XGPB ZG GR GT GT sg13_lv_pmos w=1u l=2u           ; input on Vr, one unit (output side): ZG rises as WG passes
-XGNA GD1 GD1 GND GND sg13_lv_nmos w=0.3u l=4u     ; mirror diode
-XGNB ZG GD1 GND GND sg13_lv_nmos w=0.3u l=4u      ; mirror output
-XGYP Y GP VOUT VOUT sg13_lv_pmos w=1u l=2u        ; Y = not ZG: pull-up is a copy of Ig, since ZG's high level is
-XGYN Y ZG GND GND sg13_lv_nmos w=0.3u l=0.5u      ; only GT (about 0.3 V): an inverter PMOS there drew 33 nA (tt 27 C)
+* ---- 3. VOUT-good detector: Y = not GOOD, GD = GOOD, GB = not GOOD (restored) ----
+* Current comparison, as in vp_monitor: a sensing stack (two diode PMOS and a diode NMOS)
+* from VOUT to GND, a 1:1 PMOS mirror of its top device into ZG, and a gate-grounded NMOS
+* reference sink at ZG. ZG swings up as the stack current passes the reference; DC sweeps
+* of this stack put the trip near 0.71-0.75 V at tt and ff (0 C). Same-kit sub-threshold
+* currents on both sides, so the trip does not follow the absolute leakage. No static draw
+* but the stack and mirror currents (tens of pA at tt below 0.7 V, nA at ff 70 C).
+XG1 g1 g1 VOUT VOUT sg13_lv_pmos w=0.5u l=1u     ; stack PMOS 1
+XG2 g2 g2 g1 g1 sg13_lv_pmos w=0.5u l=1u         ; stack PMOS 2 (own n-well, body on source)
+XG3 g2 g2 GND GND sg13_lv_nmos w=1u l=1u         ; stack NMOS diode at the foot
+XGC VOUT g1 cap_cmim w=3u l=3u                   ; 13.5 fF: the mirror gate follows VOUT on ramps (pA stack at ss 0 C)
+XGM ZG g1 VOUT VOUT sg13_lv_pmos w=0.5u l=1u     ; 1:1 mirror of XG1
+XGR ZG GND GND GND sg13_lv_nmos w=1u l=1u        ; reference sink, gate-grounded
+XGYP Y ZG VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u   ; Y = not ZG
+XGYN Y ZG GND GND sg13_lv_nmos w=0.3u l=0.5u
 XWZG ZG GND cparasitic c=1f
-XWGP GP GND cparasitic c=1f
-XWWG WG GND cparasitic c=2f
 * restoring inverters; NMOS at L 0.13 um and PMOS 0.3/0.5 um so that the on PMOS beats the
 * off NMOS leakage down to VOUT of about 0.1 V at ff 70 C (an L 0.5 um NMOS did not)
 XP3 GD Y VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u
@@ -141,8 +123,8 @@ XWSER SER_H GND cparasitic c=5f   ; output run to the pin, about 50 um
 * ---- PAR side: PARB = NAND(REQ, dSER); PAR_H = not PARB ----
 XPP1 PARB REQ VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u
 XPP2 PARB DSER VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u
-XPN1 PARB REQ pn1 GND sg13_lv_nmos w=0.3u l=0.13u
-XPN2 pn1 DSER GND GND sg13_lv_nmos w=0.3u l=0.13u
+XPN1 PARB REQ pn1 GND sg13_lv_nmos w=0.6u l=0.13u
+XPN2 pn1 DSER GND GND sg13_lv_nmos w=0.6u l=0.13u
 XPDP PAR_H PARB VOUT VOUT sg13_lv_pmos w=2u l=0.5u
 XPDN PAR_H PARB GND GND sg13_lv_nmos w=1u l=0.13u
 XWPARB PARB GND cparasitic c=2f
