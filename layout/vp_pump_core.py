@@ -1,0 +1,281 @@
+# vp_pump_core layout: the kit's PCells (library SG13_dev) placed and wired by hand rules.
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vp_pump_core.py
+#   [-rd top=vp_stage -rd out=build/gds/vp_stage.gds]   (one stage alone, labelled, for LVS)
+# Wiring scheme of every row block: devices side by side in one row (Activ bottoms at y = 0);
+# each terminal goes up to a Metal3 drop (Via1 + Via2 on a pad) that runs down to its net's
+# Metal2 track in the channel under the row (one track per net, Via2 where they meet).
+# Pump capacitors sit above the row: top plate (TopMetal1) down to a Metal4 column that
+# lands on the pumped node's track, bottom plate (Metal5) on the clock.
+import pya
+
+TOP = globals().get("top", "vp_pump_core")
+OUT = globals().get("out", "build/gds/%s.gds" % TOP)
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+L = lambda n, d=0: ly.layer(n, d)
+ACT, POLY, CONT, M1, V1, M2, V2, M3, V3, M4, V4, M5, TV1, TM1 = (
+    L(1), L(5), L(6), L(8), L(19), L(10), L(29), L(30), L(49), L(50), L(66), L(67), L(125), L(126))
+NW = L(31)
+TXT = {M1: (L(8, 2), L(8, 25)), M2: (L(10, 2), L(10, 25)), M3: (L(30, 2), L(30, 25)),
+       M5: (L(67, 2), L(67, 25)), TM1: (L(126, 2), L(126, 25))}
+
+
+def g(v):
+    return round(v / 0.005) * 0.005       # the kit's 5 nm drawing grid
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = g(x1), g(y1), g(x2), g(y2)
+    cell.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(cell, layer, name, x, y):
+    pin, txt = TXT[layer]
+    cell.shapes(txt).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y))))
+    box(cell, pin, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
+
+
+def pcell(name, **p):
+    return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in p.items()})
+
+
+def up12(cell, x, y, horiz=True):
+    """Via1 + Via2 stack at (x, y) with a Metal2 pad (0.144 um2 at least) and a Metal3 cap."""
+    box(cell, V1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, V2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    if horiz:
+        box(cell, M2, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+    else:
+        box(cell, M2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    box(cell, M3, x - 0.13, y - 0.15, x + 0.13, y + 0.15)
+
+
+_dev_cache = {}
+
+
+def mos(kind, w, l, ng):
+    """A MOS wrapper: PCell, source/drain bars, gate strap and contact, body tap, terminal
+    pads. Returns (cell, terminals {D,S,G,B: (x, y)}, x extent). Sources are the even
+    stripes (bar below the device), drains the odd ones (bar above)."""
+    key = (kind, w, l, ng)
+    if key in _dev_cache:
+        return _dev_cache[key]
+    c = ly.create_cell("%s_w%g_l%g_ng%d" % (kind, w, l, ng))
+    dev = pcell("nmos" if kind == "n" else "pmos", w="%gu" % w, l="%gu" % l, ng=ng)
+    c.insert(pya.DCellInstArray(dev.cell_index(), pya.DTrans()))
+    wf, pitch = w / ng, l + 0.38
+    wa = ng * pitch + 0.3
+    xs = [0.15 + i * pitch for i in range(ng + 1)]
+    ytop, ybot = wf + 0.5, -0.8
+    for i, x in enumerate(xs):
+        if i % 2:
+            box(c, M1, x - 0.08, wf, x + 0.08, ytop)
+        else:
+            box(c, M1, x - 0.08, ybot, x + 0.08, 0)
+    sx, dx = xs[0::2], xs[1::2]
+    box(c, M1, sx[0] - 0.16, ybot - 0.3, sx[-1] + 0.16, ybot)
+    box(c, M1, dx[0] - 0.16, ytop, dx[-1] + 0.16, ytop + 0.3)
+    # gate strap under the row of fingers, contact at the left end
+    box(c, POLY, -0.7, -0.52, 0.34 + (ng - 1) * pitch + l, -0.18)
+    box(c, CONT, -0.6, -0.43, -0.44, -0.27)
+    box(c, M1, -1.35, -0.5, -0.39, -0.2)
+    t = {"S": (sx[0], ybot - 0.15), "D": (dx[0], ytop + 0.15), "G": (-1.1, -0.35)}
+    for k, (x, y) in t.items():
+        up12(c, x, y)
+    # body tap at the right
+    if kind == "n":
+        tx = wa + 0.6
+        tap = pcell("ptap1", w="0.78u", l="0.78u")
+        c.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(tx, 0))))
+        t["B"] = (tx + 0.39, 0.39)
+        right = tx + 0.81
+    else:
+        tx = wa + 0.8
+        ty = max(0.0, wf / 2 - 0.5)
+        tap = pcell("ntap1", w="1u", l="1u")
+        c.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(tx, ty))))
+        box(c, NW, -0.31, -0.31, tx + 1.24, max(wf + 0.31, ty + 1.24))
+        t["B"] = (tx + 0.5, ty + 0.5)
+        right = tx + 1.24
+    up12(c, *t["B"], horiz=False)
+    r = (c, t, (-1.4, right), ytop + 0.3)
+    _dev_cache[key] = r
+    return r
+
+
+class Row:
+    """A row block: devices placed left to right, a channel of Metal2 tracks below."""
+
+    def __init__(self, name, nets, pitch=0.7):
+        self.cell = ly.create_cell(name)
+        self.x = 0.0
+        self.drops = []           # (net, x, ytop)
+        self.nets = nets
+        self.pitch = pitch
+        self.ytop = 0.0
+
+    def gap(self, g):
+        self.x += g
+
+    def add(self, kind, w, l, ng, d, g, s, b, mirror=False):
+        c, t, (xl, xr), ytop = mos(kind, w, l, ng)
+        if mirror:
+            tr = pya.DTrans(pya.DTrans.M90, pya.DVector(self.x + xr, 0))
+        else:
+            tr = pya.DTrans(pya.DVector(self.x - xl, 0))
+        self.cell.insert(pya.DCellInstArray(c.cell_index(), tr))
+        for k, net in (("D", d), ("G", g), ("S", s), ("B", b)):
+            p = tr * pya.DPoint(*t[k])
+            self.drops.append((net, p.x, p.y))
+        self.x += xr - xl
+        self.ytop = max(self.ytop, ytop)
+        return tr
+
+    def channel(self, y0, x1, x2):
+        """Tracks from y0 downward, one per net, spanning x1..x2; returns {net: y}."""
+        self.ty = {}
+        for i, n in enumerate(self.nets):
+            y = y0 - i * self.pitch
+            self.ty[n] = y
+            box(self.cell, M2, x1, y - 0.15, x2, y + 0.15)
+        for net, x, y in self.drops:
+            yt = self.ty[net]
+            box(self.cell, M3, x - 0.13, yt - 0.15, x + 0.13, y + 0.15)
+            box(self.cell, V2, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+        return self.ty
+
+
+def isolbox(cell, x1, y1, x2, y2):
+    """The kit's isolated p-well (nBuLay under an n-well ring) with inner area about
+    x1..x2, y1..y2; Recog.diode removed (a well, not a diode). Returns a point on the
+    ring's Metal1 (bottom side) for its contact."""
+    w, h = x2 - x1 + 2.1, y2 - y1 + 2.1
+    ib = pcell("isolbox", w="%gu" % h, l="%gu" % w, diode_layer="nil", cont_ring="O")
+    sub = ly.create_cell("iso_%g_%g" % (w, h))
+    sub.insert(pya.DCellInstArray(ib.cell_index(), pya.DTrans()))
+    sub.flatten(True)
+    sub.shapes(L(99, 31)).clear()
+    cell.insert(pya.DCellInstArray(sub.cell_index(), pya.DTrans(pya.DVector(x1, y1))))
+    xr, yr = x1 + (w - 2.1) / 2, y1 - 0.565
+    box(cell, M1, xr - 0.25, yr - 0.14, xr + 0.25, yr + 0.14)
+    return (xr, yr)
+
+
+STAGE_NETS = ["INA", "INB", "XA", "XB", "OA", "OB", "LA", "LB", "UA", "UB", "VA", "VB",
+              "GA", "GB", "NYA", "NYB", "GND", "BX"]
+GAP = 1.2          # between devices: n-wells of different nets stay 1.8 um apart
+CS, CGAP = 57.7, 3.2   # pump capacitor side, gap between bottom plates' MIM edges
+
+
+class Pair:
+    """Place devices of branch B from the axis x = 0 outward and their branch-A twins as
+    the mirror image (M90), so the two branches match."""
+
+    def __init__(self, row):
+        self.r, self.x = row, 0.0
+
+    def add(self, kind, w, l, ng, netsA, netsB):
+        c, t, (xl, xr), ytop = mos(kind, w, l, ng)
+        trB = pya.DTrans(pya.DVector(self.x - xl, 0))
+        trA = pya.DTrans(pya.DTrans.M90, pya.DVector(-(self.x - xl), 0))
+        for tr, nets in ((trA, netsA), (trB, netsB)):
+            self.r.cell.insert(pya.DCellInstArray(c.cell_index(), tr))
+            for k, net in zip("DGSB", nets):
+                p = tr * pya.DPoint(*t[k])
+                self.r.drops.append((net, p.x, p.y))
+        self.r.ytop = max(self.r.ytop, ytop)
+        self.x += xr - xl
+        return self.x
+
+
+def stage(name, wsn, ngs, lsn=1.0, iso=False, labels=False):
+    """vp_stage (wp 12u/0.13u ng 4, wx 2u/0.5u, wy 4u/0.13u, cs 57.7u, cm 2 as the
+    netlist's defaults): branch A left of the axis x = 0, branch B its mirror image."""
+    r = Row(name, STAGE_NETS)
+    p = Pair(r)
+    bx = "BX" if iso else "GND"
+    # gate-control NMOS pair at the axis (in one isolated p-well on BX for S2 and S4)
+    p.x = 0.6
+    p.add("n", 2, 0.5, 1, ("GA", "XA", "LA", bx), ("GB", "XB", "LB", bx))
+    if iso:
+        x2 = p.x + 1.2
+        ring = isolbox(r.cell, -x2, -2.45, x2, 4.15)
+        r.drops.append(("BX", ring[0], ring[1]))
+        up12(r.cell, ring[0], ring[1])
+        p.x = x2 + 1.05
+    # PMOS gate-control pull-up and cascode (n-well on the upper tap)
+    p.x += GAP
+    p.add("p", 4, 0.13, 1, ("GA", "XA", "NYA", "UA"), ("GB", "XB", "NYB", "UB"))
+    p.x += GAP
+    p.add("p", 4, 0.13, 1, ("NYA", "VA", "UA", "UA"), ("NYB", "VB", "UB", "UB"))
+    # transfer PMOS (n-well on the stage output)
+    p.x += GAP
+    p.add("p", 12, 0.13, 4, ("OA", "GA", "XA", "OA"), ("OB", "GB", "XB", "OB"))
+    # secondary NMOS (body on the substrate)
+    p.x += GAP
+    p.add("n", wsn, lsn, ngs, ("INA", "XB", "XA", "GND"), ("INB", "XA", "XB", "GND"))
+    xdev = p.x + 0.8
+    # columns beyond the devices: the pumped node's capacitor column, then one Metal3
+    # column for each port that leaves the stage
+    xcol = xdev + 0.5
+    xport = xcol + 1.2
+    ports = [("XA", "XB"), ("INA", "INB"), ("OA", "OB"), ("LA", "LB"), ("UA", "UB"),
+             ("VA", "VB"), ("GND", "GND")] + ([("BX", "BX")] if iso else [])
+    xhalf = max(xport + 0.8 * len(ports) + 0.5, 2 * CGAP / 2 + CS + 1.0)
+    ty = r.channel(-4.5, -xhalf, xhalf)
+    r.port_x = {}
+    for i, (na, nb) in enumerate(ports):
+        r.port_x[na] = -(xport + 0.8 * i)
+        r.port_x[nb] = xport + 0.8 * i
+    r.xhalf = xhalf
+    # pump capacitors: two per branch in a column above the row
+    cap = pcell("cmim", w="%gu" % CS, l="%gu" % CS)
+    yc = 16.0
+    for sgn, xn, ck in ((-1, "XA", "CKA"), (1, "XB", "CKB")):
+        x0 = CGAP / 2 if sgn > 0 else -CGAP / 2 - CS
+        for j in range(2):
+            y0 = yc + j * (CS + CGAP)
+            r.cell.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(x0, y0))))
+        # bottom plates joined (Metal5), top plates joined (TopMetal1) across the gap
+        box(r.cell, M5, x0 + 5, yc + CS, x0 + CS - 5, yc + CS + CGAP)
+        box(r.cell, TM1, x0 + 5, yc + CS - 1, x0 + CS - 5, yc + CS + CGAP + 1)
+        # top plate down to the via stack and the Metal4 column to the node's track
+        xc = sgn * xcol
+        xs = xc if sgn > 0 else xc
+        xm = x0 + CS / 2
+        box(r.cell, TM1, xm - 1.0, yc - 1.0 - 2.0, xm + 1.0, yc + 1.0)
+        ys = yc - 3.0
+        box(r.cell, TV1, xm - 0.21, ys - 0.21, xm + 0.21, ys + 0.21)
+        box(r.cell, M5, xm - 0.5, ys - 0.5, xm + 0.5, ys + 0.5)
+        box(r.cell, V4, xm - 0.095, ys - 0.095, xm + 0.095, ys + 0.095)
+        box(r.cell, M4, min(xm, xc) - 0.15, ys - 0.15, max(xm, xc) + 0.15, ys + 0.15)
+        box(r.cell, M4, xc - 0.15, ty[xn] - 0.15, xc + 0.15, ys + 0.15)
+        box(r.cell, V3, xc - 0.095, ty[xn] - 0.095, xc + 0.095, ty[xn] + 0.095)
+        box(r.cell, M3, xc - 0.15, ty[xn] - 0.25, xc + 0.15, ty[xn] + 0.25)
+        box(r.cell, V2, xc - 0.095, ty[xn] - 0.095, xc + 0.095, ty[xn] + 0.095)
+        r.ck = getattr(r, "ck", {})
+        r.ck[ck] = (x0, yc)
+        if labels:
+            label(r.cell, M5, ck, x0 + CS / 2, yc + CS + CGAP / 2)
+    if labels:
+        for n in ["INA", "INB", "XA", "XB", "OA", "OB", "LA", "LB", "UA", "UB", "VA", "VB",
+                  "GND", "BX"]:
+            label(r.cell, M2, n, r.port_x.get(n, xhalf - 0.5), ty[n])
+    return r
+
+
+def write(cell):
+    import os
+    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+    cell.write(OUT) if False else None
+    opt = pya.SaveLayoutOptions()
+    opt.select_cell(cell.cell_index())
+    ly.write(OUT, opt)
+    print("written", OUT, cell.name, cell.dbbox())
+
+
+if TOP == "vp_stage":
+    s = stage("vp_stage", 40, 8, iso=True, labels=True)
+    write(s.cell)
