@@ -57,31 +57,39 @@ _dev_cache = {}
 
 def mos(kind, w, l, ng):
     """A MOS wrapper: PCell, source/drain bars, gate strap and contact, body tap, terminal
-    pads. Returns (cell, terminals {D,S,G,B: (x, y)}, x extent). Sources are the even
-    stripes (bar below the device), drains the odd ones (bar above)."""
+    pads. Returns (cell, terminals {D,S,G,B: (x, y)}, x extent, top). Sources are the
+    even Metal1 stripes (bar below the device), drains the odd ones (bar above); the
+    stripes and the poly ends are read from the PCell as drawn."""
     key = (kind, w, l, ng)
     if key in _dev_cache:
         return _dev_cache[key]
     c = ly.create_cell("%s_w%g_l%g_ng%d" % (kind, w, l, ng))
     dev = pcell("nmos" if kind == "n" else "pmos", w="%gu" % w, l="%gu" % l, ng=ng)
     c.insert(pya.DCellInstArray(dev.cell_index(), pya.DTrans()))
-    wf, pitch = w / ng, l + 0.38
-    wa = ng * pitch + 0.3
-    xs = [0.15 + i * pitch for i in range(ng + 1)]
-    ytop, ybot = wf + 0.5, -0.8
-    for i, x in enumerate(xs):
+    stripes = sorted({(round(sh.dbox.left, 3), round(sh.dbox.bottom, 3), round(sh.dbox.top, 3))
+                      for sh in dev.shapes(M1).each()})
+    polys = [sh.dbox for sh in dev.shapes(POLY).each()]
+    yp = min(b.bottom for b in polys)
+    xpr = max(b.right for b in polys)
+    wa = dev.dbbox_per_layer(ACT).right
+    act_top = dev.dbbox_per_layer(ACT).top
+    xs = [s0 + 0.08 for s0, _, _ in stripes]
+    s_top = max(t for _, _, t in stripes)
+    s_bot = min(b for _, b, _ in stripes)
+    ytop, ybot = s_top + 0.5, yp - 0.62
+    for i, (x, (_, y0, y1)) in enumerate(zip(xs, stripes)):
         if i % 2:
-            box(c, M1, x - 0.08, wf, x + 0.08, ytop)
+            box(c, M1, x - 0.08, y1, x + 0.08, ytop)
         else:
-            box(c, M1, x - 0.08, ybot, x + 0.08, 0)
+            box(c, M1, x - 0.08, ybot, x + 0.08, y0)
     sx, dx = xs[0::2], xs[1::2]
     box(c, M1, sx[0] - 0.16, ybot - 0.3, sx[-1] + 0.16, ybot)
     box(c, M1, dx[0] - 0.16, ytop, dx[-1] + 0.16, ytop + 0.3)
     # gate strap under the row of fingers, contact at the left end
-    box(c, POLY, -0.7, -0.52, 0.34 + (ng - 1) * pitch + l, -0.18)
-    box(c, CONT, -0.6, -0.43, -0.44, -0.27)
-    box(c, M1, -1.35, -0.5, -0.39, -0.2)
-    t = {"S": (sx[0], ybot - 0.15), "D": (dx[0], ytop + 0.15), "G": (-1.1, -0.35)}
+    box(c, POLY, -0.7, yp - 0.34, xpr, yp)
+    box(c, CONT, -0.6, yp - 0.25, -0.44, yp - 0.09)
+    box(c, M1, -1.35, yp - 0.32, -0.39, yp - 0.02)
+    t = {"S": (sx[0], ybot - 0.15), "D": (dx[0], ytop + 0.15), "G": (-1.1, yp - 0.17)}
     for k, (x, y) in t.items():
         up12(c, x, y)
     # body tap at the right
@@ -93,10 +101,10 @@ def mos(kind, w, l, ng):
         right = tx + 0.81
     else:
         tx = wa + 0.8
-        ty = max(0.0, wf / 2 - 0.5)
+        ty = g(max(0.0, act_top / 2 - 0.5))
         tap = pcell("ntap1", w="1u", l="1u")
         c.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(tx, ty))))
-        box(c, NW, -0.31, -0.31, tx + 1.24, max(wf + 0.31, ty + 1.24))
+        box(c, NW, -0.31, -0.31, tx + 1.24, max(act_top + 0.31, ty + 1.24))
         t["B"] = (tx + 0.5, ty + 0.5)
         right = tx + 1.24
     up12(c, *t["B"], horiz=False)
@@ -106,67 +114,145 @@ def mos(kind, w, l, ng):
 
 
 class Row:
-    """A row block: devices placed left to right, a channel of Metal2 tracks below."""
+    """A row block: devices placed left to right (Activ bottoms at y = 0), a channel of
+    Metal2 tracks below (one per net), one column per port at the right end for the
+    wiring above; ext lists what the level above continues down to its own tracks."""
 
     def __init__(self, name, nets, pitch=0.7):
         self.cell = ly.create_cell(name)
         self.x = 0.0
-        self.drops = []           # (net, x, ytop)
-        self.nets = nets
+        self.drops = []           # (net, x, y of the terminal pad)
+        self.nets = list(nets)
         self.pitch = pitch
         self.ytop = 0.0
+        self.ext = []             # (net, x, y, layer) continued by the level above
+        self.cols = []            # x of Metal4 columns
+        self.iso0 = None
 
-    def gap(self, g):
-        self.x += g
-
-    def add(self, kind, w, l, ng, d, g, s, b, mirror=False):
+    def add(self, kind, w, l, ng, d, gn, s, b, mirror=False):
         c, t, (xl, xr), ytop = mos(kind, w, l, ng)
+        self.x += GAP
         if mirror:
-            tr = pya.DTrans(pya.DTrans.M90, pya.DVector(self.x + xr, 0))
+            tr = pya.DTrans(pya.DTrans.M90, pya.DVector(g(self.x + xr), 0))
         else:
-            tr = pya.DTrans(pya.DVector(self.x - xl, 0))
+            tr = pya.DTrans(pya.DVector(g(self.x - xl), 0))
         self.cell.insert(pya.DCellInstArray(c.cell_index(), tr))
-        for k, net in (("D", d), ("G", g), ("S", s), ("B", b)):
+        for k, net in (("D", d), ("G", gn), ("S", s), ("B", b)):
             p = tr * pya.DPoint(*t[k])
             self.drops.append((net, p.x, p.y))
         self.x += xr - xl
         self.ytop = max(self.ytop, ytop)
         return tr
 
-    def channel(self, y0, x1, x2):
-        """Tracks from y0 downward, one per net, spanning x1..x2; returns {net: y}."""
+    def iso_begin(self):
+        self.x += GAP + 1.05 + 1.2
+        self.iso0 = (self.x, len(self.drops))
+
+    def iso_end(self, body):
+        x1 = self.iso0[0] - 1.2 + GAP
+        x2 = self.x + 1.2
+        ytop = max(y for _, _, y in self.drops[self.iso0[1]:]) + 0.15 + 1.2
+        ring = isolbox(self.cell, x1, -2.45, x2, ytop)
+        self.drops.append((body, ring[0], ring[1]))
+        up12(self.cell, ring[0], ring[1])
+        self.x = x2 + 1.05
+        self.ytop = max(self.ytop, ytop + 1.05)
+
+    def free(self, x, taken=(), step=0.8):
+        """Nearest x at or after x clear of every drop, column and port column."""
+        occ = [d[1] for d in self.drops] + self.cols + list(taken)
+        while any(abs(x - o) < 0.75 for o in occ):
+            x += 0.1
+        return g(x)
+
+    def ports(self, names, x=None):
+        """One Metal3 column per port at the right end (or from x); the level above
+        continues each down from the port's track."""
+        x = self.x + 1.5 if x is None else x
+        self.port_x = {}
+        for n in names:
+            x = self.free(x)
+            self.port_x[n] = x
+            self.cols.append(x)
+            x += 0.8
+        self.x = max(self.x, x)
+        return x
+
+    def channel(self, x1, x2, y0=-4.5):
         self.ty = {}
         for i, n in enumerate(self.nets):
             y = y0 - i * self.pitch
             self.ty[n] = y
             box(self.cell, M2, x1, y - 0.15, x2, y + 0.15)
+        self.ybot = y0 - len(self.nets) * self.pitch
         for net, x, y in self.drops:
             yt = self.ty[net]
             box(self.cell, M3, x - 0.13, yt - 0.15, x + 0.13, y + 0.15)
             box(self.cell, V2, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+        for n, x in self.port_x.items():
+            self.ext.append((n, x, self.ty[n], M3))
         return self.ty
+
+    def m4_to_track(self, x, ytop, net):
+        """Metal4 column at x from ytop down to net's track (or, for a net that is not
+        the row's, to the channel's bottom for the level above to continue)."""
+        if net in self.ty:
+            yt = self.ty[net]
+            box(self.cell, M4, x - 0.15, yt - 0.25, x + 0.15, ytop)
+            box(self.cell, V3, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+            box(self.cell, M3, x - 0.15, yt - 0.25, x + 0.15, yt + 0.25)
+            box(self.cell, V2, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+        else:
+            box(self.cell, M4, x - 0.15, self.ybot, x + 0.15, ytop)
+            self.ext.append((net, x, self.ybot, M4))
+
+    def cap(self, x0, yc, side, top, bot, xt=None, xb=None, labels=False):
+        """cap_cmim at (x0, yc): top plate down to a via stack and a Metal4 column at xt to
+        top's track; bottom plate (Metal5) down to a Metal4 column at xb."""
+        c = pcell("cmim", w="%gu" % side, l="%gu" % side)
+        self.cell.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(x0, yc))))
+        xt = self.free(x0 + 3.0 if xt is None else xt)
+        self.cols.append(xt)
+        xb = self.free(xt + 1.8 if xb is None else xb, taken=[xt - 0.8, xt, xt + 0.8])
+        self.cols.append(xb)
+        ys = yc - 3.0
+        box(self.cell, TM1, xt - 1.0, ys - 1.0, xt + 1.0, yc + 1.5)
+        box(self.cell, TV1, xt - 0.21, ys - 0.21, xt + 0.21, ys + 0.21)
+        box(self.cell, M5, xt - 0.5, ys - 0.5, xt + 0.5, ys + 0.5)
+        box(self.cell, V4, xt - 0.095, ys - 0.095, xt + 0.095, ys + 0.095)
+        box(self.cell, M4, xt - 0.15, ys - 0.15, xt + 0.15, ys + 0.15)
+        self.m4_to_track(xt, ys + 0.15, top)
+        yb = yc - 1.6
+        box(self.cell, M5, xb - 0.5, yb - 0.5, xb + 0.5, yc)
+        box(self.cell, V4, xb - 0.095, yb - 0.095, xb + 0.095, yb + 0.095)
+        self.m4_to_track(xb, yb + 0.15, bot)
+        if labels:
+            label(self.cell, M5, bot, x0 + side / 2, yc - 0.3)
+        return xt, xb
 
 
 def isolbox(cell, x1, y1, x2, y2):
-    """The kit's isolated p-well (nBuLay under an n-well ring) with inner area about
+    """The kit's isolated p-well (nBuLay under an n-well ring) with its inner area about
     x1..x2, y1..y2; Recog.diode removed (a well, not a diode). Returns a point on the
     ring's Metal1 (bottom side) for its contact."""
-    w, h = x2 - x1 + 2.1, y2 - y1 + 2.1
+    w, h = g(x2 - x1 + 2.1), g(y2 - y1 + 2.1)
     ib = pcell("isolbox", w="%gu" % h, l="%gu" % w, diode_layer="nil", cont_ring="O")
     sub = ly.create_cell("iso_%g_%g" % (w, h))
     sub.insert(pya.DCellInstArray(ib.cell_index(), pya.DTrans()))
     sub.flatten(True)
     sub.shapes(L(99, 31)).clear()
-    cell.insert(pya.DCellInstArray(sub.cell_index(), pya.DTrans(pya.DVector(x1, y1))))
-    xr, yr = x1 + (w - 2.1) / 2, y1 - 0.565
+    cell.insert(pya.DCellInstArray(sub.cell_index(), pya.DTrans(pya.DVector(g(x1), g(y1)))))
+    xr, yr = g(x1 + (w - 2.1) / 2), g(y1) - 0.565
     box(cell, M1, xr - 0.25, yr - 0.14, xr + 0.25, yr + 0.14)
     return (xr, yr)
 
 
+GAP = 1.2          # between devices: n-wells of different nets stay 1.8 um apart
+CS, CGAP = 57.7, 3.2   # pump capacitor side, gap between capacitors' MIM edges
 STAGE_NETS = ["INA", "INB", "XA", "XB", "OA", "OB", "LA", "LB", "UA", "UB", "VA", "VB",
               "GA", "GB", "NYA", "NYB", "GND", "BX"]
-GAP = 1.2          # between devices: n-wells of different nets stay 1.8 um apart
-CS, CGAP = 57.7, 3.2   # pump capacitor side, gap between bottom plates' MIM edges
+STAGE_PORTS = ["INA", "INB", "XA", "XB", "OA", "OB", "LA", "LB", "UA", "UB", "VA", "VB",
+               "CKA", "CKB", "GND", "BX"]
 
 
 class Pair:
@@ -178,8 +264,8 @@ class Pair:
 
     def add(self, kind, w, l, ng, netsA, netsB):
         c, t, (xl, xr), ytop = mos(kind, w, l, ng)
-        trB = pya.DTrans(pya.DVector(self.x - xl, 0))
-        trA = pya.DTrans(pya.DTrans.M90, pya.DVector(-(self.x - xl), 0))
+        trB = pya.DTrans(pya.DVector(g(self.x - xl), 0))
+        trA = pya.DTrans(pya.DTrans.M90, pya.DVector(-g(self.x - xl), 0))
         for tr, nets in ((trA, netsA), (trB, netsB)):
             self.r.cell.insert(pya.DCellInstArray(c.cell_index(), tr))
             for k, net in zip("DGSB", nets):
@@ -216,60 +302,45 @@ def stage(name, wsn, ngs, lsn=1.0, iso=False, labels=False):
     # secondary NMOS (body on the substrate)
     p.x += GAP
     p.add("n", wsn, lsn, ngs, ("INA", "XB", "XA", "GND"), ("INB", "XA", "XB", "GND"))
-    xdev = p.x + 0.8
-    # columns beyond the devices: the pumped node's capacitor column, then one Metal3
-    # column for each port that leaves the stage
-    xcol = xdev + 0.5
-    xport = xcol + 1.2
-    ports = [("XA", "XB"), ("INA", "INB"), ("OA", "OB"), ("LA", "LB"), ("UA", "UB"),
-             ("VA", "VB"), ("GND", "GND")] + ([("BX", "BX")] if iso else [])
-    xhalf = max(xport + 0.8 * len(ports) + 0.5, 2 * CGAP / 2 + CS + 1.0)
-    ty = r.channel(-4.5, -xhalf, xhalf)
+    # one Metal3 column for each port beyond the devices (A side mirrored), then the
+    # capacitor columns
+    xport = p.x + 1.5
+    pairs = [("INA", "INB"), ("OA", "OB"), ("LA", "LB"), ("UA", "UB"), ("VA", "VB"),
+             ("GND", "GND")] + ([("BX", "BX")] if iso else [])
     r.port_x = {}
-    for i, (na, nb) in enumerate(ports):
+    for i, (na, nb) in enumerate(pairs):
         r.port_x[na] = -(xport + 0.8 * i)
         r.port_x[nb] = xport + 0.8 * i
-    r.xhalf = xhalf
-    # pump capacitors: two per branch in a column above the row
-    cap = pcell("cmim", w="%gu" % CS, l="%gu" % CS)
+        r.cols += [xport + 0.8 * i, -(xport + 0.8 * i)]
+    xcol = xport + 0.8 * len(pairs)
+    xhalf = max(xcol + 2.6, CGAP / 2 + CS + 1.0)
+    r.channel(-xhalf, xhalf)
+    # pump capacitors: two per branch in a column above the row, plates joined
     yc = 16.0
     for sgn, xn, ck in ((-1, "XA", "CKA"), (1, "XB", "CKB")):
         x0 = CGAP / 2 if sgn > 0 else -CGAP / 2 - CS
-        for j in range(2):
-            y0 = yc + j * (CS + CGAP)
-            r.cell.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(x0, y0))))
-        # bottom plates joined (Metal5), top plates joined (TopMetal1) across the gap
+        c = pcell("cmim", w="%gu" % CS, l="%gu" % CS)
+        r.cell.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(x0, yc + CS + CGAP))))
         box(r.cell, M5, x0 + 5, yc + CS, x0 + CS - 5, yc + CS + CGAP)
         box(r.cell, TM1, x0 + 5, yc + CS - 1, x0 + CS - 5, yc + CS + CGAP + 1)
-        # top plate down to the via stack and the Metal4 column to the node's track
-        xc = sgn * xcol
-        xs = xc if sgn > 0 else xc
-        xm = x0 + CS / 2
-        box(r.cell, TM1, xm - 1.0, yc - 1.0 - 2.0, xm + 1.0, yc + 1.0)
-        ys = yc - 3.0
-        box(r.cell, TV1, xm - 0.21, ys - 0.21, xm + 0.21, ys + 0.21)
-        box(r.cell, M5, xm - 0.5, ys - 0.5, xm + 0.5, ys + 0.5)
-        box(r.cell, V4, xm - 0.095, ys - 0.095, xm + 0.095, ys + 0.095)
-        box(r.cell, M4, min(xm, xc) - 0.15, ys - 0.15, max(xm, xc) + 0.15, ys + 0.15)
-        box(r.cell, M4, xc - 0.15, ty[xn] - 0.15, xc + 0.15, ys + 0.15)
-        box(r.cell, V3, xc - 0.095, ty[xn] - 0.095, xc + 0.095, ty[xn] + 0.095)
-        box(r.cell, M3, xc - 0.15, ty[xn] - 0.25, xc + 0.15, ty[xn] + 0.25)
-        box(r.cell, V2, xc - 0.095, ty[xn] - 0.095, xc + 0.095, ty[xn] + 0.095)
-        r.ck = getattr(r, "ck", {})
-        r.ck[ck] = (x0, yc)
-        if labels:
-            label(r.cell, M5, ck, x0 + CS / 2, yc + CS + CGAP / 2)
+        xt, xb = sgn * xcol, sgn * (xcol + 1.8)
+        if sgn < 0:
+            r.cap(x0, yc, CS, xn, ck, xt=xt, xb=xb, labels=labels)
+        else:
+            r.cap(x0, yc, CS, xn, ck, xt=xt, xb=xb, labels=labels)
+    r.xhalf = xhalf
     if labels:
-        for n in ["INA", "INB", "XA", "XB", "OA", "OB", "LA", "LB", "UA", "UB", "VA", "VB",
-                  "GND", "BX"]:
-            label(r.cell, M2, n, r.port_x.get(n, xhalf - 0.5), ty[n])
+        for n in STAGE_NETS:
+            if n in r.port_x:
+                label(r.cell, M2, n, r.port_x[n], r.ty[n])
+            elif n in ("XA", "XB"):
+                label(r.cell, M2, n, (xhalf - 0.5) * (1 if n == "XB" else -1), r.ty[n])
     return r
 
 
 def write(cell):
     import os
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-    cell.write(OUT) if False else None
     opt = pya.SaveLayoutOptions()
     opt.select_cell(cell.cell_index())
     ly.write(OUT, opt)
