@@ -169,7 +169,7 @@ class Row:
         """One Metal3 column per port at the right end (or from x); the level above
         continues each down from the port's track."""
         x = self.x + 1.5 if x is None else x
-        self.port_x = {}
+        self.port_x, self.port_x0 = {}, x
         for n in names:
             x = self.free(x)
             self.port_x[n] = x
@@ -304,16 +304,16 @@ def stage(name, wsn, ngs, lsn=1.0, iso=False, labels=False):
     p.add("n", wsn, lsn, ngs, ("INA", "XB", "XA", "GND"), ("INB", "XA", "XB", "GND"))
     # one Metal3 column for each port beyond the devices (A side mirrored), then the
     # capacitor columns
-    xport = p.x + 1.5
-    pairs = [("INA", "INB"), ("OA", "OB"), ("LA", "LB"), ("UA", "UB"), ("VA", "VB"),
+    xcol = p.x + 1.5
+    xport = xcol + 2.6
+    pairs = [("XA", "XB"), ("INA", "INB"), ("OA", "OB"), ("LA", "LB"), ("UA", "UB"), ("VA", "VB"),
              ("GND", "GND")] + ([("BX", "BX")] if iso else [])
     r.port_x = {}
     for i, (na, nb) in enumerate(pairs):
         r.port_x[na] = -(xport + 0.8 * i)
         r.port_x[nb] = xport + 0.8 * i
         r.cols += [xport + 0.8 * i, -(xport + 0.8 * i)]
-    xcol = xport + 0.8 * len(pairs)
-    xhalf = max(xcol + 2.6, CGAP / 2 + CS + 1.0)
+    xhalf = max(xport + 0.8 * len(pairs) + 0.5, CGAP / 2 + CS + 1.0)
     r.channel(-xhalf, xhalf)
     # pump capacitors: two per branch in a column above the row, plates joined
     yc = 16.0
@@ -347,6 +347,128 @@ def write(cell):
     print("written", OUT, cell.name, cell.dbbox())
 
 
+RS_PORTS = ["S2OA", "S2OB", "S3IA", "S3IB", "X2A", "X2B", "X3A", "X3B", "AUXA", "AUXB",
+            "L3A", "L3B", "TA", "TB", "P1", "P2", "VIN", "VOUT", "GND", "SER_H", "PAR_H"]
+RS_INNER = ["GSAA", "GSAB", "NSAA", "NSAB", "RCA", "RCB", "MCA", "MCB", "GSCA", "GSCB",
+            "AUXR", "GSP", "GSS", "GMX"]
+
+
+def rangesw():
+    """vp_rangesw: every device of the netlist, A and B twins side by side (B mirrored)."""
+    r = Row("vp_rangesw", RS_PORTS + RS_INNER)
+    P, N = "p", "n"
+    pairs = [  # (kind, w, l, ng, (D G S B) of A, of B)
+        (P, 20, 0.13, 4, ("S3IA", "GSAA", "S2OA", "S2OA"), ("S3IB", "GSAB", "S2OB", "S2OB")),
+        (P, 1, 0.13, 1, ("NSAA", "SER_H", "RCA", "RCA"), ("NSAB", "SER_H", "RCB", "RCB")),
+        (N, 1, 0.13, 1, ("NSAA", "SER_H", "GND", "GND"), ("NSAB", "SER_H", "GND", "GND")),
+        (P, 1, 0.13, 1, ("GSAA", "NSAA", "RCA", "RCA"), ("GSAB", "NSAB", "RCB", "RCB")),
+        (N, 4, 0.5, 1, ("GSAA", "VIN", "SER_H", "GND"), ("GSAB", "VIN", "SER_H", "GND")),
+        (N, 10, 0.3, 2, ("S3IA", "PAR_H", "VIN", "GND"), ("S3IB", "PAR_H", "VIN", "GND")),
+        (P, 4, 0.13, 1, ("VOUT", "GSCA", "MCA", "RCA"), ("VOUT", "GSCB", "MCB", "RCB")),
+        (P, 1, 0.13, 1, ("RCA", "S2OA", "VOUT", "RCA"), ("RCB", "S2OB", "VOUT", "RCB")),
+        (P, 1, 0.13, 1, ("RCA", "VOUT", "S2OA", "RCA"), ("RCB", "VOUT", "S2OB", "RCB")),
+        (P, 1, 0.13, 1, ("GSCA", "PAR_H", "RCA", "RCA"), ("GSCB", "PAR_H", "RCB", "RCB")),
+        (N, 1, 0.13, 1, ("GSCA", "PAR_H", "GND", "GND"), ("GSCB", "PAR_H", "GND", "GND")),
+        (P, 1, 0.13, 1, ("AUXR", "AUXB", "AUXA", "AUXR"), ("AUXR", "AUXA", "AUXB", "AUXR")),
+        (P, 1, 0.13, 1, ("AUXR", "X3B", "X3A", "AUXR"), ("AUXR", "X3A", "X3B", "AUXR")),
+        (P, 2, 0.13, 1, ("TA", "GSS", "X3A", "TA"), ("TB", "GSS", "X3B", "TB")),
+        (P, 1, 0.5, 1, ("TA", "GSP", "AUXA", "AUXR"), ("TB", "GSP", "AUXB", "AUXR")),
+        (P, 2, 0.13, 1, ("L3A", "GSAA", "X2A", "X2A"), ("L3B", "GSAB", "X2B", "X2B")),
+        (N, 2, 0.13, 1, ("L3A", "PAR_H", "P2", "GND"), ("L3B", "PAR_H", "P1", "GND")),
+    ]
+    for kind, w, l, ng, na, nb in pairs:
+        r.add(kind, w, l, ng, *na)
+        r.add(kind, w, l, ng, *nb, mirror=True)
+    # GSP / GSS drivers
+    r.add(P, 0.15, 5, 1, "GSP", "VOUT", "AUXR", "AUXR")
+    r.add(P, 0.15, 2, 1, "GSP", "GSS", "AUXR", "AUXR")
+    r.add(N, 2, 0.5, 1, "GSP", "VOUT", "GMX", "GND")
+    r.add(N, 2, 0.5, 1, "GMX", "PAR_H", "VIN", "GND")
+    r.add(P, 1, 0.13, 1, "GSS", "GSP", "AUXR", "AUXR")
+    # MNc pair and the GSS pull-down NMOS in one isolated p-well on VIN
+    r.iso_begin()
+    r.add(N, 80, 1, 16, "S2OA", "AUXB", "MCA", "VIN")
+    r.add(N, 1, 0.5, 1, "GSS", "GSP", "VIN", "VIN")
+    r.add(N, 80, 1, 16, "S2OB", "AUXA", "MCB", "VIN", mirror=True)
+    r.iso_end("VIN")
+    r.ports(RS_PORTS)
+    r.channel(-1.0, r.x + 14.0)
+    # AUXR hold capacitor (top plate AUXR, bottom plate VOUT) above the row's right end
+    r.cap(r.port_x0 - 13.0, 12.0, 11.5, "AUXR", "VOUT")
+    return r
+
+
+AUX_NETS = ["O4A", "O4B", "AUXA", "AUXB", "VOUT", "VIN", "GND"]
+
+
+def aux():
+    """Output NMOS MNo and the aux stage (NMOS and 3 pF per branch), all four NMOS in one
+    isolated p-well on VIN; A left, B mirrored to the right."""
+    r = Row("vp_aux", AUX_NETS)
+    r.iso_begin()
+    r.add("n", 80, 1, 16, "O4A", "AUXB", "VOUT", "VIN")
+    r.add("n", 8, 0.5, 2, "VOUT", "AUXB", "AUXA", "VIN")
+    r.add("n", 8, 0.5, 2, "VOUT", "AUXA", "AUXB", "VIN", mirror=True)
+    r.add("n", 80, 1, 16, "O4B", "AUXA", "VOUT", "VIN", mirror=True)
+    r.iso_end("VIN")
+    r.ports(AUX_NETS)
+    xc = 46.5
+    r.channel(-1.0, max(r.x, 2 * xc) + 2.0)
+    r.cap(0.6, 14.0, 44.7, "AUXA", "P1", xt=3.0)
+    r.cap(0.6 + xc, 14.0, 44.7, "AUXB", "P2", xt=3.0 + xc)
+    return r
+
+
+def core():
+    top = ly.create_cell("vp_pump_core")
+    blocks = []
+    sizes = [("S1", 30, 6, False), ("S2", 40, 8, True), ("S3", 60, 12, False), ("S4", 80, 16, True)]
+    maps = {
+        "S1": "VIN VIN X1A X1B O1A O1B P2 P1 X2A X2B X2B X2A P1 P2 GND GND",
+        "S2": "O1A O1B X2A X2B S2OA S2OB X1A X1B TA TB TB TA P2 P1 GND VIN",
+        "S3": "S3IA S3IB X3A X3B O3A O3B L3A L3B X4A X4B X4B X4A P1 P2 GND GND",
+        "S4": "O3A O3B X4A X4B O4A O4B X3A X3B AUXA AUXB AUXB AUXA P2 P1 GND VIN"}
+    x = 0.0
+    for nm, wsn, ngs, iso in sizes:
+        r = stage("vp_stage_" + nm.lower(), wsn, ngs, iso=iso)
+        m = dict(zip(STAGE_PORTS, maps[nm].split()))
+        x += r.xhalf
+        blocks.append((r, m, x))
+        x += r.xhalf + 3.0
+    for r in (aux(), rangesw()):
+        x += 3.0
+        blocks.append((r, {n: n for n in r.nets}, x))
+        x += r.cell.dbbox().right + 3.0
+    nets = []
+    for r, m, _ in blocks:
+        for n, _, _, _ in r.ext:
+            if m.get(n, n) not in nets:
+                nets.append(m.get(n, n))
+    y0 = min(r.ybot for r, _, _ in blocks) - 2.0
+    ty = {}
+    x1, x2 = -1.0, x
+    for i, n in enumerate(nets):
+        ty[n] = y0 - i * 0.7
+        box(top, M2, x1, ty[n] - 0.15, x2, ty[n] + 0.15)
+    for r, m, xo in blocks:
+        top.insert(pya.DCellInstArray(r.cell.cell_index(), pya.DTrans(pya.DVector(g(xo), 0))))
+        for n, xe, ye, layer in r.ext:
+            xa, yt = g(xo + xe), ty[m.get(n, n)]
+            if layer == M3:
+                box(top, M3, xa - 0.13, yt - 0.15, xa + 0.13, ye + 0.15)
+                box(top, V2, xa - 0.095, ye - 0.095, xa + 0.095, ye + 0.095)
+            else:
+                box(top, M4, xa - 0.15, yt - 0.25, xa + 0.15, ye)
+                box(top, V3, xa - 0.095, yt - 0.095, xa + 0.095, yt + 0.095)
+                box(top, M3, xa - 0.15, yt - 0.25, xa + 0.15, yt + 0.25)
+            box(top, V2, xa - 0.095, yt - 0.095, xa + 0.095, yt + 0.095)
+    for n in ["VIN", "VOUT", "GND", "P1", "P2", "SER_H", "PAR_H"]:
+        label(top, M2, n, x1 + 0.5, ty[n])
+    return top
+
+
+if TOP == "vp_pump_core":
+    write(core())
 if TOP == "vp_stage":
     s = stage("vp_stage", 40, 8, iso=True, labels=True)
     write(s.cell)
