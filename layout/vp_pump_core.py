@@ -131,7 +131,8 @@ class Row:
 
     def add(self, kind, w, l, ng, d, gn, s, b, mirror=False):
         c, t, (xl, xr), ytop = mos(kind, w, l, ng)
-        self.x += GAP
+        # a mirrored PMOS faces its twin's n-well tie: nBuLay 1.5 um apart (NBL.b)
+        self.x += GAP + (1.0 if mirror and kind == "p" else 0.0)
         if mirror:
             tr = pya.DTrans(pya.DTrans.M90, pya.DVector(g(self.x + xr), 0))
         else:
@@ -152,7 +153,7 @@ class Row:
         x1 = self.iso0[0] - 1.2 + GAP
         x2 = self.x + 1.2
         ytop = max(y for _, _, y in self.drops[self.iso0[1]:]) + 0.15 + 1.2
-        ring = isolbox(self.cell, x1, -2.45, x2, ytop)
+        ring = isolbox(self.cell, x1, -2.45, x2, ytop, xr=self.free(x1 + 0.5))
         self.drops.append((body, ring[0], ring[1]))
         up12(self.cell, ring[0], ring[1])
         self.x = x2 + 1.05
@@ -231,7 +232,7 @@ class Row:
         return xt, xb
 
 
-def isolbox(cell, x1, y1, x2, y2):
+def isolbox(cell, x1, y1, x2, y2, xr=None):
     """The kit's isolated p-well (nBuLay under an n-well ring) with its inner area about
     x1..x2, y1..y2; Recog.diode removed (a well, not a diode). Returns a point on the
     ring's Metal1 (bottom side) for its contact."""
@@ -242,7 +243,7 @@ def isolbox(cell, x1, y1, x2, y2):
     sub.flatten(True)
     sub.shapes(L(99, 31)).clear()
     cell.insert(pya.DCellInstArray(sub.cell_index(), pya.DTrans(pya.DVector(g(x1), g(y1)))))
-    xr, yr = g(x1 + (w - 2.1) / 2), g(y1) - 0.565
+    xr, yr = g(x1 + (w - 2.1) / 2) if xr is None else xr, g(y1) - 0.565
     box(cell, M1, xr - 0.25, yr - 0.14, xr + 0.25, yr + 0.14)
     return (xr, yr)
 
