@@ -3,6 +3,7 @@
 #               ranges (bench function_modes), with its plot in docs/plots/
 #   make test   the product code's tests, then the whole sign-off run on 8 workers
 #   make pending  print the open items (signoff/pending)
+#   make layout the pump core's GDS (build/gds/, not committed) and its picture in docs/plots/
 SHELL := /bin/bash
 CONFIG := signoff/velvet_pump.toml
 JOBS ?= 8
@@ -15,6 +16,11 @@ all: test
 sim:
 	signoff sim $(CONFIG) function_modes --corner tt
 	$(PYTHON) tools/plot_modes.py build/signoff/velvet_pump.sim.function_modes/spec/function_modes/tt/modes.dat docs/plots/function_modes_tt.png
+
+.PHONY: layout
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd png=docs/plots/vp_pump_core.png -r layout/vp_pump_core.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,11 +1,13 @@
 # vp_pump_core layout: the kit's PCells (library SG13_dev) placed and wired by hand rules.
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vp_pump_core.py
+#   [-rd png=docs/plots/vp_pump_core.png]                (a picture of it)
 #   [-rd top=vp_stage -rd out=build/gds/vp_stage.gds]   (one stage alone, labelled, for LVS)
 # Wiring scheme of every row block: devices side by side in one row (Activ bottoms at y = 0);
 # each terminal goes up to a Metal3 drop (Via1 + Via2 on a pad) that runs down to its net's
 # Metal2 track in the channel under the row (one track per net, Via2 where they meet).
 # Pump capacitors sit above the row: top plate (TopMetal1) down to a Metal4 column that
 # lands on the pumped node's track, bottom plate (Metal5) on the clock.
+import os
 import pya
 
 TOP = globals().get("top", "vp_pump_core")
@@ -340,7 +342,6 @@ def stage(name, wsn, ngs, lsn=1.0, iso=False, labels=False):
 
 
 def write(cell):
-    import os
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
     opt = pya.SaveLayoutOptions()
     opt.select_cell(cell.cell_index())
@@ -468,8 +469,23 @@ def core():
     return top
 
 
+def picture(png, width=1400):
+    """A PNG of the written GDS with the kit's layer colours (for docs/plots)."""
+    lv = pya.LayoutView()
+    lv.load_layout(OUT, False)
+    lv.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
+                                     "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    lv.max_hier()
+    lv.zoom_fit()
+    bb = lv.active_cellview().cell.dbbox()
+    lv.save_image(png, width, int(width * bb.height() / bb.width()) + 20)
+    print("written", png)
+
+
 if TOP == "vp_pump_core":
     write(core())
+    if globals().get("png"):
+        picture(png)
 if TOP == "vp_stage":
     s = stage("vp_stage", 40, 8, iso=True, labels=True)
     write(s.cell)
