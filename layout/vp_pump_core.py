@@ -182,19 +182,27 @@ class Row:
         return x
 
     def channel(self, x1, x2, y0=-4.5):
-        self.ty = {}
+        """Track positions (y0 downward, in the order of self.nets); each track is drawn
+        by tracks() only over the span its connections use (less coupling)."""
+        self.ty, self.use = {}, {n: [] for n in self.nets}
         for i, n in enumerate(self.nets):
-            y = y0 - i * self.pitch
-            self.ty[n] = y
-            box(self.cell, M2, x1, y - 0.15, x2, y + 0.15)
+            self.ty[n] = y0 - i * self.pitch
         self.ybot = y0 - len(self.nets) * self.pitch
         for net, x, y in self.drops:
             yt = self.ty[net]
             box(self.cell, M3, x - 0.13, yt - 0.15, x + 0.13, y + 0.15)
             box(self.cell, V2, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+            self.use[net].append(x)
         for n, x in self.port_x.items():
             self.ext.append((n, x, self.ty[n], M3))
+            self.use[n].append(x)
         return self.ty
+
+    def tracks(self):
+        for n, xs in self.use.items():
+            if xs:
+                box(self.cell, M2, min(xs) - 0.3, self.ty[n] - 0.15, max(xs) + 0.3,
+                    self.ty[n] + 0.15)
 
     def m4_to_track(self, x, ytop, net):
         """Metal4 column at x from ytop down to net's track (or, for a net that is not
@@ -205,6 +213,7 @@ class Row:
             box(self.cell, V3, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
             box(self.cell, M3, x - 0.15, yt - 0.25, x + 0.15, yt + 0.25)
             box(self.cell, V2, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+            self.use[net].append(x)
         else:
             box(self.cell, M4, x - 0.15, self.ybot, x + 0.15, ytop)
             self.ext.append((net, x, self.ybot, M4))
@@ -252,8 +261,10 @@ def isolbox(cell, x1, y1, x2, y2, xr=None):
 
 GAP = 1.2          # between devices: n-wells of different nets stay 1.8 um apart
 CS, CGAP = 57.7, 3.2   # pump capacitor side, gap between capacitors' MIM edges
-STAGE_NETS = ["INA", "INB", "XA", "XB", "OA", "OB", "LA", "LB", "UA", "UB", "VA", "VB",
-              "GA", "GB", "NYA", "NYB", "GND", "BX"]
+# tracks grouped by phase (nets that swing with XA, the steady ones, those with XB), so that
+# no two tracks in antiphase lie side by side
+STAGE_NETS = ["XA", "VA", "LB", "UB", "GB", "NYB", "INA", "OA", "GND", "BX", "INB", "OB",
+              "NYA", "GA", "UA", "LA", "VB", "XB"]
 STAGE_PORTS = ["INA", "INB", "XA", "XB", "OA", "OB", "LA", "LB", "UA", "UB", "VA", "VB",
                "CKA", "CKB", "GND", "BX"]
 
@@ -332,12 +343,11 @@ def stage(name, wsn, ngs, lsn=1.0, iso=False, labels=False):
         else:
             r.cap(x0, yc, CS, xn, ck, xt=xt, xb=xb, labels=labels)
     r.xhalf = xhalf
+    r.tracks()
     if labels:
         for n in STAGE_NETS:
             if n in r.port_x:
                 label(r.cell, M2, n, r.port_x[n], r.ty[n])
-            elif n in ("XA", "XB"):
-                label(r.cell, M2, n, (xhalf - 0.5) * (1 if n == "XB" else -1), r.ty[n])
     return r
 
 
@@ -351,13 +361,15 @@ def write(cell):
 
 RS_PORTS = ["S2OA", "S2OB", "S3IA", "S3IB", "X2A", "X2B", "X3A", "X3B", "AUXA", "AUXB",
             "L3A", "L3B", "TA", "TB", "P1", "P2", "VIN", "VOUT", "GND", "SER_H", "PAR_H"]
-RS_INNER = ["GSAA", "GSAB", "NSAA", "NSAB", "RCA", "RCB", "MCA", "MCB", "GSCA", "GSCB",
-            "AUXR", "GSP", "GSS", "GMX"]
+RS_TRACKS = ["P1", "X3A", "AUXA", "X2B", "TA", "L3B", "S2OA", "S3IA", "GSAA", "NSAA", "RCA",
+             "MCA", "GSCA", "VIN", "VOUT", "GND", "SER_H", "PAR_H", "AUXR", "GSP", "GSS",
+             "GMX", "GSCB", "MCB", "RCB", "NSAB", "GSAB", "S3IB", "S2OB", "L3A", "TB", "X2A",
+             "AUXB", "X3B", "P2"]
 
 
 def rangesw():
     """vp_rangesw: every device of the netlist, A and B twins side by side (B mirrored)."""
-    r = Row("vp_rangesw", RS_PORTS + RS_INNER)
+    r = Row("vp_rangesw", RS_TRACKS)
     P, N = "p", "n"
     pairs = [  # (kind, w, l, ng, (D G S B) of A, of B)
         (P, 20, 0.13, 4, ("S3IA", "GSAA", "S2OA", "S2OA"), ("S3IB", "GSAB", "S2OB", "S2OB")),
@@ -397,10 +409,11 @@ def rangesw():
     r.channel(-1.0, r.x + 14.0)
     # AUXR hold capacitor (top plate AUXR, bottom plate VOUT) above the row's right end
     r.cap(r.port_x0 - 13.0, 12.0, 11.5, "AUXR", "VOUT")
+    r.tracks()
     return r
 
 
-AUX_NETS = ["O4A", "O4B", "AUXA", "AUXB", "VOUT", "VIN", "GND"]
+AUX_NETS = ["AUXA", "O4A", "VOUT", "VIN", "GND", "O4B", "AUXB"]
 
 
 def aux():
@@ -418,7 +431,15 @@ def aux():
     r.channel(-1.0, max(r.x, 2 * xc) + 2.0)
     r.cap(0.6, 14.0, 44.7, "AUXA", "P1", xt=3.0)
     r.cap(0.6 + xc, 14.0, 44.7, "AUXB", "P2", xt=3.0 + xc)
+    r.tracks()
     return r
+
+
+# the core's tracks, 1 um apart, grouped by phase as the stage's: P1's nodes, the steady
+# nets, P2's nodes
+CORE_TRACKS = ["P1", "X1A", "X3A", "AUXA", "X2B", "X4B", "TA", "L3B", "VIN", "O1A", "S2OA",
+               "S3IA", "O3A", "O4A", "GND", "VOUT", "SER_H", "PAR_H", "O4B", "O3B", "S3IB",
+               "S2OB", "O1B", "L3A", "TB", "X4A", "X2A", "AUXB", "X1B", "X3B", "P2"]
 
 
 def core():
@@ -441,17 +462,15 @@ def core():
         x += 3.0
         blocks.append((r, {n: n for n in r.nets}, x))
         x += r.cell.dbbox().right + 3.0
-    nets = []
-    for r, m, _ in blocks:
-        for n, _, _, _ in r.ext:
-            if m.get(n, n) not in nets:
-                nets.append(m.get(n, n))
+    nets = CORE_TRACKS
     y0 = min(r.ybot for r, _, _ in blocks) - 2.0
-    ty = {}
-    x1, x2 = -1.0, x
-    for i, n in enumerate(nets):
-        ty[n] = y0 - i * 0.7
-        box(top, M2, x1, ty[n] - 0.15, x2, ty[n] + 0.15)
+    ty = {n: y0 - i * 1.0 for i, n in enumerate(nets)}
+    use = {n: [] for n in nets}
+    for r, m, xo in blocks:
+        for n, xe, _, _ in r.ext:
+            use[m.get(n, n)].append(g(xo + xe))
+    for n, xs in use.items():
+        box(top, M2, min(xs) - 0.3, ty[n] - 0.15, max(xs) + 0.3, ty[n] + 0.15)
     for r, m, xo in blocks:
         top.insert(pya.DCellInstArray(r.cell.cell_index(), pya.DTrans(pya.DVector(g(xo), 0))))
         for n, xe, ye, layer in r.ext:
@@ -465,7 +484,7 @@ def core():
                 box(top, M3, xa - 0.15, yt - 0.25, xa + 0.15, yt + 0.25)
             box(top, V2, xa - 0.095, yt - 0.095, xa + 0.095, yt + 0.095)
     for n in ["VIN", "VOUT", "GND", "P1", "P2", "SER_H", "PAR_H"]:
-        label(top, M2, n, x1 + 0.5, ty[n])
+        label(top, M2, n, min(use[n]), ty[n])
     return top
 
 
