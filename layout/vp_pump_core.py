@@ -451,35 +451,42 @@ def core():
         "S2": "O1A O1B X2A X2B S2OA S2OB X1A X1B TA TB TB TA P2 P1 GND VIN",
         "S3": "S3IA S3IB X3A X3B O3A O3B L3A L3B X4A X4B X4B X4A P1 P2 GND GND",
         "S4": "O3A O3B X4A X4B O4A O4B X3A X3B AUXA AUXB AUXB AUXA P2 P1 GND VIN"}
+    # the four stages in a row above the core's tracks
     x = 0.0
     for nm, wsn, ngs, iso in sizes:
         r = stage("vp_stage_" + nm.lower(), wsn, ngs, iso=iso)
         m = dict(zip(STAGE_PORTS, maps[nm].split()))
         x += r.xhalf
-        blocks.append((r, m, x))
+        blocks.append((r, m, pya.DTrans(pya.DVector(g(x), 0))))
         x += r.xhalf + 3.0
-    for r in (aux(), rangesw()):
-        x += 3.0
-        blocks.append((r, {n: n for n in r.nets}, x))
-        x += r.cell.dbbox().right + 3.0
     nets = CORE_TRACKS
     y0 = min(r.ybot for r, _, _ in blocks) - 2.0
     ty = {n: y0 - i * 1.0 for i, n in enumerate(nets)}
+    ylow = y0 - len(nets) * 1.0 - 1.0
+    # range switches under S1-S3 and the aux stage under S4, upside down (M0), so that
+    # their tracks face the core's
+    rs, ax = rangesw(), aux()
+    blocks.append((rs, {}, pya.DTrans(pya.DTrans.M0, pya.DVector(g(40.0), g(ylow + rs.ybot)))))
+    xa0 = 40.0 + rs.cell.dbbox().right + 4.0
+    blocks.append((ax, {}, pya.DTrans(pya.DTrans.M0, pya.DVector(g(xa0), g(ylow + ax.ybot)))))
     use = {n: [] for n in nets}
-    for r, m, xo in blocks:
-        for n, xe, _, _ in r.ext:
-            use[m.get(n, n)].append(g(xo + xe))
+    for r, m, tr in blocks:
+        for n, xe, ye, _ in r.ext:
+            use[m.get(n, n)].append(g((tr * pya.DPoint(xe, ye)).x))
     for n, xs in use.items():
         box(top, M2, min(xs) - 0.3, ty[n] - 0.15, max(xs) + 0.3, ty[n] + 0.15)
-    for r, m, xo in blocks:
-        top.insert(pya.DCellInstArray(r.cell.cell_index(), pya.DTrans(pya.DVector(g(xo), 0))))
+    for r, m, tr in blocks:
+        top.insert(pya.DCellInstArray(r.cell.cell_index(), tr))
         for n, xe, ye, layer in r.ext:
-            xa, yt = g(xo + xe), ty[m.get(n, n)]
+            pt = tr * pya.DPoint(xe, ye)
+            xa, ye, yt = g(pt.x), g(pt.y), ty[m.get(n, n)]
+            lo, hi = min(ye, yt), max(ye, yt)
             if layer == M3:
-                box(top, M3, xa - 0.13, yt - 0.15, xa + 0.13, ye + 0.15)
+                box(top, M3, xa - 0.13, lo - 0.15, xa + 0.13, hi + 0.15)
                 box(top, V2, xa - 0.095, ye - 0.095, xa + 0.095, ye + 0.095)
             else:
-                box(top, M4, xa - 0.15, yt - 0.25, xa + 0.15, ye)
+                box(top, M4, xa - 0.15, yt - 0.25 if yt < ye else ye,
+                    xa + 0.15, yt + 0.25 if yt > ye else ye)
                 box(top, V3, xa - 0.095, yt - 0.095, xa + 0.095, yt + 0.095)
                 box(top, M3, xa - 0.15, yt - 0.25, xa + 0.15, yt + 0.25)
             box(top, V2, xa - 0.095, yt - 0.095, xa + 0.095, yt + 0.095)
