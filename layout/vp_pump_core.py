@@ -7,6 +7,12 @@
 # Metal2 track in the channel under the row (one track per net, Via2 where they meet).
 # Pump capacitors sit above the row: top plate (TopMetal1) down to a Metal4 column that
 # lands on the pumped node's track, bottom plate (Metal5) on the clock.
+# The core: S1-S4 in a row (one cell per size set, branches A and B mirror images about the
+# stage's axis), the core's Metal2 tracks under them (one per net, grouped by phase: P1's
+# nodes, the steady nets, P2's nodes), and under those, upside down so that their tracks
+# face the core's, the range switches (under S1-S3) and the aux stage with MNo (under S4).
+# Every row's port reaches the core's track by a Metal3 column (clocks: Metal4 from the
+# bottom plates). Ports are labelled on Metal2 in the top cell.
 import os
 import pya
 
@@ -495,7 +501,7 @@ def core():
     return top
 
 
-def picture(png, width=1400):
+def picture(png, width=1000):
     """A PNG of the written GDS with the kit's layer colours (for docs/plots)."""
     lv = pya.LayoutView()
     lv.load_layout(OUT, False)

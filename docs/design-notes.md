@@ -165,6 +165,58 @@ VOUT held at 1.00 V; variants were scratch copies of the netlists run with the s
   swing the phases (review D2), so the core's ss_cold figure above is not yet seen in the
   whole IP.
 
+## Pump core layout (layout/vp_pump_core.py)
+
+`make layout` draws the core with the kit's PCells (SG13_dev) and writes
+build/gds/vp_pump_core.gds and docs/plots/vp_pump_core.png. Four stage cells (one per size
+set; branches A and B mirror images about the stage's axis; S2 and S4's gate-control pair in
+one isolbox on BX), each with its four 57.7 um cap_cmim above its devices; the stages in a
+row over the core's Metal2 tracks; under those, upside down, the range switches (under
+S1-S3, MNc pair and the GSS pull-down in one isolbox on VIN, the 11.5 um AUXR capacitor) and
+the aux stage (MNo pair and the aux NMOS in one isolbox on VIN, two 44.7 um capacitors,
+under S4). One ptap1 beside every NMOS, one 1 um ntap1 in every PMOS n-well (well on the
+schematic's body net). Area 125,873 um2 (494 x 255 um).
+
+Runs (scratch configurations under build/scratch/, not committed): `signoff run --only
+drc,lvs` on the core: DRC zero errors, LVS match (275 devices), with a copy of the three
+netlists stripped of their `cparasitic` lines (see the open item below). The kit's
+`run_drc.py --mp=1 --no_density` on the GDS: no violations; with density on, only the
+global density rules fail (M1.j-M4.j, AFil.g, GFil.g, TM2.c), which a block does not meet
+before chip fill. Row core_parallel_iout on the extracted netlist (`--only lvs,pex,spec`):
+9.76 / 9.81 / 6.43 uA at tt / ss_cold / ff_hot (schematic 10.00 / 9.88 / 6.66 uA); Magic's
+wiring 2.76 pF in all. One stage alone (S2's sizes, isolated pair) through a scratch
+analog configuration of vp_stage: DRC clean, LVS match. Not run on the extracted netlist:
+the series-mode and whole-IP benches; mismatch was not simulated; antenna rules not run.
+
+- **Isolated pair shorted to the substrate** (first stage LVS: XB, GND and BX one net).
+  Cause: the isolbox PCell's `l` is its x extent and `w` its y extent; with them swapped
+  the box lay beside the pair and its ptaps tied the substrate. Fix: l = width.
+- **DRC on the first stage**: Via1 over the ends of the 0.16 um source/drain bars (V1.c1),
+  Metal3 landing pads of 0.08 um2 (M3.d), the ring contact off the 5 nm grid. Fix: bars
+  0.16 um past the end stripes, 0.3 x 0.5 um pads, every coordinate snapped to 5 nm.
+- **Three bottom plates open in the first core LVS** (S4's two columns, the AUXR cap).
+  Cause: the clock's Metal4 column was placed past the port columns, outside the Metal5
+  plate. Fix: capacitor columns first, inside the plate, then the ports.
+- **NBL.b and M3.b in the range switches.** A mirrored PMOS twin puts its ntap1 (which draws
+  nBuLay) 1.2 um from its partner's: 1 um more gap there. The isolbox ring contact at the
+  box centre sat on the GSS NMOS's drop: it now takes the first free x on the ring.
+- **Row core_parallel_iout 4.75 / 4.40 / 3.30 uA on the first extracted core.** Cause: the
+  core's tracks ran the whole 930 um width at 0.7 um pitch in order of first use, so
+  antiphase nodes lay side by side: X2A-X2B 196 fF, AUXA-AUXB 196 fF, P1-P2 171 fF. Fix:
+  each track only over the span of its connections, tracks grouped by phase (P1's nodes,
+  the steady nets, P2's nodes; the stage's the same way), 1 um pitch in the core: 9.70 /
+  9.76 / 6.40 uA. Folding the range switches and the aux stage under the stages then gave
+  9.76 / 9.81 / 6.43 uA and 125,873 um2 instead of 174,760 um2.
+- **Kit facts for the next layout.** nmos/pmos with W/ng = 0.15 um draw a dog-bone Activ
+  and poly ends 0.105 um out, not 0.18 um: the script reads the stripes and poly ends from
+  each PCell. ntap1 draws nBuLay (same-net spacing 1.5 um). signoff's lvs check refuses a
+  drawn cell whose schematic holds `cparasitic` ("ideal elements, which can't be drawn"),
+  while `signoff extract` matches with them left out.
+- **Open: the committed netlists still carry their wire loads** (52 `cparasitic` in the
+  core, its stages and the range switches), so `signoff run signoff/vp_pump_core.toml`
+  with the layout key set fails lvs on them; the layout key stays empty until the
+  netlists drop them.
+
 ## Oscillator and clock driver (vp_osc, vp_clkdrv)
 
 - **Five-stage ring starved at the NMOS side only** swung 0.3-0.63 V at 0.64 V (tt): the
