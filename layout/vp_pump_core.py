@@ -123,8 +123,8 @@ def mos(kind, w, l, ng):
 
 class Row:
     """A row block: devices placed left to right (Activ bottoms at y = 0), a channel of
-    Metal2 tracks below (one per net), one column per port at the right end for the
-    wiring above; ext lists what the level above continues down to its own tracks."""
+    Metal2 tracks below (one per net), one column per port at the right end; ext lists
+    the points that the core continues to its own tracks."""
 
     def __init__(self, name, nets, pitch=0.7):
         self.cell = ly.create_cell(name)
@@ -167,7 +167,7 @@ class Row:
         self.x = x2 + 1.05
         self.ytop = max(self.ytop, ytop + 1.05)
 
-    def free(self, x, taken=(), step=0.8):
+    def free(self, x, taken=()):
         """Nearest x at or after x clear of every drop, column and port column."""
         occ = [d[1] for d in self.drops] + self.cols + list(taken)
         while any(abs(x - o) < 0.75 for o in occ):
@@ -343,11 +343,7 @@ def stage(name, wsn, ngs, lsn=1.0, iso=False, labels=False):
         r.cell.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(x0, yc + CS + CGAP))))
         box(r.cell, M5, x0 + 5, yc + CS, x0 + CS - 5, yc + CS + CGAP)
         box(r.cell, TM1, x0 + 5, yc + CS - 1, x0 + CS - 5, yc + CS + CGAP + 1)
-        xt, xb = sgn * xcol, sgn * (xcol + 1.8)
-        if sgn < 0:
-            r.cap(x0, yc, CS, xn, ck, xt=xt, xb=xb, labels=labels)
-        else:
-            r.cap(x0, yc, CS, xn, ck, xt=xt, xb=xb, labels=labels)
+        r.cap(x0, yc, CS, xn, ck, xt=sgn * xcol, xb=sgn * (xcol + 1.8), labels=labels)
     r.xhalf = xhalf
     r.tracks()
     if labels:
