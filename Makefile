@@ -30,7 +30,7 @@ pytest:
 lock:
 	signoff lock
 
-signoff: lock
+signoff: lock layout
 	signoff run $(CORE_CONFIG) -j 3
 	signoff run $(CONFIG) -j $(JOBS)
 

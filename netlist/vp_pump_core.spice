@@ -77,26 +77,10 @@ XNXA VOUT AUXB AUXA VIN sg13_lv_nmos w=8u l=0.5u ng=2
 XNXB VOUT AUXA AUXB VIN sg13_lv_nmos w=8u l=0.5u ng=2
 XCXA AUXA P1 cap_cmim w=44.7u l=44.7u
 XCXB AUXB P2 cap_cmim w=44.7u l=44.7u
-* aux bottom-plate stray (Metal5 over substrate, scaled from the 10 pF estimate) and the
-* aux-line wiring to S4, S2's tap selects, MNc and the rectifier, about 20 fF; the
-* isolated region of MNo, the aux NMOS and S4's gate-control NMOS (nBuLay and ring on VIN,
-* about 600 um2 at about 0.1 fF/um2 to the substrate), about 60 fF on VIN
-XSISO VIN GND cparasitic c=60f
-XSXA P1 GND cparasitic c=18f
-XSXB P2 GND cparasitic c=18f
-XWXA AUXA GND cparasitic c=20f
-XWXB AUXB GND cparasitic c=20f
-* stage-output nets between a transfer PMOS and the next secondary NMOS, about 10 fF
-XWO1A O1A GND cparasitic c=10f
-XWO1B O1B GND cparasitic c=10f
-XWO2A S2OA GND cparasitic c=10f
-XWO2B S2OB GND cparasitic c=10f
-XWI3A S3IA GND cparasitic c=10f
-XWI3B S3IB GND cparasitic c=10f
-XWO3A O3A GND cparasitic c=10f
-XWO3B O3B GND cparasitic c=10f
-XWO4A O4A GND cparasitic c=10f
-XWO4B O4B GND cparasitic c=10f
+* Wire loads, the bottom-plate stray of every cap_cmim and the isolated regions'
+* capacitance to the substrate are not in this schematic: the core is drawn
+* (layout/vp_pump_core.py) and every bench simulates its extracted netlist, where they
+* are. The schematic is the LVS reference only.
 
 * range switches, chain-1 output, tap selects
 XRS S2OA S2OB S3IA S3IB X2A X2B X3A X3B AUXA AUXB L3A L3B TA TB P1 P2 VIN VOUT GND SER_H

@@ -44,10 +44,6 @@ XSNBP NSAB SER_H RCB RCB sg13_lv_pmos w=1u l=0.13u
 XSNBN NSAB SER_H GND GND sg13_lv_nmos w=1u l=0.13u
 XSGBU GSAB NSAB RCB RCB sg13_lv_pmos w=1u l=0.13u
 XSGBD GSAB VIN SER_H GND sg13_lv_nmos w=4u l=0.5u
-* gate-net wiring to Sa and the S3 select, about 10 fF each (8 fF stopped a whole-IP run
-* at 0.67 us on "timestep too small" at the VIN pin, high_range tt; 10 fF ran to the end)
-XWGSA GSAA GND cparasitic c=10f
-XWGSB GSAB GND cparasitic c=10f
 
 * ---- Sb: VIN -> S3 in, NMOS, gate PAR_H (VOUT level = closed) ----
 * feeds chain S3-S4 (about 3 uA a branch average, 6 uA peak at 0.50 V) at Vgs = VOUT - VIN
@@ -77,11 +73,6 @@ XIPA GSCA PAR_H RCA RCA sg13_lv_pmos w=1u l=0.13u
 XINA GSCA PAR_H GND GND sg13_lv_nmos w=1u l=0.13u
 XIPB GSCB PAR_H RCB RCB sg13_lv_pmos w=1u l=0.13u
 XINB GSCB PAR_H GND GND sg13_lv_nmos w=1u l=0.13u
-* rail and gate wiring, short local nets, about 5 fF each
-XWRA RCA GND cparasitic c=5f
-XWRB RCB GND cparasitic c=5f
-XWMA MCA GND cparasitic c=5f
-XWMB MCB GND cparasitic c=5f
 
 * ---- aux-domain rail AUXR (about VOUT + VIN) rectified off the aux nodes ----
 * cross-coupled PMOS: AUXA passes while AUXB is low and the reverse; only gate leakage
@@ -116,10 +107,6 @@ XGN2 GMX PAR_H VIN GND sg13_lv_nmos w=2u l=0.5u
 XSS1 GSS GSP AUXR AUXR sg13_lv_pmos w=1u l=0.13u
 XSS2 GSS GSP VIN VIN sg13_lv_nmos w=1u l=0.5u
 * XSS2 in an isolated p-well on VIN (its drain GSS is AUXR, up to 1.8 V, in parallel);
-* the isolated regions here (MNc, XSS2, about 400 um2) put about 40 fF on VIN
-XSISR VIN GND cparasitic c=40f
-XWGP GSP GND cparasitic c=3f
-XWGS GSS GND cparasitic c=3f
 
 * ---- tap selects (they pass only the charge of S2's transfer-PMOS gates) ----
 * series select: X3 -> tap line, n-well on the tap line (the aux line in parallel)
@@ -130,9 +117,6 @@ XSUSB TB GSS X3B TB sg13_lv_pmos w=2u l=0.13u
 * and at cold start in series it must stay off (review O3, review_coldstart)
 XSUPA TA GSP AUXA AUXR sg13_lv_pmos w=1u l=0.5u
 XSUPB TB GSP AUXB AUXR sg13_lv_pmos w=1u l=0.5u
-* tap-line wiring from the aux stage to S2, about 15 fF each
-XWTA TA GND cparasitic c=15f
-XWTB TB GND cparasitic c=15f
 * ---- S3 lower-tap selects (they pass only the charge of S3's transfer-PMOS gates) ----
 * series: PMOS X2 -> L3, gate GSAA/GSAB as Sa (Vsg = 2 VIN or more in series; open in
 * parallel, where X2 >= VOUT - VIN sits above L3 = 0 .. VIN and the gate is on the rail
@@ -143,6 +127,4 @@ XL3SB L3B GSAB X2B X2B sg13_lv_pmos w=2u l=0.13u
 * series its gate is 0 and L3 >= 2 VIN, so it is off)
 XL3PA L3A PAR_H P2 GND sg13_lv_nmos w=2u l=0.13u
 XL3PB L3B PAR_H P1 GND sg13_lv_nmos w=2u l=0.13u
-XWLA L3A GND cparasitic c=10f
-XWLB L3B GND cparasitic c=10f
 .ends vp_rangesw

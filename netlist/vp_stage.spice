@@ -59,12 +59,6 @@ XMYA2 GA XA NYA UA sg13_lv_pmos w={wy} l={ly}
 * pump capacitor, top plate on the pumped node, bottom plate (Metal5) on the clock:
 * about 10 pF at 1.5 fF/um2 with cs = 57.7 um, cm = 2
 XCA XA CKA cap_cmim w={cs} l={cs} m={cm}
-* bottom-plate stray: Metal5 over substrate, about 6 aF/um2 over 6660 um2 plus fringe
-XSBA CKA GND cparasitic c={60e-15*cm*cs*cs/6.66e-9}
-* pumped-node wiring: top-metal strap to the switches, about 20 fF
-XWXA XA GND cparasitic c=20f
-* transfer-gate wiring, short local net, about 3 fF
-XWGA GA GND cparasitic c=3f
 
 * ---- branch B (mirror) ----
 XMNB INB XA XB GND sg13_lv_nmos w={wsn} l={lsn} ng={ngs}
@@ -73,7 +67,4 @@ XMXB GB XB LB BX sg13_lv_nmos w={wx} l={lx}
 XMYB1 NYB VB UB UB sg13_lv_pmos w={wy} l={ly}
 XMYB2 GB XB NYB UB sg13_lv_pmos w={wy} l={ly}
 XCB XB CKB cap_cmim w={cs} l={cs} m={cm}
-XSBB CKB GND cparasitic c={60e-15*cm*cs*cs/6.66e-9}
-XWXB XB GND cparasitic c=20f
-XWGB GB GND cparasitic c=3f
 .ends vp_stage
