@@ -212,10 +212,13 @@ the series-mode and whole-IP benches; mismatch was not simulated; antenna rules 
   each PCell. ntap1 draws nBuLay (same-net spacing 1.5 um). signoff's lvs check refuses a
   drawn cell whose schematic holds `cparasitic` ("ideal elements, which can't be drawn"),
   while `signoff extract` matches with them left out.
-- **Open: the committed netlists still carry their wire loads** (52 `cparasitic` in the
-  core, its stages and the range switches), so `signoff run signoff/vp_pump_core.toml`
-  with the layout key set fails lvs on them; the layout key stays empty until the
-  netlists drop them.
+- **The netlists still carried their wire loads** (52 `cparasitic` in the core, its stages
+  and the range switches), so `signoff run signoff/vp_pump_core.toml` with the layout key
+  set failed lvs on them ("the schematic holds ideal elements"). Fix: the drawn core's
+  netlists lose their wire-load and bottom-plate estimates (the extracted netlist has
+  them); both configurations take the layout, velvet_pump.toml with parasitics = "c".
+  `signoff run signoff/vp_pump_core.toml -j 3`: lock, drc, lvs, pex and spec pass
+  (area 125,870 um2).
 
 ## Oscillator and clock driver (vp_osc, vp_clkdrv)
 
@@ -470,6 +473,21 @@ plain decks at the stated corner (schematic), VOUT forced unless said.
   benches' windows (function_window 130-150 us, the trim check 90-120 us); the string's RC
   goes as R squared, and 8 Ib into half the resistance would cost about 15 nA more at ff 70 C.
 
+- **The ratio monitor stopped whole-IP runs at their first microsecond.** With the drawn
+  core (extracted netlist) in the IP, sim high_range tt stopped at 0.67 us on "timestep
+  too small ... trouble with q.xvp.xmon.xq1", the monitor's PNP Q1 at nA and less while the
+  bench's holding source lifts VOUT from 0 to 1.00 V within tens of ns (the same bench
+  with the schematic core had run: 10.7 uA). high_range ss_cold ran but delivered
+  -77.1 uA: VOUT is held at 1.00 V from the start, and the trip, still settling from Vbe
+  toward 1.12 V (about 300 us from cold, see above), lies below it for the whole 60 us
+  run, so the shunt sinks from the holding source, as with the leakage monitor. Both
+  are failures of this monitor in the whole IP: a self-biased loop needs a start-up that
+  settles within the benches' (and a tag's) start-up time, and a PNP core that the
+  simulator can start. The first circuit's leakage-referenced monitor was put back for
+  this landing (review D3 and D4 stay open); the ratio monitor, its benches and its
+  figures above are in the project's history (the merge c5851f6). The block figures above
+  (trip, drift, monitor_iq, mismatch) are of the ratio monitor, not of the monitor in use.
+
 ## Level shifter (vp_levelshift)
 
 - **Range drives floated at cold start.** With VOUT near 0 the VOUT-domain drivers are
@@ -501,6 +519,14 @@ plain decks at the stated corner (schematic), VOUT forced unless said.
 - **Open: idle at ff 70 C** is 54 nA against the 20 nA budget: the NAND's PMOS pair reads
   10 nA each, the detector's PNP 12 nA (beta about 1.9 at ff 70 C), its core 9.5 nA.
   Narrowing the NAND's NMOS stack did not change it; not found yet.
+- **The ratio detector stopped the whole IP at its first time point** (sim high_range tt
+  with all blocks of this round: the operating point failed, and ngspice's transient
+  operating point stopped on "timestep too small ... trouble with q.xvp.xls.xqg", the
+  detector's PNP at zero current). The first circuit's level shifter was put back, so
+  the VOUT-good detector is still the leakage-referenced current comparison (review D3
+  open for it); the ratio detector is in the project's history (the merge c5851f6) for
+  its next attempt, which needs a start-up state that the operating point finds. With
+  the old level shifter the same bench ran (10.7 uA, 18.95 uW, PCE 56.8 %).
 
 ## Whole circuit: open rows and attempts (run S2 unless said otherwise)
 
