@@ -69,8 +69,9 @@ def table(values_csv, run_name):
                 f"| {name}{kind} | {figure} | {entry['where']} | {value:.4g} {entry['unit']} | {limit} {unit} | "
                 f"{'' if room is None else f'{room:+.3g}'} | {entry['netlist']} | {status} |")
     lines.append("")
-    lines.append(f"Made by `tools/results_table.py` from {run_name}. 'schematic' means the transistor")
-    lines.append("schematics with estimated wire loads; no figure here is from an extracted layout or the model yet.")
+    lines.append(f"Made by `tools/results_table.py` from {run_name}. The netlist column is signoff's word")
+    lines.append("for what was simulated: 'schematic' where every block simulated was a schematic, otherwise the")
+    lines.append("drawn blocks' extracted netlists with the other blocks' schematics. No figure here is from the model.")
     return "\n".join(lines)
 
 

@@ -108,21 +108,28 @@ Two commands on a fresh machine, from the repository's root:
   series, then 0.50 V in parallel, then 0.64 V (bench `function_modes`), and its plot
   in `docs/plots/function_modes_tt.png`.
 - `make test`: the tests of the product code (`tools/pce.py`, `tools/trim.py`,
-  `tools/stress.py`), then the whole sign-off run on 8 workers. This is what CI runs
-  (`.ci/run`); run S2 took 53 minutes for its spec rows on 8 cores, and `.ci/run` on a
-  clean clone with an empty HOME (same commit's sources) took 50 minutes and ended SIGNOFF OPEN.
+  `tools/stress.py`), then the pump core's layout (`make layout`) and the whole sign-off
+  run: the drawn core alone (`signoff/vp_pump_core.toml`: DRC, LVS, its row on the
+  extracted netlist) and the IP on 8 workers (`signoff/velvet_pump.toml`, the core
+  extracted). This is what CI runs (`.ci/run`); its time on a clean clone is under
+  Results.
 
-`make review` runs the design review's own benches (`review/review.toml`) at tt; their
-figures are in `docs/review.md`.
+`make layout` draws the pump core (`layout/vp_pump_core.py`, KLayout with the kit's
+PCells) into `build/gds/vp_pump_core.gds` and its picture `docs/plots/vp_pump_core.png`.
+`make review` runs the design review's own benches (`review/review.toml`); their figures
+are in `docs/review.md`. `review/crossings.toml` adds the crossing corners for one-off
+runs outside CI.
 
 ### Tools the project needs
 
 - **signoff**, the project's sign-off command (`signoff help`). `make test` runs
-  `signoff run signoff/velvet_pump.toml`. Its last line is the verdict: only
+  `signoff run signoff/vp_pump_core.toml` and `signoff run signoff/velvet_pump.toml`.
+  Each run's last line is its verdict: only
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN (exit 0) means that everything that failed
   is on the pending list, `signoff/pending`, which CI prints; SIGNOFF FAIL fails CI.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (PSP models as OSDI),
-  Python 3 with pytest (and matplotlib for `make sim`'s plot), GNU make.
+  Python 3 with pytest (and matplotlib for `make sim`'s plot), GNU make, KLayout with
+  the kit's PCells (`make layout`), and Magic and netgen (signoff's LVS and extraction).
 
 ## Repository
 
@@ -131,7 +138,9 @@ figures are in `docs/review.md`.
 | `netlist/` | one hand-written SPICE subcircuit a file: `velvet_pump` (top), `vp_osc`, `vp_clkdrv`, `vp_levelshift`, `vp_pump_core` (with `vp_stage`, `vp_rangesw`), `vp_monitor`, `vp_limiter` |
 | `benches/` | plain ngspice decks, one per bench of the sign-off configuration, and their shared fixtures |
 | `tools/` | product code: `pce.py` (PCE from a transient), `trim.py` (the production trim procedure), `stress.py` (largest terminal-pair voltage of every device), `waveform.py`, `plot_modes.py` |
-| `signoff/` | `velvet_pump.toml` (cells, benches, the project's own rows), `velvet_pump.limits.toml` (equal copy of the locked limits), `pending` (open items) |
+| `layout/` | `vp_pump_core.py`: the KLayout script that draws the pump core |
+| `signoff/` | `velvet_pump.toml` (cells, benches, the project's own rows), `vp_pump_core.toml` (the drawn core alone), the two `*.limits.toml` (equal copies of the locked limits), `pending` (open items) |
+| `review/` | `review.toml` (the design review's benches), `crossings.toml` (corners outside the specification's three) |
 | `tests/` | pytest for the product code; `cases/` holds the inputs the project wrote |
 | `docs/` | `design-notes.md` (each design failure: cause, fix), `review.md` (each review finding: its test or run), `plots/` |
 
@@ -139,4 +148,7 @@ Bench conventions: the outside world is modelled as the specification defines it
 ideal open-circuit source behind exactly 1 kohm on VIN, an ideal 100 pF on VOUT, and the
 stated load as a current sink that stops at 0 V (`benches/load.spice`). Everything inside
 the IP is kit devices: sg13_lv MOS, cap_cmim, rppd, the p+/n-well diode, and `cparasitic`
-wire loads. Static pins are strapped through 10 kohm.
+wire loads (none in the drawn core, whose extracted netlist is simulated). Static pins are
+strapped through 10 kohm. Rows that ask for a settled figure (low_range, limiter_step, the
+trim script) start from a settled state near the rail (`benches/settled.spice`), never
+from a start-up; rows about a start-up start with every node at 0 V.

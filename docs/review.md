@@ -1,17 +1,21 @@
 # Review table
 
 Each finding of the plan's design review (O1-O5, L1-L5, B1-B5, C1-C2, held on the plan
-before any circuit existed) and each case of the second review of the plan (R2-1), with
-the test or run that answers it and its figure. Every figure here is from the transistor
-schematics with estimated wire loads (kit `cparasitic`): nothing is from an extracted
-layout yet (the pump core is not drawn yet) and nothing from the model (not built yet).
+before any circuit existed), the case of the second review of the plan (R2-1) and each
+finding of the review of the first circuit (D1-D10), with the test or run that answers it
+and its figure. Where a figure comes from the drawn core's extracted netlist it says
+"extracted"; every other figure is from the transistor schematics (with estimated wire
+loads where the block is not drawn). Nothing here comes from the model (not built yet).
 
 Runs named here:
-- **run S2**: the whole `signoff run signoff/velvet_pump.toml -j 8` of 2026-12-22 that
-  made the README's results table (`[spice]` with `chgtol=1e-15`).
-- **sim BENCH C**: `signoff sim signoff/velvet_pump.toml BENCH --corner C`, same netlists.
-- **review BENCH**: `signoff sim review/review.toml BENCH --corner tt --at vdd=V`
-  (`make review`); these decks (`benches/review_*.sp`) print device currents by their
+- **run S2**: the whole `signoff run signoff/velvet_pump.toml -j 8` of 2026-12-22 on the
+  first circuit (schematic).
+- **run S3**: `.ci/run` on a clean clone of this landing, 2026-12-23 (the README's results
+  table): the IP with the drawn core extracted, every other block schematic.
+- **sim BENCH C**: `signoff sim signoff/velvet_pump.toml BENCH --corner C`; **core C**:
+  `signoff sim signoff/vp_pump_core.toml core --corner C`.
+- **review BENCH C V**: `signoff sim review/review.toml BENCH --corner C --at vdd=V`
+  (`make review` runs the typical ones); these decks print device currents by their
   schematic names and are not rows.
 - **block run**: a plain ngspice deck of one block at one corner, not committed (its set-up
   is in docs/design-notes.md).
@@ -21,23 +25,33 @@ item whose row fails is in `signoff/pending`.
 
 | finding | test or run | figure | status |
 |---|---|---|---|
-| O1 body effect on the secondary NMOS in S3/S4 | low_range at ss_cold (run S2); per-stage switch drop at ss_cold 0.30 V: not run yet | low_range ss_cold: VOUT 0.05 mV at 200 us; the clock driver does not swing at 0.30 V ss 0 C (clock 0.53 MHz at the oscillator), so the stage drops cannot be told apart yet. Isolated NMOS not tried yet (no one-device extraction run) | open (pending: low_range_vout) |
-| O2 S3's lower taps in parallel mode | review review_parallel (tt, 0.50 V, VOUT held at 1.00 V, average over 50-60 us) | chain 1 (through Sc) 6.81 uA, chain 2 (through MNo) 6.88 uA: 1.0 % apart (limit 20 %); delivered 12.2 uA | answered at tt; other corners not run |
-| O3 tap selects on the aux line turning off | review review_parallel (series tap selects, off in parallel); review review_coldstart (parallel tap selects on the aux line, off in series, tt 0.30 V, first 20 us) | series selects off in parallel: S2 upper tap 0.05 nA, S3 lower tap 0.18 nA, Sa 1.40 nA; parallel selects in series at cold start: 98 nA mean, 362 nA peak (limit 50 nA) | open: the aux-line selects leak 98 nA at cold start |
+| O1 body effect on the secondary NMOS in S3/S4 | review review_core_series ss_cold 0.30 (the core alone, ideal-edge clocks through 2 kohm, 0.5 MHz, 0.5 uA, 200 us from 0.85 V, schematic core) with the per-stage drop; low_range at ss_cold (run S3) | secondary NMOS at L = 1 um, 30/40/60/80 um in S1-S4 (body on GND, sized for it; the isolated NMOS is used for MNo, MNc and the aux NMOS, see D1): VOUT 0.862 V still rising (0.587 V and falling with the first circuit's core), drops 10 / 37 / 92 / 107 / 166 mV for S1-S4 and the output switch (budget 50 mV: S3, S4 and the output miss); at the 0.35 MHz clock floor 0.763 V and falling; whole IP at ss_cold: see D1, D2 | open (pending: low_range_vout) |
+| O2 S3's lower taps in parallel mode | review review_parallel (tt, 0.50 V, VOUT held at 1.00 V, average over 50-60 us) | chain 1 (through Sc) 6.81 uA, chain 2 (through MNo) 6.88 uA: 1.0 % apart (limit 20 %); delivered 12.2 uA (first circuit). These are PSP [ids] probes, which a 0 V source in series showed not to be the terminal current (0.98 against 6.1 uA, design notes): the split is in doubt; the core's parallel current itself: core tt 10.0 uA schematic, 9.81 / 9.76 / 6.43 uA extracted at ss_cold / tt / ff_hot (`signoff run signoff/vp_pump_core.toml`) | open: per-chain currents to be read with series meters; mismatch samples not run (pending: review_O2_chain_mismatch) |
+| O3 tap selects on the aux line turning off | review review_parallel tt 0.50; review review_coldstart tt 0.30 (parallel tap selects on the aux line, off in series, first 20 us) | series selects off in parallel: S2 upper tap 0.05 nA, S3 lower tap 0.18 nA, Sa 1.40 nA (first circuit); parallel selects at cold start, AUXR also rectified off X3 and the selects' wells on AUXR (schematic core of this round): 44.8 nA mean (limit 50 nA), 221 nA peak (98 nA mean, 362 nA peak before) | mean met at tt; peak open (pending: review_O3_aux_select_peak) |
 | O4 range switches at rest in series at cold start | review review_coldstart (tt, 0.30 V, 1-20 us); startup at every corner (run S2) | Sb 0.37 nA mean (6.6 nA peak), Sc 0.07 nA mean (2.0 nA peak); startup t070 75.7 us tt, 21.2 us ff_hot, never at ss_cold | answered at tt; ss_cold start-up open (pending: startup_time) |
 | O5 model against a different circuit | model bench at three corners | not built yet | not yet (pending: model_agreement, model) |
-| L1 monitor current at low codes | monitor_iq at codes 1000 and 1111 (sim monitor_iq ff_hot, 70 C); threshold at 70 C per corner: not run yet | ff_hot 70 C: 15.9 nA at code 1000, 13.0 nA at code 1111 (limit 100 nA); tt and ss_cold at 70 C not run by `signoff run` (the row is refused, see pending); the code 1000 trip lies below 1.00 V at ss_cold: high_range ss_cold (run S2) has the shunt sinking 78 uA from the 1.00 V holding source | open: code 1000 trips below 1.05 V at ss |
+| L1 monitor current at low codes | monitor_iq at codes 1000 and 1111 at every corner, 70 C (run S3); threshold at 70 C per corner: review review_mon_trip | run S3: see the README (the row now runs, D8); sim monitor_iq ss_cold: 471 nA at code 1000 (leakage monitor); the code 1000 trip lies below 1.00 V at ss (high_range ss_cold shunts the holding source); the ratio monitor's trip at 70 C, 1.104-1.152 V over corners, was not kept (D3) | open (pending: monitor_iq, high_range_iout) |
 | L2 detector crossover current | monitor_iq split into monitor and shunt (sim monitor_iq ff_hot) | code 1000: monitor 15.7 nA, shunt 0.21 nA; code 1111: monitor 12.8 nA, shunt 0.21 nA (the monitor is a current comparison: its divider and inverters share one supply pin; they are not split further) | answered at ff_hot 70 C |
-| L3 aux top node over the device rating | project row device_stress: stress bench, VIN 0.64 V, parallel, code 1111, 0.2 uA, every corner (run S2), `tools/stress.py` over every sg13_lv device and terminal pair | largest terminal pair 1.691 V at tt (VOUT 1.180 V), 1.737 V at ff_hot (VOUT 1.266 V), 1.294 V at ss_cold (VOUT 0.750 V), each between gate and body of the output NMOS MNo (xnob), whose gate swings on the aux line; rating 1.5 V | open (pending: device_stress) |
+| L3 aux top node over the device rating | project rows device_stress (0.64 V parallel start-up from cold, code 1111, whole run), device_stress_series (the same with RANGE at series), device_stress_modes (the whole function_modes run), every corner where the row runs (run S3), `tools/stress.py` over every sg13_lv device and terminal pair | see the README's table (run S3); before the extracted core: stress tt 1.429 V, ff_hot 1.508 V (S4's secondary, gate to body; schematic core of this round, sim stress); in the first circuit's transients 1.921 V (level shifter xdsp1/2), 1.717 V on the aux line, 5.76 V in function_modes (level shifter, D6) | open (pending: device_stress, device_stress_series, device_stress_modes) |
 | L4 range change without break-before-make; RANGE before VOUT exists | review review_change (tt, 0.50 V, RANGE 0 -> 1 at 40 us); review review_range1 (tt, 0.30 V, RANGE strapped to VIN from cold); function_modes (run S2) | peak Sa current 90.9 uA during the change against 90.2 uA in series operation before it (no overlap current), VOUT 1.081 V lowest during the change; with RANGE strapped to 1 VOUT reaches 0.70 V at 75.7 us (75.7 us with RANGE at 0); function_modes: VOUT at or above 1.093 V from the 0.50 V step through both range changes, lowest 0.79991 V only at the first ripple trough after VOUT first reaches 0.80 V in series (docs/design-notes.md) | answered at tt |
 | L5 capacitor plan against the parallel mode | per-chain currents of O2 | 6.81 and 6.88 uA | answered at tt |
 | B1 margin on 5 uA at 0.50 V | high_range at every corner with the clock printed (run S2) | tt 12.3 uA at 1.62 MHz; ff_hot 12.7 uA at 2.07 MHz; ss_cold -78.3 uA at 1.02 MHz (the limiter shunts the holding source: L1) | open at ss_cold (pending: high_range_iout, high_range_pce) |
-| B2 clock at 0.26 V ss_cold | function_window prints the clock (run S2) | ss_cold: no clock edge counted in the last 20 us (fclk not measured), VOUT 0.17 mV | open (pending: function_window) |
+| B2 clock at 0.26 V ss_cold | review review_clkdrv ss_cold 0.26 (clock loaded by the driver and core); oscillator block runs (design notes); function_window ss_cold (run S3) | 0.29 MHz at 0.26 V ss_cold (budget 0.35 MHz), 0.50 MHz at 0.30 V ss_cold; attempts in the design notes (series switches at L 0.2-0.5 um reach 0.34-0.44 MHz but stall the ring at 0.64 V in series) | open (pending: function_window) |
 | B3 trimmed window | trim at three temperatures per corner (run S2) | codes chosen at 27 C: tt 0100, ff_hot 0100, ss_cold 1110; worst error tt 31.6 / 40.2 / 60.9 mV at 0 / 27 / 70 C, ff_hot 33.6 / 33.9 / 23.2 mV, ss_cold 369 / 30.1 / 40.6 mV (VOUT 0.750 V at 0 C); spread before trim (search mean at code 1000, 27 C): 1.128 V tt, 1.150 V ff_hot, 0.762 V ss_cold; step about 13.7 mV a code at tt (1.004 V at 0000 to 1.210 V at 1111) | open (pending: trimmed_vout) |
 | B4 trim bench run time | trim script tests (`tests/test_trim.py`: known-answer code pattern, nearest code both ways, window error both ways, failed simulation and missing input fail); trim bench run time | two transients an instance (140 us search, 120 us check); one instance took 17-20 minutes on one thread in run S2 (the search 10-11 minutes), nine instances in parallel | answered |
 | B5 long-L shunt leakage | monitor_iq's shunt share (sim monitor_iq ff_hot, 70 C) | shunt 0.21 nA at both codes (limit 30 nA) | answered at ff_hot 70 C |
-| C1 clock driver strength at the bottom of the window | clkdrv block run printing its on-resistance at ss_cold: not run yet | estimate from a DC run of the lv PMOS: about 4 nA/um at 0.26 V ss 0 C with forward body bias, so the 160 um final PMOS is about 75 kohm against 10 kohm | open: boosted drive not built |
-| C2 the 1 kohm source and the clock edges | high_range prints the VIN-pin ripple (run S2) | 54.9 mV pp tt, 64.7 mV ff_hot, 44.0 mV ss_cold (budget 30 mV pp) with 100 pF of cap_cmim decoupling | open: over budget; PCE 64.0 % at tt still meets its row |
+| C1 clock driver strength at the bottom of the window | review review_clkdrv (vp_osc + vp_clkdrv on the pump core, VOUT held) at ss_cold 0.26 / 0.30, tt 0.30 / 0.50, ss_cold 0.50, ff_hot 0.64 | final PMOS / NMOS of P1: ss_cold 0.30 V 35 / 11 kohm (budget 10 kohm), edges 125 / 108 ns (6.3 / 5.4 % of the period, budget 5 %); ss_cold 0.26 V P1 does not rise; ss_cold 0.50 V 0.28 / 0.39 kohm (budget 2 kohm); tt 0.30 V 3.2 / 1.8 kohm | open at 0.26-0.30 V ss_cold (boosted drive: D2) |
+| C2 the 1 kohm source and the clock edges | high_range prints the VIN-pin ripple | 55.9 mV pp tt (sim high_range tt, this round's blocks, schematic core), 48.7 mV pp ss_cold (sim high_range ss_cold, extracted core); run S2: 54.9 / 64.7 / 44.0 mV pp (budget 30 mV pp) | open (pending: review_C2_vin_ripple) |
+| D1 chain-end switches without gate drive at ss 0 C | review review_core_series ss_cold 0.30 (see O1), before the driver change; then low_range, startup, function_window at ss_cold (run S3) | MNo and MNc 80 um x 1 um in isolated p-wells on VIN (an isolated 5 um x 1 um device passed DRC and LVS alone first; the drawn core matches in LVS with them), the aux NMOS likewise: core alone 0.862 V at 0.5 MHz, 0.763 V at 0.35 MHz; 2 VIN of gate drive not reached: five attempts recorded (design notes), each broke parallel mode or put 2.5 V across devices at 0.64 V | open (pending: low_range_vout, startup_time, function_window) |
+| D2 clock driver at 0.26-0.30 V ss 0 C | review review_clkdrv (see C1); oscillator frequency (see B2) | the driver's well pull-down 1 -> 16 um made both phases swing at 0.30 V ss_cold (P1 0.262 / 0.007 V; P1 never rose before); at 0.26 V P1 still does not rise; boosted gate drive: four attempts, none starts by itself (design notes) | open |
+| D3 the monitor's reference is a leakage | threshold, monitor_iq, trim at every corner (run S3); review review_mon_trip C 1.0 at 0 / 27 / 70 C; review review_ls_good | a ratio monitor (PNP core, Vt ln 4 across rhigh, tap string, trip 1.128 / 1.121 / 1.115 V at tt 0 / 27 / 70 C, 1.126 / 1.117 / 1.104 V ss_cold, 1.135 / 1.133 / 1.152 V ff_hot; monitor_iq 31.8 / 24.3 / 47.7 nA) was built and not kept: it stopped sim high_range tt on its PNP at the first microsecond with the extracted core, and settles in about 300 us from cold (high_range ss_cold -77 uA with it); the ratio VOUT-good detector (trip 0.756 / 0.725 / 0.710 V ss_cold / tt / ff_hot) stopped a whole-IP run the same way. The landed monitor and level shifter are the first circuit's | open (pending: high_range_iout, high_range_pce, trimmed_vout, monitor_iq, review_D3_levelshift_detector) |
+| D4 the temperature junction is a vertical PNP | trimmed_vout at 0 / 27 / 70 C (run S3) | the ratio monitor used the kit's pnpMPA whole (collector on the substrate) and drifted +7 / -6 mV (tt 0 / 70 C against 27 C); not kept (D3): the landed monitor still has the shorted-PMOS junction | open (pending: trimmed_vout) |
+| D5 the trim search reads VOUT before the loop settles | tools/trim.py: settled start, agreement of the 27 C check with the search within 10 mV or the script fails (tests/test_trim.py, test_check_agreement_both_signs); trim at every corner (run S3) | sim trim tt 27 C from the settled state: code 0110, check 1.0957 V against the search's 1.0993 V (3.6 mV), err 12.6 mV; but every code step drops VOUT 100-150 mV and overshoots up to 1.33 V (the leakage monitor's loop), so the step means still drift 5-10 mV/us at 6 us a step (design notes) | open: the loop (D3) |
+| D6 overshoot and stress only in steady state | device_stress over the whole 0.64 V start-ups (stress, stress_series) and device_stress_modes over the whole function_modes run, every node resampled every 10 ns (run S3); Sa and S3's lower-tap select off level from max(S2 out, VOUT) (review review_change tt 0.50, schematic core) | Sa's and the select's off level now follow the rail; review_change: Sa peak 83.0 uA during the change against 83.0 uA in series before it (no overlap), VOUT >= 1.073 V; VOUT peak after the 0.30 -> 0.50 V step 1.302 V (sim function_modes tt, first circuit's blocks, limit 1.25 V); stress figures: see L3 | open (pending: device_stress_modes; the step's overshoot is the limiter's) |
+| D7 function_modes measured a ripple trough | the locked window from the first VIN step (150 us), function_modes at tt (run S3) | sim function_modes tt (first circuit's blocks): VOUT first 0.80 V at 137.1 us, lowest from 150 us 0.835 V, met; run S3: see the README | answered |
+| D8 monitor_iq could not run | monitor_iq at every corner (run S3) | the row runs; sim monitor_iq ss_cold (leakage monitor): 471 nA at code 1000, 1.29 nA at 1111 | open at ss_cold (pending: monitor_iq; D3) |
+| D9 cold start with RANGE still 0 at 0.64 V | stress_series (0.64 V from cold, RANGE at GND through 10 kohm, code 1111, prints VOUT's peak and the VIN-pin current) at every corner (run S3); review review_cold064 ff_hot 0.64; oscillator wells | the oscillator's wells moved from RANGE to a VIN-limited node: forward bias 0.28 V (tt) and 0.20 V (ff_hot) at a 0.64 V series cold start, the driver's 0.38 / 0.36 V (scratch whole-IP runs, design notes); first circuit's sim stress tt: VOUT peak 1.222 V, 162 uA peak and 127 uA settled from VIN in series at 0.64 V; run S3: see the README | open: stress (pending: device_stress_series); the substrate current of the forward-biased wells (pnpMPA) is not estimated yet |
+| D10 the whole sign-off run takes 50 minutes | the README's clean-clone time (run S3) | settled starts (trim 11 instead of 17-20 minutes an instance at tt; low_range 80 us, limiter_step 80 us instead of 200 and 160 us), startup ends at 220 us; the drawn core's extracted netlist costs about 1.5x per whole-IP run (low_range tt 7.3 minutes) | open (pending: ci_time) |
 | R2-1 tap-select drivers over 1.5 V, no row fails | the project row device_stress (above), at code 1111 and every corner, PMOS included; the tap drivers' low side is on VIN and their input devices are cascoded | see L3: the worst pair is not on a tap driver but the output NMOS MNo's gate to body | open (pending: device_stress) |
 
 R2-1 held for the plan: as planned, nothing bounded the voltage across a tap-select PMOS
@@ -45,3 +59,11 @@ or its driver, and ngspice reports no over-voltage by itself. The project's row
 `device_stress` (signoff/velvet_pump.toml) now fails any whole-circuit run at VIN 0.64 V
 and code 1111 in which any two terminals of any sg13_lv device, NMOS or PMOS, are more
 than 1.5 V apart.
+
+
+## Crossings
+
+`review/crossings.toml` adds the corners ss 70 C at 0.26 V, ff 0 C and ff 70 C at 0.26 V,
+ss 0 C at 0.64 V, and tt with res/cap/hbt at wcs and at bcs, for each block's shortest
+bench (`signoff sim review/crossings.toml BENCH --corner C`). None of them has been run yet
+(pending: review_crossings).
