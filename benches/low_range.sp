@@ -3,9 +3,7 @@ low_range: series range, VIN 0.30 V, 0.5 uA load, settled VOUT
 * GND through 10 kohm (series); code 1000. The row asks for the settled VOUT, not a
 * start-up: VOUT starts at the limit, 0.80 V, with the stage nodes on the ideal ladder below
 * it (benches/settled.spice), and the pump either lifts it or lets it fall toward its
-* settled level. The run skips the operating point (uic: every other node from 0 V, as
-* VIN's source is at t = 0): at ss 0 C the operating point with these initial conditions
-* did not converge, and ngspice's fallback then started every node, VOUT too, from 0 V.
+* settled level.
 * vout_v is the mean over 70-80 us; dvdt_mv_us says which way VOUT still moves (from the
 * mean over 50-60 us to 70-80 us): positive, the figure is a lower bound of the settled
 * value; negative, an upper bound.
@@ -19,7 +17,7 @@ Rrange range 0 10k
 .param vset = 0.80
 .param nch = 1
 .include benches/settled.spice
-.tran 10n 80u uic
+.tran 10n 80u
 .control
 run
 meas tran m_vout_v avg v(vout) from=70u to=80u

@@ -626,3 +626,34 @@ made on the first circuit's blocks (the netlists of run S2), schematic.
   -4.5 / -2.6 V while SER_B falls. An inner node of a stack of long PMOS with nothing but
   gate coupling to hold it; the level shifter's revision owns it (project row
   device_stress_modes).
+
+## Whole circuit, this round: open rows and attempts
+
+Run S3 is `.ci/run` on a clean clone of this landing (README): the IP with the drawn core's
+extracted netlist and every other block's schematic.
+
+- **ss_cold does not start (low_range, startup, function_window at ss_cold).** Attempts,
+  each recorded above: (1) the driver's PMOS in a forward-biased well (first circuit:
+  phases dead at ss 0 C); (2) this round, the well's pull-down 1 -> 16 um (both phases
+  swing at 0.30 V ss_cold, final PMOS 35 kohm against 10 kohm) with the core's stronger
+  chain end (secondary NMOS at L = 1 um, MNo/MNc isolated on VIN): low_range ss_cold
+  falls from 0.80 V (0.138 V at 70-80 us in run S3), startup and function_window never
+  reach 0.70 V; (3) a boosted gate drive for the driver's final stages, four variants,
+  none starts by itself. Three attempts recorded: the rows stay pending with their best
+  figures until the whole specification is built. Analysis: at 0.26-0.30 V ss 0 C the
+  lv PMOS carries about 1-5 nA/um unless its gate goes below GND, and the chain end's
+  NMOS get only the aux swing; both need a gate level outside 0..VIN that starts from
+  VIN alone.
+- **The monitor at ss (high_range ss_cold -77 uA, monitor_iq ss_cold, trimmed_vout
+  ss_cold).** Attempts: three leakage-referenced monitors (first circuit) and the ratio
+  monitor of this round, which met the trip, drift and current targets as a block but
+  stopped whole-IP runs on its PNP and settles in about 300 us (above). Four attempts
+  recorded; the rows stay pending.
+- **function_modes** (the window from 150 us, review D7) is met at tt; see the README.
+- **low_range's settled start without an operating point (uic) read low with the
+  first circuit's monitor**: run S3's tt figure, 0.778 V (rising 4.0 mV/us at 70-80 us),
+  came from a run in which every node outside the ladder started at 0 V, the monitor's
+  mirror gate too, so its shunt pulled VOUT down in the first microseconds. The uic start
+  had been chosen for the ratio monitor, which was then not kept. Fix: the operating
+  point again holds the ladder (it converges at tt and ff_hot; at ss 0 C it fails and
+  ngspice starts from 0 V, and the row fails there either way).
