@@ -76,29 +76,34 @@ schematics with estimated wire loads; no figure here is from an extracted layout
 <!-- results:end -->
 
 signoff leaves a row out of `values.csv` when any of its runs gave no value, so the table
-above says "not measured" for these rows; the runs of run S2 that did give values, read
-from their run folders' logs, are (schematic):
+above says "not measured" for such rows; the runs of run S3 that gave no value, read from
+their run folders' logs:
 
-| row | where | value | limit |
-|---|---|---|---|
-| startup_time | tt vdd=0.3 | 75.7 us | <= 200 us (met) |
-| startup_time | ff_hot vdd=0.3 | 21.2 us | <= 200 us (met) |
-| startup_time | ss_cold vdd=0.3 | VOUT never reaches 0.70 V in 300 us | missed |
-| function_window | tt | 1.112 V | >= 0.70 V (met) |
-| function_window | ff_hot | 1.143 V | >= 0.70 V (met) |
-| function_window | ss_cold | VOUT 0.17 mV; no clock edge to measure | missed |
-| startup_low_stretch | ff_hot vdd=0.22 | 186.0 us | <= 200 us (stretch, met) |
-| startup_low_stretch | tt, ss_cold vdd=0.22 | VOUT never reaches 0.70 V in 300 us | stretch, missed |
+| row | where | what the run gave |
+|---|---|---|
+| startup_time | ss_cold vdd=0.3 | VOUT never reaches 0.70 V in 220 us (tt 67.9 us and ff_hot 22.1 us meet 200 us) |
+| trimmed_vout | ss_cold temp=27 | refused by the trim script: its 27 C check settles at 1.090 V, 336 mV from the search's 0.754 V (the leakage monitor at ss, review D3, D5) |
 
-monitor_iq is refused by signoff in run S2 (see `signoff/pending`); `signoff sim
-signoff/velvet_pump.toml monitor_iq --corner ff_hot` gave 15.9 nA at code 1000 and
-13.0 nA at code 1111 against 100 nA (schematic, 70 C). What is open, and why, is in
+low_range at tt reads 0.778 V in run S3 because that run started its settled state
+without an operating point (uic), which let the first circuit's monitor shunt VOUT at the
+start; the bench now lets the operating point hold the ladder, and `signoff sim
+signoff/velvet_pump.toml low_range --corner tt` then gives 0.948 V (extracted core, met;
+docs/design-notes.md). The drawn core alone, `signoff run signoff/vp_pump_core.toml` in run
+S3: DRC clean, LVS match, core_parallel_iout 9.76 / 9.81 / 6.43 uA at tt / ss_cold /
+ff_hot (extracted, limit 5 uA), SIGNOFF PASS. What is open, and why, is in
 `signoff/pending`; the design review's figures are in `docs/review.md`.
 
 ![function_modes at tt](docs/plots/function_modes_tt.png)
 
-The whole IP from cold at tt (bench function_modes, run S2, schematic): start-up at 0.30 V
-in series, the step to 0.50 V with RANGE to parallel at 155 us, and 0.64 V from 200 us.
+The whole IP from cold at tt (bench function_modes, run S2, first circuit, schematic):
+start-up at 0.30 V in series, the step to 0.50 V with RANGE to parallel at 155 us, and
+0.64 V from 200 us. In run S3 (extracted core) VOUT reaches 0.80 V at 114.9 us and stays
+at or above 0.921 V from 150 us; it peaks at 1.318 V after the step.
+
+![the pump core's layout](docs/plots/vp_pump_core.png)
+
+The pump core drawn by `layout/vp_pump_core.py` (494 um x 255 um): the four stages and their
+cap_cmim pump capacitors in a row, the range switches and the aux stage below them.
 
 ## Use
 
