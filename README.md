@@ -37,43 +37,48 @@ VIN; a current-comparison monitor with a 4-bit trim drives a stacked shunt limit
 <!-- results:start -->
 | row | figure | where | value | limit | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
-| low_range_vout | low_range.vout_v | tt vdd=0.3 | 0.9045 V | >= 0.8 V | +0.105 | schematic | met |
-| low_range_vout | low_range.vout_v | ss_cold vdd=0.3 | 5.253e-05 V | >= 0.8 V | -0.8 | schematic | missed |
-| low_range_vout | low_range.vout_v | ff_hot vdd=0.3 | 1.056 V | >= 0.8 V | +0.256 | schematic | met |
-| high_range_iout | high_range.iout_ua | tt vdd=0.5 | 12.32 uA | >= 5.0 uA | +7.32 | schematic | met |
-| high_range_iout | high_range.iout_ua | ss_cold vdd=0.5 | -78.33 uA | >= 5.0 uA | -83.3 | schematic | missed |
-| high_range_iout | high_range.iout_ua | ff_hot vdd=0.5 | 12.73 uA | >= 5.0 uA | +7.73 | schematic | met |
-| high_range_pce | high_range.pce_pct | tt vdd=0.5 | 63.96 % | >= 20.0 % | +44 | schematic | met |
-| high_range_pce | high_range.pce_pct | ss_cold vdd=0.5 | -615.6 % | >= 20.0 % | -636 | schematic | missed |
-| high_range_pce | high_range.pce_pct | ff_hot vdd=0.5 | 56.92 % | >= 20.0 % | +36.9 | schematic | met |
-| high_range_pin | high_range.pin_uw | tt vdd=0.5 | 19.3 uW | <= 20.0 uW | +0.704 | schematic | met |
+| low_range_vout | low_range.vout_v | tt vdd=0.3 | 0.7784 V | >= 0.8 V | -0.0216 | schematic | missed |
+| low_range_vout | low_range.vout_v | ss_cold vdd=0.3 | 0.1383 V | >= 0.8 V | -0.662 | schematic | missed |
+| low_range_vout | low_range.vout_v | ff_hot vdd=0.3 | 0.9881 V | >= 0.8 V | +0.188 | schematic | met |
+| high_range_iout | high_range.iout_ua | tt vdd=0.5 | 10.59 uA | >= 5.0 uA | +5.59 | schematic | met |
+| high_range_iout | high_range.iout_ua | ss_cold vdd=0.5 | -77.21 uA | >= 5.0 uA | -82.2 | schematic | missed |
+| high_range_iout | high_range.iout_ua | ff_hot vdd=0.5 | 8.471 uA | >= 5.0 uA | +3.47 | schematic | met |
+| high_range_pce | high_range.pce_pct | tt vdd=0.5 | 56.3 % | >= 20.0 % | +36.3 | schematic | met |
+| high_range_pce | high_range.pce_pct | ss_cold vdd=0.5 | -515.7 % | >= 20.0 % | -536 | schematic | missed |
+| high_range_pce | high_range.pce_pct | ff_hot vdd=0.5 | 41.6 % | >= 20.0 % | +21.6 | schematic | met |
+| high_range_pin | high_range.pin_uw | tt vdd=0.5 | 18.84 uW | <= 20.0 uW | +1.16 | schematic | met |
 | startup_time | startup.t070_us | | not measured | <= 200.0 us | | | open |
-| trimmed_vout | trim.err_mv | tt temp=0 vdd=0.64 | 31.58 mV | <= 60.0 mV | +28.4 | schematic | met |
-| trimmed_vout | trim.err_mv | tt temp=27 vdd=0.64 | 40.2 mV | <= 60.0 mV | +19.8 | schematic | met |
-| trimmed_vout | trim.err_mv | tt temp=70 vdd=0.64 | 60.91 mV | <= 60.0 mV | -0.91 | schematic | missed |
-| trimmed_vout | trim.err_mv | ss_cold temp=0 vdd=0.64 | 368.9 mV | <= 60.0 mV | -309 | schematic | missed |
-| trimmed_vout | trim.err_mv | ss_cold temp=27 vdd=0.64 | 30.05 mV | <= 60.0 mV | +29.9 | schematic | met |
-| trimmed_vout | trim.err_mv | ss_cold temp=70 vdd=0.64 | 40.6 mV | <= 60.0 mV | +19.4 | schematic | met |
-| trimmed_vout | trim.err_mv | ff_hot temp=0 vdd=0.64 | 33.56 mV | <= 60.0 mV | +26.4 | schematic | met |
-| trimmed_vout | trim.err_mv | ff_hot temp=27 vdd=0.64 | 33.89 mV | <= 60.0 mV | +26.1 | schematic | met |
-| trimmed_vout | trim.err_mv | ff_hot temp=70 vdd=0.64 | 23.21 mV | <= 60.0 mV | +36.8 | schematic | met |
-| monitor_iq | monitor_iq.iq_na | | not measured | <= 100.0 nA | | | open |
+| trimmed_vout | trim.err_mv | | not measured | <= 60.0 mV | | | open |
+| monitor_iq | monitor_iq.iq_na | tt temp=70 | 4.429 nA | <= 100.0 nA | +95.6 | schematic | met |
+| monitor_iq | monitor_iq.iq_na | ss_cold temp=70 | 471.5 nA | <= 100.0 nA | -371 | schematic | missed |
+| monitor_iq | monitor_iq.iq_na | ff_hot temp=70 | 15.91 nA | <= 100.0 nA | +84.1 | schematic | met |
 | model_agreement | model.err_pct | | not measured | <= 5.0 % | | | open |
 | threshold_spread (stretch) | threshold.trip_v | tt, sigma of 10 samples | 0.01491 V | reported V |  | schematic | reported |
-| function_window | function_window.vout_v | | not measured | >= 0.7 V | | | open |
-| function_modes | function_modes.vout_min_v | tt | 0.7999 V | >= 0.8 V | -9.2e-05 | schematic | missed |
-| limiter_stability | limiter_step.ring_pp_mv | tt vdd=0.64 | 19.01 mV | <= 120.0 mV | +101 | schematic | met |
-| limiter_stability | limiter_step.ring_pp_mv | ss_cold vdd=0.64 | 29.09 mV | <= 120.0 mV | +90.9 | schematic | met |
-| limiter_stability | limiter_step.ring_pp_mv | ff_hot vdd=0.64 | 33.56 mV | <= 120.0 mV | +86.4 | schematic | met |
-| high_range_pce_stretch (stretch) | high_range.pce_pct | tt vdd=0.5 | 63.96 % | >= 35.0 % | +29 | schematic | met |
+| function_window | function_window.vout_v | tt | 1.112 V | >= 0.7 V | +0.412 | schematic | met |
+| function_window | function_window.vout_v | ss_cold | 0.0001978 V | >= 0.7 V | -0.7 | schematic | missed |
+| function_window | function_window.vout_v | ff_hot | 1.143 V | >= 0.7 V | +0.443 | schematic | met |
+| function_modes | function_modes.vout_min_v | tt | 0.921 V | >= 0.8 V | +0.121 | schematic | met |
+| limiter_stability | limiter_step.ring_pp_mv | tt vdd=0.64 | 16.69 mV | <= 120.0 mV | +103 | schematic | met |
+| limiter_stability | limiter_step.ring_pp_mv | ss_cold vdd=0.64 | 35.06 mV | <= 120.0 mV | +84.9 | schematic | met |
+| limiter_stability | limiter_step.ring_pp_mv | ff_hot vdd=0.64 | 29.12 mV | <= 120.0 mV | +90.9 | schematic | met |
+| high_range_pce_stretch (stretch) | high_range.pce_pct | tt vdd=0.5 | 56.3 % | >= 35.0 % | +21.3 | schematic | met |
 | startup_low_stretch (stretch) | startup.t070_us | | not measured | <= 200.0 us | | | open |
-| device_stress | stress.vstress_v | tt vdd=0.64 | 1.691 V | <= 1.5 V | -0.191 | schematic | missed |
-| device_stress | stress.vstress_v | ss_cold vdd=0.64 | 1.294 V | <= 1.5 V | +0.206 | schematic | met |
-| device_stress | stress.vstress_v | ff_hot vdd=0.64 | 1.737 V | <= 1.5 V | -0.237 | schematic | missed |
+| device_stress | stress.vstress_v | tt vdd=0.64 | 2.15 V | <= 1.5 V | -0.65 | schematic | missed |
+| device_stress | stress.vstress_v | ss_cold vdd=0.64 | 3.206 V | <= 1.5 V | -1.71 | schematic | missed |
+| device_stress | stress.vstress_v | ff_hot vdd=0.64 | 1.511 V | <= 1.5 V | -0.011 | schematic | missed |
+| device_stress_series | stress_series.vstress_v | tt vdd=0.64 | 1.399 V | <= 1.5 V | +0.101 | schematic | met |
+| device_stress_series | stress_series.vstress_v | ss_cold vdd=0.64 | 1.275 V | <= 1.5 V | +0.225 | schematic | met |
+| device_stress_series | stress_series.vstress_v | ff_hot vdd=0.64 | 1.549 V | <= 1.5 V | -0.049 | schematic | missed |
+| device_stress_modes | function_modes.vstress_v | tt | 6.038 V | <= 1.5 V | -4.54 | schematic | missed |
 
-Made by `tools/results_table.py` from run S2: signoff run signoff/velvet_pump.toml -j 8, 2026-12-22. 'schematic' means the transistor
-schematics with estimated wire loads; no figure here is from an extracted layout or the model yet.
+Made by `tools/results_table.py` from run S3: .ci/run on a clean clone with an empty HOME, 2026-12-23 (signoff run signoff/velvet_pump.toml -j 8, 71.5 minutes for the whole .ci/run, SIGNOFF OPEN). The netlist column is signoff's word
+for what was simulated: 'schematic' where every block simulated was a schematic, otherwise the
+drawn blocks' extracted netlists with the other blocks' schematics. No figure here is from the model.
 <!-- results:end -->
+
+signoff's values.csv writes 'schematic' for these runs, yet every one of them simulated the
+drawn core's extracted netlist (its run folders' cells.spice hold the extracted
+vp_pump_core, 275 devices from the layout) with the other blocks' schematics.
 
 signoff leaves a row out of `values.csv` when any of its runs gave no value, so the table
 above says "not measured" for such rows; the runs of run S3 that gave no value, read from
