@@ -78,7 +78,7 @@ drawn blocks' extracted netlists with the other blocks' schematics. No figure he
 
 signoff's values.csv writes 'schematic' for these runs, yet every one of them simulated the
 drawn core's extracted netlist (its run folders' cells.spice hold the extracted
-vp_pump_core, 275 devices from the layout) with the other blocks' schematics.
+vp_pump_core, its devices and capacitances extracted from the layout) with the other blocks' schematics.
 
 signoff leaves a row out of `values.csv` when any of its runs gave no value, so the table
 above says "not measured" for such rows; the runs of run S3 that gave no value, read from
