@@ -19,10 +19,15 @@ sim:
 	signoff sim $(CONFIG) function_modes --corner tt
 	$(PYTHON) tools/plot_modes.py build/signoff/velvet_pump.sim.function_modes/spec/function_modes/tt/modes.dat docs/plots/function_modes_tt.png
 
-.PHONY: layout
+.PHONY: layout gds
+KLAYOUT_RUN := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
+# the GDS alone, for the sign-off run (CI leaves the committed picture as it is)
+gds:
+	mkdir -p build/gds
+	$(KLAYOUT_RUN) -r layout/vp_pump_core.py
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd png=docs/plots/vp_pump_core.png -r layout/vp_pump_core.py
+	$(KLAYOUT_RUN) -rd png=docs/plots/vp_pump_core.png -r layout/vp_pump_core.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -30,7 +35,7 @@ pytest:
 lock:
 	signoff lock
 
-signoff: lock layout
+signoff: lock gds
 	signoff run $(CORE_CONFIG) -j 3
 	signoff run $(CONFIG) -j $(JOBS)
 

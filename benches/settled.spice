@@ -1,8 +1,7 @@
 * A settled state near the rail for the benches whose rows ask for a settled figure, not a
 * start-up (low_range, limiter_step, the trim script): initial conditions for VOUT and
 * the pump core's stage nodes, held during the operating point (VIN is then 0 V and both
-* clocks are low) and released at t = 0, or, in a run with uic, the state at t = 0 with
-* every other node at 0 V. Parameters: vdd (the open-circuit VIN), vset
+* clocks are low) and released at t = 0. Parameters: vdd (the open-circuit VIN), vset
 * (VOUT's start), nch (1: series, one chain of four stages; 2: parallel, two chains of
 * two). Each stage lifts its input by s = (vset - vdd) / (4 / nch) in the ideal Dickson
 * ladder: the pumped node of stage k sits at its input level (both clocks low) and its

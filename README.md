@@ -118,7 +118,7 @@ Two commands on a fresh machine, from the repository's root:
   series, then 0.50 V in parallel, then 0.64 V (bench `function_modes`), and its plot
   in `docs/plots/function_modes_tt.png`.
 - `make test`: the tests of the product code (`tools/pce.py`, `tools/trim.py`,
-  `tools/stress.py`), then the pump core's layout (`make layout`) and the whole sign-off
+  `tools/stress.py`), then the pump core's GDS (`make gds`) and the whole sign-off
   run: the drawn core alone (`signoff/vp_pump_core.toml`: DRC, LVS, its row on the
   extracted netlist) and the IP on 8 workers (`signoff/velvet_pump.toml`, the core
   extracted). This is what CI runs (`.ci/run`); its time on a clean clone is under
