@@ -35,9 +35,17 @@ pytest:
 lock:
 	signoff lock
 
+# The pump core's configuration runs beside the IP's (it needs two workers for a few
+# minutes); its output is printed once both are done, and the last line is the IP's verdict.
 signoff: lock gds
-	signoff run $(CORE_CONFIG) -j 3
-	signoff run $(CONFIG) -j $(JOBS)
+	signoff run $(CORE_CONFIG) -j 2 > build/signoff-core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff-ip.log; ip=$${PIPESTATUS[0]}; \
+	wait $$core; core_rc=$$?; \
+	echo "== signoff run $(CORE_CONFIG) (beside the IP's run), exit $$core_rc =="; \
+	cat build/signoff-core.log; \
+	echo "== verdicts: $(CORE_CONFIG), then $(CONFIG) =="; \
+	tail -n 1 build/signoff-core.log; tail -n 1 build/signoff-ip.log; \
+	exit $$(( ip != 0 || core_rc != 0 ))
 
 test: pytest pending signoff
 

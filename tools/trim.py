@@ -118,6 +118,7 @@ Rrange range {'vinp' if parallel else '0'} 10k
 .param vset = {START_V}
 .param nch = {2 if parallel else 1}
 .include {root}/benches/settled.spice
+.save v(vout)
 .tran 10n {stop_s:.9g}
 .control
 set wr_singlescale

@@ -627,6 +627,21 @@ made on the first circuit's blocks (the netlists of run S2), schematic.
   gate coupling to hold it; the level shifter's revision owns it (project row
   device_stress_modes).
 
+- **Sign-off run time, simulator options (ci_time).** Runs "sim BENCH C" on the extracted
+  core, one thread each, beside other work on the machine. Without chgtol=1e-15 the settled
+  high_range run took 263 s against 411 s at tt with the same figures (10.589 against
+  10.593 uA, PCE 56.29 against 56.30 %), and high_range ff_hot 349 s, limiter_step ff_hot
+  476 s and low_range ff_hot 884 s ran through. But the trim search at ff_hot, 27 C, a
+  settled start like limiter_step's, stopped at 2.09 us ("timestep too small", node vinp),
+  as did the 0.64 V start-up of stress at 2.0 us; high_range at tt stopped at 2.40 us with
+  reltol 3e-4 or trtol 15 in place of chgtol, and at 1.71 us with a 50 ns print step (so a
+  10 ns largest step is part of what holds it). chgtol with trtol 15 ran high_range tt in
+  375 s against 411 s with the same figures. Which settled run passes without chgtol is a
+  matter of its exact time steps, and a sign-off run that stops on one of them fails, so
+  chgtol stays for every bench (not adopted: chgtol per bench, reltol 3e-4, trtol 15, a
+  longer step). Kept: the trim decks save only VOUT, the pump core's configuration runs
+  beside the IP's, and the runs of a whole-IP bench at ff_hot (5-6 MHz clock) set the time.
+
 ## Whole circuit, this round: open rows and attempts
 
 Run S3 is `.ci/run` on a clean clone of this landing (README): the IP with the drawn core's
