@@ -151,7 +151,7 @@ runs outside CI.
 | `layout/` | `vp_pump_core.py`: the KLayout script that draws the pump core |
 | `signoff/` | `velvet_pump.toml` (cells, benches, the project's own rows), `vp_pump_core.toml` (the drawn core alone), the two `*.limits.toml` (equal copies of the locked limits), `pending` (open items) |
 | `review/` | `review.toml` (the design review's benches), `crossings.toml` (corners outside the specification's three) |
-| `tests/` | pytest for the product code; `cases/` holds the inputs the project wrote |
+| `tests/` | pytest for the product code; `cases/` holds the inputs the project wrote; `faults/` the planted faults (deliberate test bugs as patches, listed with what catches each in `tests/faults/README.md`) |
 | `docs/` | `design-notes.md` (each design failure: cause, fix), `review.md` (each review finding: its test or run), `plots/` |
 
 Bench conventions: the outside world is modelled as the specification defines it: an
