@@ -16,3 +16,26 @@ tree fails there.
 The second and third are the circuit faults (the pump core is simulated from its drawn
 layout, so a circuit fault there would only break LVS); the third is the one that moves a
 figure of the behavioural model.
+
+## Runs that show each catch
+
+- Layout: `signoff run signoff/vp_pump_core.toml -j 1` on the clean tree: SIGNOFF PASS,
+  and its `faults` check reports layout_s4_secondary_width caught by
+  `lvs:vp_pump_core` (4 s for the fault: the copy, `make gds`, the LVS match).
+- monitor_feedforward_on_n1: `signoff run signoff/velvet_pump.toml --only =spec
+  --items=limiter_stability -j 1` on a patched scratch copy (extracted core, other blocks
+  schematic): 611 / 33.0 / 230 mV at tt / ss_cold / ff_hot (limit 120 mV), the item
+  fails; clean tree, run S3: 16.7 / 35.1 / 29.1 mV, met. The three runs took 10.6, 9.6 and
+  11.2 minutes one after another on a shared machine.
+- osc_rref_short: `signoff run signoff/velvet_pump.toml --only =spec
+  --items=high_range_pin -j 1` on a patched scratch copy: 21.99 uW at a 2.08 MHz clock
+  (limit 20 uW), the item fails; clean tree, run S3: 18.84 uW at 1.60 MHz, met. The run
+  took 9.8 minutes.
+
+The whole `faults` check of signoff/velvet_pump.toml reruns these two rows in copies
+during a whole sign-off run (four of eight cores each), which was not made here.
+
+A first cut of the oscillator fault drew RREF at l = 130 um (a dropped digit): an
+oscillator block run gave 10.8 MHz at 0.50 V tt, and the high_range run on the patched
+copy had not finished after 17 minutes, so it was stopped and the slip replaced by the
+milder one above.
