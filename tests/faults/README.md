@@ -25,15 +25,18 @@ figure of the behavioural model.
 - monitor_feedforward_on_n1: `signoff run signoff/velvet_pump.toml --only =spec
   --items=limiter_stability -j 1` on a patched scratch copy (extracted core, other blocks
   schematic): 611 / 33.0 / 230 mV at tt / ss_cold / ff_hot (limit 120 mV), the item
-  fails; clean tree, run S3: 16.7 / 35.1 / 29.1 mV, met. The three runs took 10.6, 9.6 and
-  11.2 minutes one after another on a shared machine.
+  fails; clean tree, run S3: 16.7 / 35.1 / 29.1 mV, met, and `signoff sim
+  signoff/velvet_pump.toml limiter_step --corner tt` on the clean tree with these entries:
+  16.69 mV. The three runs took 10.6, 9.6 and 11.2 minutes one after another on a shared
+  machine.
 - osc_rref_short: `signoff run signoff/velvet_pump.toml --only =spec
   --items=high_range_pin -j 1` on a patched scratch copy: 21.99 uW at a 2.08 MHz clock
-  (limit 20 uW), the item fails; clean tree, run S3: 18.84 uW at 1.60 MHz, met. The run
-  took 9.8 minutes.
+  (limit 20 uW), the item fails; clean tree, run S3 and `signoff sim
+  signoff/velvet_pump.toml high_range --corner tt` with these entries: 18.84 uW at
+  1.60 MHz, met. The run took 9.8 minutes (the clean one 6.5).
 
 The whole `faults` check of signoff/velvet_pump.toml reruns these two rows in copies
-during a whole sign-off run (four of eight cores each), which was not made here.
+during a whole sign-off run (four of eight cores each); that whole check has not been run yet.
 
 A first cut of the oscillator fault drew RREF at l = 130 um (a dropped digit): an
 oscillator block run gave 10.8 MHz at 0.50 V tt, and the high_range run on the patched
