@@ -21,6 +21,16 @@ XCdec1 VIN GND cap_cmim w=129u l=129u
 XCdec2 VIN GND cap_cmim w=129u l=129u
 XCdec3 VIN GND cap_cmim w=129u l=129u
 XCdec4 VIN GND cap_cmim w=129u l=129u
+* MOS decoupling under the four MIM plates (review C2: 54.5 mV pp at 0.50 V tt with the MIM
+* plates alone): PMOS in accumulation, gate on VIN, source, drain and n-well on GND, which
+* keeps about 2.6 fF/um2 down to 0.26 V at ss 0 C (an NMOS with its gate on VIN is depleted
+* there: 0.06 pF per 1000 um2) and leaks about 11 pA per 1000 um2. 4 x 15,000 um2, one under
+* each 16,641 um2 plate: about 160 pF at 0.26 V, 195 pF at 0.50 V (4 x 10,000 um2 left
+* 30.9 mV pp at 0.50 V tt, sim high_range tt).
+XCmos1 GND VIN GND GND sg13_lv_pmos w=1500u l=10u ng=150
+XCmos2 GND VIN GND GND sg13_lv_pmos w=1500u l=10u ng=150
+XCmos3 GND VIN GND GND sg13_lv_pmos w=1500u l=10u ng=150
+XCmos4 GND VIN GND GND sg13_lv_pmos w=1500u l=10u ng=150
 * Estimated wire loads between blocks (kit cparasitic; about 0.1 fF/um of Metal2 at the
 * lengths a 0.3 mm x 0.3 mm floorplan gives).
 XwOSC   OSC   GND cparasitic c=10f

@@ -642,6 +642,32 @@ made on the first circuit's blocks (the netlists of run S2), schematic.
   longer step). Kept: the trim decks save only VOUT, the pump core's configuration runs
   beside the IP's, and the runs of a whole-IP bench at ff_hot (5-6 MHz clock) set the time.
 
+- **Where "timestep too small" at the VIN pin comes from (bisection, tt, without chgtol
+  and with a 50 ns print step, which fails high_range at 1.71 us).** The pump core alone
+  (bench core, ideal clocks through 2 kohm or 200 ohm, VIN from DC or a 1 us ramp) runs;
+  the oscillator alone and the oscillator with the driver into ideal or cap_cmim loads run;
+  review_clkdrv (oscillator, driver and core, VOUT held) stops at 1.06-1.68 us from DC or a
+  ramp, with the schematic core as well as the extracted one; ideal capacitors in place of
+  the decoupling's cap_cmim (55 mohm series) change nothing. The trigger lies in the driver
+  working into the core from the shared VIN pin, not in the extracted parasitics or the
+  decoupling's model; not resolved, chgtol stays. The crossing corner ff 0 C at 0.64 V stops
+  limiter_step at 1.36 us even with chgtol (review crossings).
+
+## Top level (velvet_pump): VIN decoupling (review C2)
+
+- **The MIM plates alone left 54.5 mV pp on the VIN pin** (sim high_range tt, 0.50 V,
+  parallel, VOUT held at 1.00 V, extracted core; 48.7 mV at ss_cold) against the 30 mV
+  budget. Fix: MOS capacitance under the four plates. An NMOS with its gate on VIN sits
+  depleted at these levels (0.06 pF per 1000 um2 at 0.26 V, ss 0 C, AC run of one
+  device); a PMOS in accumulation (gate on VIN, source, drain and n-well on GND) keeps
+  2.6 pF per 1000 um2 at 0.26 V and 3.3 pF at 0.50 V, and leaks 11 pA per 1000 um2.
+  Attempt 1, 4 x 10,000 um2: 30.9 mV pp at tt, still over. Attempt 2, 4 x 15,000 um2 (each
+  under a 16,641 um2 plate): 25.3 / 24.5 / 25.8 mV pp at tt / ss_cold / ff_hot (sim
+  high_range, extracted core). The delivered current fell by 3-4 % with it (10.59 -> 10.14
+  uA tt, 8.47 -> 8.16 uA ff_hot; PCE 56.3 -> 54.9 % tt, 41.6 -> 40.5 % ff_hot) and
+  high_range_pin by 0.3 uW at tt (18.84 -> 18.52 uW); not analysed further, every row of
+  that run keeps its margin.
+
 ## Whole circuit, this round: open rows and attempts
 
 Run S3 is `.ci/run` on a clean clone of this landing (README): the IP with the drawn core's
