@@ -26,7 +26,7 @@ item whose row fails is in `signoff/pending`.
 | finding | test or run | figure | status |
 |---|---|---|---|
 | O1 body effect on the secondary NMOS in S3/S4 | review review_core_series ss_cold 0.30 (the core alone, ideal-edge clocks through 2 kohm, 0.5 MHz, 0.5 uA, 200 us from 0.85 V, schematic core) with the per-stage drop; low_range at ss_cold (run S3) | secondary NMOS at L = 1 um, 30/40/60/80 um in S1-S4 (body on GND, sized for it; the isolated NMOS is used for MNo, MNc and the aux NMOS, see D1): VOUT 0.862 V still rising (0.587 V and falling with the first circuit's core), drops 10 / 37 / 92 / 107 / 166 mV for S1-S4 and the output switch (budget 50 mV: S3, S4 and the output miss); at the 0.35 MHz clock floor 0.763 V and falling; whole IP at ss_cold: see D1, D2 | open (pending: low_range_vout) |
-| O2 S3's lower taps in parallel mode | review review_parallel (tt, 0.50 V, VOUT held at 1.00 V, average over 50-60 us) | chain 1 (through Sc) 6.81 uA, chain 2 (through MNo) 6.88 uA: 1.0 % apart (limit 20 %); delivered 12.2 uA (first circuit). These are PSP [ids] probes, which a 0 V source in series showed not to be the terminal current (0.98 against 6.1 uA, design notes): the split is in doubt; the core's parallel current itself: core tt 10.0 uA schematic, 9.81 / 9.76 / 6.43 uA extracted at ss_cold / tt / ff_hot (`signoff run signoff/vp_pump_core.toml`) | open: per-chain currents to be read with series meters; mismatch samples not run (pending: review_O2_chain_mismatch) |
+| O2 S3's lower taps in parallel mode | review review_chains (review/chains.py: the high_range condition, tt, 0.50 V, VOUT held at 1.00 V, a 0 V source in each chain's output in a copy of the schematic core; 4 fixed-seed mismatch samples, averages over 50-60 us) | chain 1 (through Sc) 6.08-6.18 uA, chain 2 (through MNo) 7.03-7.24 uA; split (chain 1 - chain 2) / sum -6.6 to -8.0 % (sigma 0.56 %), delivered 10.86-11.08 uA (schematic core, this round's blocks, before the MOS decoupling of C2). The earlier 1.0 % from PSP [ids] probes (first circuit) was not the terminal current. The split is set by the design, not by mismatch; core_parallel_iout (the core alone) 9.81 / 9.76 / 6.43 uA extracted at tt / ss_cold / ff_hot | answered: within the 20 % limit in every sample |
 | O3 tap selects on the aux line turning off | review review_parallel tt 0.50; review review_coldstart tt 0.30 (parallel tap selects on the aux line, off in series, first 20 us) | series selects off in parallel: S2 upper tap 0.05 nA, S3 lower tap 0.18 nA, Sa 1.40 nA (first circuit); parallel selects at cold start, AUXR also rectified off X3 and the selects' wells on AUXR (schematic core of this round): 44.8 nA mean (limit 50 nA), 221 nA peak (98 nA mean, 362 nA peak before) | mean met at tt; peak open (pending: review_O3_aux_select_peak) |
 | O4 range switches at rest in series at cold start | review review_coldstart (tt, 0.30 V, 1-20 us); startup at every corner (run S2) | Sb 0.37 nA mean (6.6 nA peak), Sc 0.07 nA mean (2.0 nA peak); startup t070 75.7 us tt, 21.2 us ff_hot, never at ss_cold | answered at tt; ss_cold start-up open (pending: startup_time) |
 | O5 model against a different circuit | model bench at three corners | not built yet | not yet (pending: model_agreement, model) |
@@ -41,7 +41,7 @@ item whose row fails is in `signoff/pending`.
 | B4 trim bench run time | trim script tests (`tests/test_trim.py`: known-answer code pattern, nearest code both ways, window error both ways, failed simulation and missing input fail); trim bench run time | two transients an instance (140 us search, 120 us check); one instance took 17-20 minutes on one thread in run S2 (the search 10-11 minutes), nine instances in parallel | answered |
 | B5 long-L shunt leakage | monitor_iq's shunt share (sim monitor_iq ff_hot, 70 C) | shunt 0.21 nA at both codes (limit 30 nA) | answered at ff_hot 70 C |
 | C1 clock driver strength at the bottom of the window | review review_clkdrv (vp_osc + vp_clkdrv on the pump core, VOUT held) at ss_cold 0.26 / 0.30, tt 0.30 / 0.50, ss_cold 0.50, ff_hot 0.64 | final PMOS / NMOS of P1: ss_cold 0.30 V 35 / 11 kohm (budget 10 kohm), edges 125 / 108 ns (6.3 / 5.4 % of the period, budget 5 %); ss_cold 0.26 V P1 does not rise; ss_cold 0.50 V 0.28 / 0.39 kohm (budget 2 kohm); tt 0.30 V 3.2 / 1.8 kohm | open at 0.26-0.30 V ss_cold (boosted drive: D2) |
-| C2 the 1 kohm source and the clock edges | high_range prints the VIN-pin ripple | 55.9 mV pp tt (sim high_range tt, this round's blocks, schematic core), 48.7 mV pp ss_cold (sim high_range ss_cold, extracted core); run S2: 54.9 / 64.7 / 44.0 mV pp (budget 30 mV pp) | open (pending: review_C2_vin_ripple) |
+| C2 the 1 kohm source and the clock edges | high_range prints the VIN-pin ripple | with PMOS accumulation capacitors under the four MIM plates (4 x 15,000 um2, netlist/velvet_pump.spice): 25.3 / 24.5 / 25.8 mV pp at tt / ss_cold / ff_hot (sim high_range, extracted core); 54.5 mV tt and 48.7 mV ss_cold with the MIM plates alone, 30.9 mV tt with 4 x 10,000 um2 (design notes) (budget 30 mV pp) | answered |
 | D1 chain-end switches without gate drive at ss 0 C | review review_core_series ss_cold 0.30 (see O1), before the driver change; then low_range, startup, function_window at ss_cold (run S3) | MNo and MNc 80 um x 1 um in isolated p-wells on VIN (an isolated 5 um x 1 um device passed DRC and LVS alone first; the drawn core matches in LVS with them), the aux NMOS likewise: core alone 0.862 V at 0.5 MHz, 0.763 V at 0.35 MHz; 2 VIN of gate drive not reached: five attempts recorded (design notes), each broke parallel mode or put 2.5 V across devices at 0.64 V | open (pending: low_range_vout, startup_time, function_window) |
 | D2 clock driver at 0.26-0.30 V ss 0 C | review review_clkdrv (see C1); oscillator frequency (see B2) | the driver's well pull-down 1 -> 16 um made both phases swing at 0.30 V ss_cold (P1 0.262 / 0.007 V; P1 never rose before); at 0.26 V P1 still does not rise; boosted gate drive: four attempts, none starts by itself (design notes) | open |
 | D3 the monitor's reference is a leakage | threshold, monitor_iq, trim at every corner (run S3); review review_mon_trip C 1.0 at 0 / 27 / 70 C; review review_ls_good | a ratio monitor (PNP core, Vt ln 4 across rhigh, tap string, trip 1.128 / 1.121 / 1.115 V at tt 0 / 27 / 70 C, 1.126 / 1.117 / 1.104 V ss_cold, 1.135 / 1.133 / 1.152 V ff_hot; monitor_iq 31.8 / 24.3 / 47.7 nA) was built and not kept: it stopped sim high_range tt on its PNP at the first microsecond with the extracted core, and settles in about 300 us from cold (high_range ss_cold -77 uA with it); the ratio VOUT-good detector (trip 0.756 / 0.725 / 0.710 V ss_cold / tt / ff_hot) stopped a whole-IP run the same way. The landed monitor and level shifter are the first circuit's | open (pending: high_range_iout, high_range_pce, trimmed_vout, monitor_iq, review_D3_levelshift_detector) |
