@@ -3,6 +3,7 @@
 #               ranges (bench function_modes), with its plot in docs/plots/
 #   make test   the product code's tests, then the whole sign-off run on 8 workers: the IP
 #               (signoff/velvet_pump.toml) and the pump core alone (signoff/vp_pump_core.toml)
+#   make model-test  the behavioural model's tests alone (Icarus; tests/test_model*.py)
 #   make pending  print the open items (signoff/pending)
 #   make layout the pump core's GDS (build/gds/, not committed) and its picture in docs/plots/
 SHELL := /bin/bash
@@ -11,7 +12,7 @@ CORE_CONFIG := signoff/vp_pump_core.toml
 JOBS ?= 8
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff lock pending clean review
+.PHONY: all sim test pytest model-test signoff lock pending clean review
 
 all: test
 
@@ -31,6 +32,9 @@ layout:
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+model-test:
+	$(PYTHON) -m pytest -q tests/test_model_sv.py tests/test_model.py
 
 lock:
 	signoff lock

@@ -118,7 +118,8 @@ Two commands on a fresh machine, from the repository's root:
   series, then 0.50 V in parallel, then 0.64 V (bench `function_modes`), and its plot
   in `docs/plots/function_modes_tt.png`.
 - `make test`: the tests of the product code (`tools/pce.py`, `tools/trim.py`,
-  `tools/stress.py`), then the pump core's GDS (`make gds`) and the whole sign-off
+  `tools/stress.py`, `tools/model.py`) and of the behavioural model in Icarus
+  (`make model-test` runs those two alone), then the pump core's GDS (`make gds`) and the whole sign-off
   run: the drawn core alone (`signoff/vp_pump_core.toml`: DRC, LVS, its row on the
   extracted netlist) and the IP on 8 workers (`signoff/velvet_pump.toml`, the core
   extracted). This is what CI runs (`.ci/run`); its time on a clean clone is under
@@ -139,7 +140,9 @@ runs outside CI.
   is on the pending list, `signoff/pending`, which CI prints; SIGNOFF FAIL fails CI.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (PSP models as OSDI),
   Python 3 with pytest (and matplotlib for `make sim`'s plot), GNU make, KLayout with
-  the kit's PCells (`make layout`), and Magic and netgen (signoff's LVS and extraction).
+  the kit's PCells (`make layout`), Magic and netgen (signoff's LVS and extraction), and
+  Icarus Verilog 12 or later (`iverilog -g2012`, the model; `.ci/run` installs it where it
+  is missing).
 
 ## Repository
 
@@ -147,7 +150,8 @@ runs outside CI.
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a file: `velvet_pump` (top), `vp_osc`, `vp_clkdrv`, `vp_levelshift`, `vp_pump_core` (with `vp_stage`, `vp_rangesw`), `vp_monitor`, `vp_limiter` |
 | `benches/` | plain ngspice decks, one per bench of the sign-off configuration, and their shared fixtures |
-| `tools/` | product code: `pce.py` (PCE from a transient), `trim.py` (the production trim procedure), `stress.py` (largest terminal-pair voltage of every device), `waveform.py`, `plot_modes.py` |
+| `tools/` | product code: `pce.py` (PCE from a transient), `trim.py` (the production trim procedure), `stress.py` (largest terminal-pair voltage of every device), `model.py` (the model bench: parameters from the core's netlist and block runs, the model in Icarus, the whole IP beside it), `waveform.py`, `plot_modes.py` |
+| `model/` | `velvet_pump.sv`: the real-valued SystemVerilog model (Dickson form with a switch drop, the 1 kohm source, the limiter bound), read from a `name = value` parameter file |
 | `layout/` | `vp_pump_core.py`: the KLayout script that draws the pump core |
 | `signoff/` | `velvet_pump.toml` (cells, benches, the project's own rows), `vp_pump_core.toml` (the drawn core alone), the two `*.limits.toml` (equal copies of the locked limits), `pending` (open items) |
 | `review/` | `review.toml` (the design review's benches), `crossings.toml` (corners outside the specification's three) |
