@@ -9,4 +9,15 @@ tests of `tools/pce.py` and `tools/trim.py` feed in where an input must be refus
 | pce_short_row.dat | a row with one field missing |
 | pce_no_clock.dat | the clock column is missing |
 
+Inputs of the model's tests (`tools/model.py`, `model/velvet_pump.sv`):
+
+| file | what it is |
+|---|---|
+| model_core.spice | a flat two-stage core with known capacitors and devices: the stage nodes, N and alpha have a known answer |
+| model_core_hier.spice | a core with a stage subcircuit inside (the schematic's form): refused |
+| model_core_garbled.spice | a capacitor width that is not a number: refused |
+| model_params_ok.txt | model parameters with N = 4, no stray, load, drop or source resistance: VOUT = 5 VIN |
+| model_params_garbled.txt | a parameter value that is not a number: the model stops |
+| model_params_missing.txt | alpha is missing: the model stops |
+
 The known-answer signals are built by the tests themselves (tests/signals.py).
