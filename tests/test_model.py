@@ -153,6 +153,15 @@ def test_trip_known_answer():
     assert model.trip_voltage(time, vo, det, 40e-6) == pytest.approx(0.913, abs=0.3e-3)
 
 
+def test_trip_after_a_low_band_is_refused_with_its_bands():
+    # DET high at the hold and up to 0.77 V, low to 1.138 V, then high: the limiter is on
+    # below its trip (the monitor at ss 0 C in the model bench's block run)
+    time, vo, det = ramp_trip(1.138)
+    det = [v if (v < 0.77 or v > 1.138) else 0.0 for v in vo]
+    with pytest.raises(model.ModelError, match=r"high 0\.500-0\.770 V, low 0\.770-1\.13[89] V, high 1\.13[89]"):
+        model.trip_voltage(time, vo, det, 40e-6)
+
+
 def test_trip_below_the_hold_or_never_is_an_error():
     time, vo, det = ramp_trip(0.913, det_high_at_start=True)
     with pytest.raises(model.ModelError):

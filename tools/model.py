@@ -33,17 +33,18 @@ whole-IP run it is compared with):
   output, the current that the core delivers there (I_out, through a 0 V source at
   its VOUT pin: the known current), VIN_pin and VOUT. A held output settles in
   about 20 us, where one on 100 pF still moves at 80 us (docs/design-notes.md).
-  I_clk is the input
-  current in excess of the pump's own (N + 1) I_out: I_in - (N + 1) I_out, where
+  I_clk is the input current in excess of the pump's own (N + 1) I_out: I_in - (N + 1) I_out, where
   I_in = (VIN - VIN_pin) / R_src. V_sw is the Dickson form solved at that point:
       V_sw = VIN_pin / (1 + alpha) - (VOUT - VIN_pin) / N - I_out / (2 f C)
 - V_lim: vp_monitor and vp_limiter alone at code 1000 (benches/iq_copy.spice, deck
-  "trip"), their supply ramped slowly from below the trip: VOUT where DET crosses
-  half of VOUT going up (as benches/threshold.sp).
+  "trip"), their supply at 0.25 V from the operating point for 40 us, then ramped at
+  2 mV/us: VOUT where DET crosses half of VOUT going up (the criterion of
+  benches/threshold.sp, which powers up to 1.00 V first).
 
 The transistors (deck "ip"): the whole IP, series, the row's VIN, 100 pF and 1 uA,
 code 1000, from the settled ladder (as benches/low_range.sp), VOUT averaged over
-50-60 us (60 us: the run takes about 16 minutes at ff_hot, whose clock is 6 MHz). err_pct = 100 |VOUT_model - VOUT_t| / VOUT_t.
+50-60 us (60 us: an 80 us run takes 21.6 minutes at ff_hot, whose clock is 6 MHz).
+err_pct = 100 |VOUT_model - VOUT_t| / VOUT_t.
 
 Run by signoff as a command bench: it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
 $SIGNOFF_DIR, $SIGNOFF_VDD and $SIGNOFF_TEMP, writes its own .spiceinit, runs
@@ -74,7 +75,8 @@ EARLY_TO_S = 40e-6
 BLOCK_STOP_S = 30e-6   # block run with the held output
 BLOCK_FROM_S = 20e-6   # its window (I_out within 0.5 % of its 36-40 us value at tt)
 BLOCK_EARLY_FROM_S = 10e-6   # the window before: how far I_out still moves
-TRIP_HOLD_V = 0.50     # monitor supply held here before its ramp (below any trip)
+TRIP_HOLD_V = 0.25     # monitor supply from the operating point here, held, then ramped: below the trip
+                       # at every corner
 TRIP_HOLD_S = 40e-6
 TRIP_RATE = 2e3        # V/s: 2 mV/us, as benches/threshold.sp
 TRIP_TOP_V = 1.30
@@ -448,12 +450,13 @@ Vhold  hold 0 {V_HOLD}
 
 
 def trip_deck(header, netlist, root, temp):
-    """vp_monitor + vp_limiter alone at code 1000 (benches/iq_copy.spice), supply held below
-    the trip, then ramped at 2 mV/us."""
+    """vp_monitor + vp_limiter alone at code 1000 (benches/iq_copy.spice), supply at the hold
+    level from the operating point (no power-up edge: at ss 0 C a 25 mV/us power-up through
+    the monitor's 6 fF feed-forward left DET high up to 0.77 V), then ramped at 2 mV/us."""
     ramp_end = TRIP_HOLD_S + (TRIP_TOP_V - TRIP_HOLD_V) / TRIP_RATE
     return _head("model: monitor and limiter trip at code 1000", header, netlist, temp) + f"""\
 .include {root}/benches/iq_copy.spice
-Vsup  vsup 0 PWL(0 0 10u {TRIP_HOLD_V} {TRIP_HOLD_S:.9g} {TRIP_HOLD_V} {ramp_end:.9g} {TRIP_TOP_V})
+Vsup  vsup 0 PWL(0 {TRIP_HOLD_V} {TRIP_HOLD_S:.9g} {TRIP_HOLD_V} {ramp_end:.9g} {TRIP_TOP_V})
 Xc    vsup det iq_copy b3=1 b2=0 b1=0 b0=0
 .save v(xc.vo) v(det)
 .tran {TRIP_STEP_S:.9g} {ramp_end:.9g}
@@ -477,19 +480,37 @@ Rrange range 0 10k
 """ + _control("ip.dat", ["v(vout)", "v(vinp)", "v(xvp.osc)"])
 
 
-def trip_voltage(time, vo, det, t0):
-    """VOUT where DET first crosses VOUT / 2 going up after t0; an error if DET is already
-    above at t0 (the trip lies below the hold level) or never crosses."""
+def det_crossings(time, vo, det, t0):
+    """DET's state at t0 (True: above VOUT / 2) and every crossing of VOUT / 2 after it,
+    as (VOUT at the crossing, True for a rise)."""
     above = [d - v / 2 for v, d in zip(vo, det)]
     start = next((i for i, t in enumerate(time) if t >= t0), None)
     if start is None:
         raise ModelError("the trip run ends before its ramp")
-    if above[start] > 0:
-        raise ModelError(f"DET is high at {time[start] * 1e6:g} us: the trip lies below {vo[start]:.3f} V")
+    crossings = []
     for i in range(start + 1, len(time)):
-        if above[i - 1] <= 0 < above[i]:
+        if (above[i - 1] > 0) != (above[i] > 0):
             x = -above[i - 1] / (above[i] - above[i - 1])
-            return vo[i - 1] + x * (vo[i] - vo[i - 1])
+            crossings.append((vo[i - 1] + x * (vo[i] - vo[i - 1]), above[i] > 0))
+    return above[start] > 0, vo[start], crossings
+
+
+def trip_voltage(time, vo, det, t0):
+    """VOUT where DET first crosses VOUT / 2 going up after t0. An error where DET is
+    already high at t0 (the limiter is on below its trip: one V_lim cannot describe it;
+    the message gives DET's bands over the ramp) or never rises."""
+    high, v0, crossings = det_crossings(time, vo, det, t0)
+    if high:
+        bands, state, edge = [], True, v0
+        for v, rise in crossings:
+            bands.append(f"{'high' if state else 'low'} {edge:.3f}-{v:.3f} V")
+            state, edge = rise, v
+        bands.append(f"{'high' if state else 'low'} {edge:.3f}-{vo[-1]:.3f} V")
+        raise ModelError(f"DET is high at the hold ({v0:.3f} V), below the trip: the limiter shunts there, "
+                         f"and one V_lim cannot describe it; DET over the ramp: {', '.join(bands)}")
+    for v, rise in crossings:
+        if rise:
+            return v
     raise ModelError(f"DET never rises up to {vo[-1]:.3f} V")
 
 

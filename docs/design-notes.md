@@ -657,3 +657,91 @@ extracted netlist and every other block's schematic.
   had been chosen for the ratio monitor, which was then not kept. Fix: the operating
   point again holds the ladder (it converges at tt and ff_hot; at ss 0 C it fails and
   ngspice starts from 0 V, and the row fails there either way).
+
+## The behavioural model (model/velvet_pump.sv, tools/model.py)
+
+The model is real-valued SystemVerilog run in Icarus (`iverilog -g2012`): a combinational
+module `vp_pump_eq` holds the equations, and `velvet_pump_model` reads a parameter file
+(`name = value` lines, `+params=FILE`) and prints `name = value` lines; a missing, repeated,
+unknown or garbled parameter, or a value outside its meaning, stops it with `$fatal`
+(exit 1). The form, one chain carrying I_chain (series: N = 4, I_out; parallel: two chains
+of N / 2, I_out / 2 each):
+
+    VIN_pin = VIN - 1 kohm x ((N_chain + 1) I_chain x chains + I_clk)
+    Dickson = VIN_pin + N_chain (VIN_pin / (1 + alpha) - V_sw) - N_chain I_chain / (2 f C)
+    VOUT    = min(Dickson, V_lim)
+
+C is one branch's pump capacitance: both branches of the dual-branch pump deliver, one
+each half period, so a chain's output resistance is N / (2 f C). For a fixed load current
+the input current is known, so VIN_pin is explicit.
+
+The model bench (`signoff sim signoff/velvet_pump.toml model --corner C`, command
+`python3 tools/model.py`) takes every parameter from this corner's netlist or block runs:
+
+- N, C and alpha from the pump core in `$SIGNOFF_NETLIST` (the extracted core). The stage
+  nodes are the nodes with cap_cmim to P1 or P2 of at least half the largest such
+  capacitance: 8 nodes (x1a..x4b), N = 4; the aux stage's 1 x 44.7 um capacitors are left
+  out. C: the stage's cap_cmim measured at the corner by a 1 V/us ramp (deck `cap`):
+  10.01 pF at tt, 9.01 pF at ff_hot (cap bcs). alpha: the extracted capacitors at the node
+  to anything but its own phase, the zero-bias junctions of the diffusions on the node and
+  the gate oxide of the gates on it (kit densities typed in from the kit's PSP parameters),
+  over the pump capacitance: mean 0.095 at tt, 0.106 at ff_hot. The largest share is the
+  gates of the wide secondary NMOS on the complementary branch's node (80 um x 1 um of gate
+  on x4a and x4b). The clock phases' own stray (the bottom plates and the phase wiring to
+  the substrate, 0.28 pF a phase) loads the driver, not the pumped node: printed as
+  alpha_bp (0.007), and counted in the clock draw.
+- f, the clock draw and V_sw from one block run (deck `pump`): vp_osc, vp_clkdrv,
+  vp_levelshift and vp_pump_core wired as in the top level (its VIN decoupling and wire
+  loads), series, the row's VIN through 1 kohm, the core's output held at 0.80 V through
+  1 kohm, 30 us from the settled ladder; window 20-30 us. f is the oscillator's rising
+  crossings; I_out the current through a 0 V source at the core's VOUT pin; the clock draw
+  I_clk = I_in - (N + 1) I_out, the input current beyond the pump's own; V_sw solves the
+  Dickson form at that point.
+- V_lim: the monitor and limiter alone at code 1000 (benches/iq_copy.spice), supply at
+  0.25 V from the operating point for 40 us, then ramped at 2 mV/us to 1.30 V: VOUT where
+  DET crosses VOUT / 2 (deck `trip`).
+- The transistors (deck `ip`): the whole IP as benches/low_range.sp at 1 uA, 60 us from the
+  settled ladder, VOUT averaged over 50-60 us.
+
+Failures and changes while building it:
+
+- **The first block run loaded the core with 100 pF and 1 uA, as the whole IP.** At tt
+  (extracted core) its VOUT still rose 0.5 mV/us at 70-80 us (0.807, 0.815, 0.822, 0.828,
+  0.832 V over the 10 us windows from 30 us): the stage capacitors, not the output's
+  100 pF, set the slow part. V_sw solved from such a point moves with the window (about
+  5 mV of V_sw, 20 mV of VOUT, between 30-40 and 70-80 us). That bench gave at tt
+  V_sw 101 mV, model 0.8433 V against the transistors' 0.8324 V at 70-80 us, err 1.32 %
+  (met), but it took 17 minutes at tt, and at ff_hot (6 MHz clock) an 80 us run of the whole
+  IP takes 21.6 minutes (`signoff sim signoff/velvet_pump.toml low_range --corner ff_hot`,
+  the same circuit), over the 20-minute limit of one run. Fix: the block run holds the
+  core's output at 0.80 V through 1 kohm; its output current settles within 0.5 % by
+  20 us (scratch copy of the block deck at tt, 40 us: 1.1913, 1.1815, 1.1759, 1.1759,
+  1.1741 uA over 4 us windows from 20 us), so the run is 30 us (3 minutes at tt,
+  7 minutes at ff_hot), and the whole-IP run is 60 us.
+- **The trip run at ss_cold found DET high below the trip.** The first trip deck powered
+  the monitor up from 0 V (to 0.50 V, then to 0.25 V, in 10 us) as benches/threshold.sp
+  does, held it 30 us, then ramped at 2 mV/us. At ss_cold DET followed VOUT from the hold
+  up to 0.770 V, fell, and rose again at 1.138 V; the limiter sank 0.13 / 1.7 / 8.1 / 18 uA
+  at 0.47 / 0.57 / 0.67 / 0.75 V (scratch copy of the trip deck with the limiter's and the
+  monitor's supply currents written; tt and ff_hot tripped once, at 1.1747 and 1.1442 V).
+  Probable cause (Z was not probed): the power-up edge (25 mV/us) through the monitor's
+  6 fF feed-forward to Z is about 150 pA, against a reference of a few pA at ss 0 C, and Z
+  is not pulled back within the run. Started from the operating point at 0.25 V (no edge), the same deck at
+  ss_cold trips once, at 1.270 V. Fix: the trip deck starts at the hold level from the
+  operating point; the bench still fails, with DET's bands over the ramp in its message,
+  where DET is high at the hold. The whole-IP run at ss_cold from its settled start (the
+  operating point at 0.80 V) falls at 7.9 mV/us with the 1 uA load, about what the load
+  alone takes from 100 pF, so the shunt is not seen there; whether the monitor's power-up
+  state shunts VOUT in a real start-up at ss 0 C is the monitor's open question (review D3).
+- **ss_cold: the model does not follow the transistors (err 23.4 %).** Bench
+  `signoff sim signoff/velvet_pump.toml model --corner ss_cold` (extracted core): f
+  0.501 MHz, V_sw 150.7 mV solved where the held core delivers -0.013 uA at 0.800 V, clock
+  draw 1.41 uA, V_lim 1.270 V; model 0.408 V (the Dickson term) against the transistors'
+  0.331 V at 50-60 us, still falling 7.9 mV/us. With the 1 uA load taking 1 uA and the
+  100 pF losing 0.79 uA, the pump delivers about 0.2 uA from 0.80 V down to 0.33 V: at
+  ss 0 C it is a current-limited source (the driver's final PMOS and the chain's switches in
+  subthreshold), which a switch drop constant with current cannot describe; the transistors'
+  figure is a falling transient, not a settled level. Not tuned: a second held-output point
+  of the same block run (VOUT held low, say at VIN) would give the pump's current at the
+  bottom, and where it lies below the load the pump does not hold VOUT at all; that is the
+  next step, together with the clock driver's fix at ss 0 C (review D2).
