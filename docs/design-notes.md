@@ -745,3 +745,17 @@ Failures and changes while building it:
   of the same block run (VOUT held low, say at VIN) would give the pump's current at the
   bottom, and where it lies below the load the pump does not hold VOUT at all; that is the
   next step, together with the clock driver's fix at ss 0 C (review D2).
+
+Figures of the bench as committed (`signoff sim signoff/velvet_pump.toml model --corner C`,
+one corner at a time, the core extracted, every other block schematic; "model" figures from
+model/velvet_pump.sv with those parameters, "transistors" from the whole-IP run):
+
+| corner | f MHz | C pF | alpha | V_sw mV | I_clk uA | V_lim V | model V (set by) | transistors V | err % | ngspice runs (block, whole IP) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.864 | 10.01 | 0.0955 | 106.2 | 3.35 | 1.175 | 0.8245 (Dickson) | 0.8221 (rising 0.75 mV/us) | 0.29 | 2.9, 5.6 min |
+| ss_cold | 0.501 | 11.00 | 0.0868 | 150.7 | 1.41 | 1.270 | 0.4085 (Dickson) | 0.3309 (falling 7.9 mV/us) | 23.4 | 0.6, 1.0 min |
+| ff_hot | 5.880 | 9.01 | 0.1060 | 87.2 | 14.54 | 1.144 | 0.9084 (Dickson) | 0.9123 (rising 0.09 mV/us) | 0.43 | 6.8, 14.6 min |
+
+The whole bench takes 8.7 / 1.7 / 21.5 minutes at tt / ss_cold / ff_hot; the ff_hot
+whole-IP run (60 us at a 6 MHz clock) is the longest single run, under the 20-minute limit
+but above the 10 minutes aimed at.

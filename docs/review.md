@@ -5,7 +5,7 @@ before any circuit existed), the case of the second review of the plan (R2-1) an
 finding of the review of the first circuit (D1-D10), with the test or run that answers it
 and its figure. Where a figure comes from the drawn core's extracted netlist it says
 "extracted"; every other figure is from the transistor schematics (with estimated wire
-loads where the block is not drawn). Nothing here comes from the model (not built yet).
+loads where the block is not drawn). Only row O5 holds figures of the model, each named.
 
 Runs named here:
 - **run S2**: the whole `signoff run signoff/velvet_pump.toml -j 8` of 2026-12-22 on the
@@ -29,7 +29,7 @@ item whose row fails is in `signoff/pending`.
 | O2 S3's lower taps in parallel mode | review review_parallel (tt, 0.50 V, VOUT held at 1.00 V, average over 50-60 us) | chain 1 (through Sc) 6.81 uA, chain 2 (through MNo) 6.88 uA: 1.0 % apart (limit 20 %); delivered 12.2 uA (first circuit). These are PSP [ids] probes, which a 0 V source in series showed not to be the terminal current (0.98 against 6.1 uA, design notes): the split is in doubt; the core's parallel current itself: core tt 10.0 uA schematic, 9.81 / 9.76 / 6.43 uA extracted at ss_cold / tt / ff_hot (`signoff run signoff/vp_pump_core.toml`) | open: per-chain currents to be read with series meters; mismatch samples not run (pending: review_O2_chain_mismatch) |
 | O3 tap selects on the aux line turning off | review review_parallel tt 0.50; review review_coldstart tt 0.30 (parallel tap selects on the aux line, off in series, first 20 us) | series selects off in parallel: S2 upper tap 0.05 nA, S3 lower tap 0.18 nA, Sa 1.40 nA (first circuit); parallel selects at cold start, AUXR also rectified off X3 and the selects' wells on AUXR (schematic core of this round): 44.8 nA mean (limit 50 nA), 221 nA peak (98 nA mean, 362 nA peak before) | mean met at tt; peak open (pending: review_O3_aux_select_peak) |
 | O4 range switches at rest in series at cold start | review review_coldstart (tt, 0.30 V, 1-20 us); startup at every corner (run S2) | Sb 0.37 nA mean (6.6 nA peak), Sc 0.07 nA mean (2.0 nA peak); startup t070 75.7 us tt, 21.2 us ff_hot, never at ss_cold | answered at tt; ss_cold start-up open (pending: startup_time) |
-| O5 model against a different circuit | model bench at three corners | not built yet | not yet (pending: model_agreement, model) |
+| O5 model against a different circuit | sim model tt / ss_cold / ff_hot at 0.30 V, 1 uA (model with parameters from the extracted core's netlist and block runs at the corner, against the whole IP with the extracted core, 50-60 us from the settled start) | the model has the 1 kohm drop and the limiter bound and prints which set VOUT: the Dickson term at all three corners (V_lim 1.175 / 1.270 / 1.144 V above it). Model 0.8245 / 0.4085 / 0.9084 V against the transistors' 0.8221 / 0.3309 / 0.9123 V: err 0.29 / 23.4 / 0.43 % (limit 5 %); at ss_cold the transistors' VOUT is still falling (7.9 mV/us) and the pump is current-limited, which the constant switch drop does not describe (docs/design-notes.md) | met at tt and ff_hot; ss_cold open (pending: model_agreement) |
 | L1 monitor current at low codes | monitor_iq at codes 1000 and 1111 at every corner, 70 C (run S3); threshold at 70 C per corner: review review_mon_trip | run S3: see the README (the row now runs, D8); sim monitor_iq ss_cold: 471 nA at code 1000 (leakage monitor); the code 1000 trip lies below 1.00 V at ss (high_range ss_cold shunts the holding source); the ratio monitor's trip at 70 C, 1.104-1.152 V over corners, was not kept (D3) | open (pending: monitor_iq, high_range_iout) |
 | L2 detector crossover current | monitor_iq split into monitor and shunt (sim monitor_iq ff_hot) | code 1000: monitor 15.7 nA, shunt 0.21 nA; code 1111: monitor 12.8 nA, shunt 0.21 nA (the monitor is a current comparison: its divider and inverters share one supply pin; they are not split further) | answered at ff_hot 70 C |
 | L3 aux top node over the device rating | project rows device_stress (0.64 V parallel start-up from cold, code 1111, whole run), device_stress_series (the same with RANGE at series), device_stress_modes (the whole function_modes run), every corner where the row runs (run S3), `tools/stress.py` over every sg13_lv device and terminal pair | see the README's table (run S3); before the extracted core: stress tt 1.429 V, ff_hot 1.508 V (S4's secondary, gate to body; schematic core of this round, sim stress); in the first circuit's transients 1.921 V (level shifter xdsp1/2), 1.717 V on the aux line, 5.76 V in function_modes (level shifter, D6) | open (pending: device_stress, device_stress_series, device_stress_modes) |
