@@ -16,17 +16,24 @@
 *
 * Blocks:
 *   1. RANGE input inverter on VIN: RB = not RANGE (VIN level).
-*   2. Ratioed cross-coupled PMOS latch on VOUT: long, narrow PMOS (about 0.1 uA at Vsg 1.1 V,
-*      strong inversion) against L = 1 um NMOS pull-downs, the low-threshold length of the kit.
+*   2. Ratioed cross-coupled PMOS latch on VOUT: each pull-up is a short PMOS switch under a
+*      chain of long, narrow PMOS held on (gates at GND, about 0.1 uA at Vsg 1.1 V, strong
+*      inversion) against L = 1 um NMOS pull-downs, the low-threshold length of the kit.
 *      RB can be as low as 0.26 V (series at the bottom of the window), so the RB side is wide;
 *      both pull-downs are stacked pairs to cut their off-state leakage (the latch's only
 *      static current). Node A = not lifted RANGE.
-*   3. VOUT-good detector: a current comparison between a sensing stack's current (mirrored)
-*      and a gate-grounded NMOS reference, as in vp_monitor, tripping near 0.75 V.
-*   4. Delay cells: an inverter with a long series PMOS (SER side) or long series NMOS (PAR side)
-*      charging / discharging a cap_cmim; the starved devices work at Vgs = VOUT in strong
-*      inversion, so the dead time spreads about 2x over corners, not with the leakage.
-*      Each slow node drives two restoring inverters.
+*   3. VOUT-good detector: a two-PMOS diode stack's current against a fraction of a
+*      resistor-set nA reference (weak-inversion beta multiplier on rhigh), trip near 0.75 V.
+*   4. Delay cells: an inverter whose short PMOS (SER side) or NMOS (PAR side) switch is
+*      starved by a chain of long devices held on, charging / discharging a cap_cmim; the
+*      chain works at Vgs = VOUT in strong inversion, so the dead time spreads about 2x over
+*      corners, not with the leakage. Each slow node drives two restoring inverters.
+*   Stacks: no inner node of a series chain hangs on switched gates alone. The first
+*   circuit switched every device of its 4- and 8-long chains; with the chain off, an inner
+*   node had only the gates' channel charge to hold it, and the PSP model drove it to -8 V
+*   (ds1) and +2.7 V (dp7) at the range change (design notes). Held-on chains keep every
+*   inner node at its rail, and the one switch is short (0.075 um2 of channel), so the
+*   charge it injects into its source node moves that node by tens of mV.
 *   5. Output drivers sized for about 1 pF of switch gate each (edges about 10-30 ns).
 *
 * Sizing notes: logic NMOS at L = 0.13 um (lowest off-current of the kit's lv NMOS per um),
@@ -56,16 +63,20 @@ XKQ PAR_H K GND GND sg13_lv_nmos w=1u l=0.13u    ; PAR_H hold-down at cold start
 XWK K GND cparasitic c=2f
 
 * ---- 2. level-shift latch on VOUT: A = not lifted RANGE, B = lifted RANGE ----
-* latch PMOS: W 0.15 um, 4 x L 10 um in series (L 40 um): about 0.1 uA at Vsg 1.1 V, 0.13 uA
-* at 1.25 V, weak enough for a 0.26 V gate on the RB pair at ss 0 C
-XLPA1 la1 B VOUT VOUT sg13_lv_pmos w=0.15u l=10u
-XLPA2 la2 B la1 VOUT sg13_lv_pmos w=0.15u l=10u
-XLPA3 la3 B la2 VOUT sg13_lv_pmos w=0.15u l=10u
-XLPA4 A B la3 VOUT sg13_lv_pmos w=0.15u l=10u
-XLPB1 lb1 A VOUT VOUT sg13_lv_pmos w=0.15u l=10u
-XLPB2 lb2 A lb1 VOUT sg13_lv_pmos w=0.15u l=10u
-XLPB3 lb3 A lb2 VOUT sg13_lv_pmos w=0.15u l=10u
-XLPB4 B A lb3 VOUT sg13_lv_pmos w=0.15u l=10u
+* latch pull-ups: W 0.15 um, 4 x L 10 um held on (L 40 um, about 0.1 uA at Vsg 1.1 V, 0.13 uA
+* at 1.25 V, weak enough for a 0.26 V gate on the RB pair at ss 0 C) above a short switch
+* (L 0.5 um: little channel charge, so la4/lb4 stay within tens of mV of VOUT when it turns
+* off; the chain's inner nodes sit at VOUT whatever the latch state)
+XLPA1 la1 GND VOUT VOUT sg13_lv_pmos w=0.15u l=10u
+XLPA2 la2 GND la1 VOUT sg13_lv_pmos w=0.15u l=10u
+XLPA3 la3 GND la2 VOUT sg13_lv_pmos w=0.15u l=10u
+XLPA4 la4 GND la3 VOUT sg13_lv_pmos w=0.15u l=10u
+XLPAS A B la4 VOUT sg13_lv_pmos w=0.15u l=0.5u     ; the latch switch, gate B
+XLPB1 lb1 GND VOUT VOUT sg13_lv_pmos w=0.15u l=10u
+XLPB2 lb2 GND lb1 VOUT sg13_lv_pmos w=0.15u l=10u
+XLPB3 lb3 GND lb2 VOUT sg13_lv_pmos w=0.15u l=10u
+XLPB4 lb4 GND lb3 VOUT sg13_lv_pmos w=0.15u l=10u
+XLPBS B A lb4 VOUT sg13_lv_pmos w=0.15u l=0.5u     ; the latch switch, gate A
 * A pull-down, gate RANGE (>= 0.40 V when high): stacked pair L 1 um, about 1 uA at ss 0 C
 XLNA1 A RANGE lna GND sg13_lv_nmos w=1u l=1u
 XLNA2 lna RANGE GND GND sg13_lv_nmos w=1u l=1u
@@ -76,19 +87,41 @@ XLNB2 lnb RB GND GND sg13_lv_nmos w=6u l=1u ng=2
 XWA A GND cparasitic c=2f   ; latch nodes, about 20 um of metal
 XWB B GND cparasitic c=2f
 
-* ---- 3. VOUT-good detector: Y = not GOOD, GD = GOOD, GB = not GOOD (restored) ----
-* Current comparison, as in vp_monitor: a sensing stack (two diode PMOS and a diode NMOS)
-* from VOUT to GND, a 1:1 PMOS mirror of its top device into ZG, and a gate-grounded NMOS
-* reference sink at ZG. ZG swings up as the stack current passes the reference; DC sweeps
-* of this stack put the trip near 0.71-0.75 V at tt and ff (0 C). Same-kit sub-threshold
-* currents on both sides, so the trip does not follow the absolute leakage. No static draw
-* but the stack and mirror currents (tens of pA at tt below 0.7 V, nA at ff 70 C).
-XG1 g1 g1 VOUT VOUT sg13_lv_pmos w=0.5u l=1u     ; stack PMOS 1
-XG2 g2 g2 g1 g1 sg13_lv_pmos w=0.5u l=1u         ; stack PMOS 2 (own n-well, body on source)
-XG3 g2 g2 GND GND sg13_lv_nmos w=1u l=1u         ; stack NMOS diode at the foot
-XGC VOUT g1 cap_cmim w=3u l=3u                   ; 13.5 fF: the mirror gate follows VOUT on ramps (pA stack at ss 0 C)
-XGM ZG g1 VOUT VOUT sg13_lv_pmos w=0.5u l=1u     ; 1:1 mirror of XG1
-XGR ZG GND GND GND sg13_lv_nmos w=1u l=1u        ; reference sink, gate-grounded
+* ---- 3. VOUT-good detector: ZG high above the trip; Y = not GOOD, GD = GOOD, GB = not GOOD ----
+* The trip is the voltage of a two-PMOS diode stack at a current set by a kit resistor, not
+* a leakage (review D3). A weak-inversion beta multiplier (NMOS 1 : 2, rhigh about 20 Mohm)
+* makes Ib = n Vt ln 2 / R, about 1.1 nA at tt 27 C; the stack XS1-XS2 from VOUT has a
+* foot current limit of Ib (XSL), and the copy XGM of its top device (about the stack's
+* current) works against a sink of Ib/2 (XGS) at ZG. ZG rises when the stack passes Ib/2:
+* VOUT_trip = Vsg(XS1) + Vsg(XS2, body on VOUT) at Ib/2. Long PMOS at this current sit near
+* their threshold, where Vsg moves only about -0.6 mV/K; the process corners move it by
+* about +-0.15 V (review_ls_good runs in docs/design-notes.md). Above the trip the stack is held at Ib by XSL, so the
+* detector draws about 3.5 Ib whatever VOUT is. All NMOS mirror devices are 0.5 um / 4 um
+* fingers (ratios by finger count; a narrower sink did not track at ff).
+XBP1 bn1 bn1 VOUT VOUT sg13_lv_pmos w=1u l=4u        ; multiplier PMOS mirror, L 4 um for output resistance
+XBP2 bn2 bn1 VOUT VOUT sg13_lv_pmos w=1u l=4u
+XBN1 bn2 bn2 GND GND sg13_lv_nmos w=1u l=4u ng=2     ; 2 fingers: the diode, Ib
+XBN2 bn1 bn2 bnr GND sg13_lv_nmos w=2u l=4u ng=4     ; 4 fingers: K = 2, n Vt ln 2 across XBR
+XBR bnr GND GND rhigh w=0.5u l=169u b=39             ; 40 x 169 um: about 20 Mohm (1360 ohm/sq)
+* start-up: XSU feeds the NMOS diode while SU is low; SU starts at 0 V with every node at
+* cold start and is pulled to VOUT by a copy of the loop's PMOS once the loop runs, which
+* turns XSU off; only the off NMOS XSUL's leakage (pA) loads it afterwards, so it costs no
+* static current, and it pulls SU back down (slowly) should the loop ever stop
+XSU bn2 SU VOUT VOUT sg13_lv_pmos w=0.5u l=1u        ; starts the loop within 10 us at VOUT 0.40 V, ss 0 C
+XSUM SU bn1 VOUT VOUT sg13_lv_pmos w=1u l=4u         ; copy of XBP1: Ib into SU once running
+XSUL SU GND GND GND sg13_lv_nmos w=0.15u l=10u       ; off: leakage pull-down of SU
+XCSU SU GND cap_cmim w=3u l=3u                       ; 13.5 fF: SU stays low while VOUT ramps (gate coupling lifted it to 0.23 V at ss 0 C)
+XWSU SU GND cparasitic c=1f
+XS1 ns1 ns1 VOUT VOUT sg13_lv_pmos w=0.15u l=10u     ; stack, top diode
+XS2 ns2 ns2 ns1 VOUT sg13_lv_pmos w=0.15u l=10u      ; stack, second diode; body on VOUT adds its body effect (about 50 mV)
+XSL ns2 bn2 GND GND sg13_lv_nmos w=1u l=4u ng=2      ; foot limit, Ib
+XSC VOUT ns1 cap_cmim w=3u l=3u                      ; 13.5 fF: ns1 follows fast VOUT ramps, so XGM stays off on them
+XGM ZG ns1 VOUT VOUT sg13_lv_pmos w=0.15u l=10u      ; copy of XS1
+XGS ZG bn2 GND GND sg13_lv_nmos w=0.5u l=4u ng=1     ; 1 finger: sink Ib/2
+XWBN1 bn1 GND cparasitic c=2f
+XWBN2 bn2 GND cparasitic c=2f
+XWNS1 ns1 GND cparasitic c=1f
+XWNS2 ns2 GND cparasitic c=1f
 XGYP Y ZG VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u   ; Y = not ZG
 XGYN Y ZG GND GND sg13_lv_nmos w=0.3u l=0.5u
 XWZG ZG GND cparasitic c=1f
@@ -131,11 +164,13 @@ XWPARB PARB GND cparasitic c=2f
 XWPAR PAR_H GND cparasitic c=5f   ; output run to the pin, about 50 um
 
 * ---- delay dSER: DS rises slowly after SER_H rises (SERB falls), falls fast ----
-* starved pull-up: W 0.15 um, 4 x L 10 um, about 90 nA at Vsg 1.1 V into CDS
-XDSP1 ds1 SERB VOUT VOUT sg13_lv_pmos w=0.15u l=10u
-XDSP2 ds2 SERB ds1 VOUT sg13_lv_pmos w=0.15u l=10u
-XDSP3 ds3 SERB ds2 VOUT sg13_lv_pmos w=0.15u l=10u
-XDSP4 DS SERB ds3 VOUT sg13_lv_pmos w=0.15u l=10u
+* starved pull-up: W 0.15 um, 4 x L 10 um held on (gates at GND), about 90 nA at Vsg 1.1 V
+* into CDS, through a short switch at the bottom (its source ds4 rests at VOUT)
+XDSP1 ds1 GND VOUT VOUT sg13_lv_pmos w=0.15u l=10u
+XDSP2 ds2 GND ds1 VOUT sg13_lv_pmos w=0.15u l=10u
+XDSP3 ds3 GND ds2 VOUT sg13_lv_pmos w=0.15u l=10u
+XDSP4 ds4 GND ds3 VOUT sg13_lv_pmos w=0.15u l=10u
+XDSPS DS SERB ds4 VOUT sg13_lv_pmos w=0.15u l=0.5u   ; switch, L 0.5 um: little injected charge
 XDSN DS SERB GND GND sg13_lv_nmos w=0.3u l=0.13u
 XCDS DS GND cap_cmim w=11.5u l=11.5u   ; 0.2 pF: about 1.2 us to VOUT/2 at tt (design value)
 XDSI1P DSB DS VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u   ; beats the off NMOS leakage at low VOUT
@@ -146,16 +181,18 @@ XWDSB DSB GND cparasitic c=1f
 XWDSER DSER GND cparasitic c=2f
 
 * ---- delay dPAR: DP falls slowly after PAR_H falls (PARB rises), rises fast ----
-* starved pull-down: W 0.15 um, 8 x L 10 um, about 0.24 uA at Vgs 1.1 V out of CDP
+* starved pull-down: a short switch at the top (its source dp0 rests at GND) over W 0.15 um,
+* 8 x L 10 um held on (gates at VOUT), about 0.24 uA at Vgs 1.1 V out of CDP
 XDPP DP PARB VOUT VOUT sg13_lv_pmos w=0.6u l=0.5u
-XDPN1 DP PARB dp1 GND sg13_lv_nmos w=0.15u l=10u
-XDPN2 dp1 PARB dp2 GND sg13_lv_nmos w=0.15u l=10u
-XDPN3 dp2 PARB dp3 GND sg13_lv_nmos w=0.15u l=10u
-XDPN4 dp3 PARB dp4 GND sg13_lv_nmos w=0.15u l=10u
-XDPN5 dp4 PARB dp5 GND sg13_lv_nmos w=0.15u l=10u
-XDPN6 dp5 PARB dp6 GND sg13_lv_nmos w=0.15u l=10u
-XDPN7 dp6 PARB dp7 GND sg13_lv_nmos w=0.15u l=10u
-XDPN8 dp7 PARB GND GND sg13_lv_nmos w=0.15u l=10u
+XDPNS DP PARB dp0 GND sg13_lv_nmos w=0.15u l=0.5u    ; switch, L 0.5 um: little injected charge
+XDPN1 dp0 VOUT dp1 GND sg13_lv_nmos w=0.15u l=10u
+XDPN2 dp1 VOUT dp2 GND sg13_lv_nmos w=0.15u l=10u
+XDPN3 dp2 VOUT dp3 GND sg13_lv_nmos w=0.15u l=10u
+XDPN4 dp3 VOUT dp4 GND sg13_lv_nmos w=0.15u l=10u
+XDPN5 dp4 VOUT dp5 GND sg13_lv_nmos w=0.15u l=10u
+XDPN6 dp5 VOUT dp6 GND sg13_lv_nmos w=0.15u l=10u
+XDPN7 dp6 VOUT dp7 GND sg13_lv_nmos w=0.15u l=10u
+XDPN8 dp7 VOUT GND GND sg13_lv_nmos w=0.15u l=10u
 XCDP DP GND cap_cmim w=18u l=18u   ; 0.49 pF: about 1.1 us to VOUT/2 at tt (design value)
 XDPI1P DPB DP VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u   ; beats the off NMOS leakage at low VOUT
 XDPI1N DPB DP GND GND sg13_lv_nmos w=0.15u l=0.13u

@@ -528,6 +528,100 @@ plain decks at the stated corner (schematic), VOUT forced unless said.
   its next attempt, which needs a start-up state that the operating point finds. With
   the old level shifter the same bench ran (10.7 uA, 18.95 uW, PCE 56.8 %).
 
+### Level shifter, this round: stacked-device stress and the VOUT-good detector (review D3, D6, L3)
+
+Block runs here are scratch decks (not committed) of the level shifter alone: VIN from its
+source through 1 kohm, VOUT from a PWL through 1 kohm onto 100 pF, SER_H and PAR_H each
+loaded with 1 pF, RANGE through 10 kohm, every node written and resampled every 10 ns.
+"Modes deck": tt, VIN 0.30 V, VOUT ramped 0 -> 1.10 V over 100 us, VIN to 0.50 V at 150 us,
+RANGE 0 -> 0.50 V at 155 us and back at 200 us. "Cold deck": VIN 0.64 V, RANGE strapped to
+the VIN pin, VOUT ramped 0 -> 1.25 V in 20 us, at tt, ss_cold and ff_hot; `tools/stress.py`
+read their tables.
+
+- **Inner nodes of the switched chains swung far past the rails (device_stress,
+  device_stress_modes).** Run S3 had 2.15 V (tt) and 3.21 V (ss_cold) across xdsp1 in the
+  0.64 V parallel start-up, and 6.04 V across xdsp2 in function_modes. The modes deck
+  reproduced it with the level shifter alone: ds1 / ds2 / ds3 at -7.96 / -3.62 / -1.74 V at
+  155.08 us (SERB falling), dp7 at +2.74 V at 200.48 us (PARB rising), and the latch chains
+  too (la2 -3.49 V, lb1 -4.22 V). In sim stress tt (before the change, extracted core) ds1
+  went to -1.60 V at 7.31 us as SERB fell from 0.56 V. Cause: every device of the 4- and
+  8-long chains (latch pull-ups, delay-cell starvers) took the switching gate, so with the
+  chain off an inner node was held by nothing but the devices' channel charge; its own
+  capacitance is a few tenths of a fF, and the PSP model moved it by volts as the gate
+  swung (more than the gate's swing, so it is the model's quasi-static charge on a node
+  with no capacitance of its own, not a coupling). Fix: each chain is held on (PMOS
+  gates at GND, NMOS gates at VOUT), so its inner nodes sit at their rail, and one short
+  switch (W 0.15 um, L 0.5 um) at the chain's output end takes the gate. Modes deck after
+  the fix: every level-shifter node within -0.03 .. 1.108 V (VOUT 1.10 V; dp0 peaks at
+  0.70 V as CDP shares its charge); dead times 0.86 us (SER_H up to PAR_H up) and 1.12 us
+  (PAR_H down to SER_H down) against 1.03 and 1.37 us before. Cold deck: 1.25 V (= VOUT)
+  at all three corners against 1.488 / 1.425 / 1.249 V before.
+- **Attempt: held-on chains with the L 10 um device as the switch.** ds3 reached 1.418 V
+  and dp1 0.535 V in the modes deck (VOUT 1.10 V): the long switch's channel charge
+  (about 10 fF of gate) went into its source node as it turned off. Fixed by the short
+  switch above.
+- Whole IP after the fix, with the first circuit's VOUT-good detector still in place
+  (extracted core): sim stress tt 1.498 V, the worst pair now in the core (x67 drain to
+  body: S3's gate-control node xs3_gb at 1.498 V), the level shifter's worst 1.269 V (=
+  VOUT's peak); sim stress ss_cold 1.653 V in the core (x161 source to body: S1's
+  gate-control node xs1_ga at 1.653 V at 26.65 us), the level shifter's worst 0.767 V
+  (VOUT peaked at 0.767 V: the leakage monitor at ss).
+
+- **The leakage VOUT-good detector was already high at 0.40 V.** review_ls_good's deck on
+  the first circuit's level shifter (a scratch copy, same stimulus): GD crossed VOUT/2 on
+  the first ramp to 0.40 V at tt and ss_cold and at VOUT = 0.058 V at ff_hot, so GOOD gated
+  nothing; idle 129 / 19.5 / 520 nA at tt / ss_cold / ff_hot.
+- **VOUT-good detector on a kit resistor, MOS only (review D3).** A weak-inversion beta
+  multiplier (NMOS 2 : 4 fingers of 0.5 um / 4 um, rhigh 20 Mohm, K = 2) sets Ib = n Vt ln 2
+  / R; the trip is the voltage of two diode PMOS (W 0.15 um, L 10 um, the second with its
+  body on VOUT) at Ib/2, their current limited to Ib at the foot, compared by a copy of the
+  top diode against an Ib/2 sink. DC sweeps of candidate stacks at Ib (scratch, 1.1 V
+  reference supply): two L 10 um PMOS 0.760 / 0.745 / 0.720 V at tt 0 / 27 / 70 C, 0.880 V ss
+  0 C, 0.590 V ff 70 C; L 2 um and L 0.5 um PMOS, NMOS and mixed stacks spread more. The
+  spread is the PMOS threshold's process corner; the PNP is gone, and with it the operating
+  point that stopped the whole IP. review_ls_good (schematic, 2 mV/us ramp, trip / idle of
+  the whole level shifter from VOUT at 1.00 V / reference voltage over the hold):
+
+  | run | trip | idle | vr |
+  |---|---|---|---|
+  | tt 27 C | 0.721 V | 10.5 nA | 21.8 mV |
+  | tt 0 C (`--at temp=0`) | 0.745 V | 8.5 nA | 18.1 mV |
+  | tt 70 C (`--at temp=70`) | 0.705 V | 16.6 nA | 32.3 mV |
+  | ss_cold | 0.885 V | 4.3 nA | 16.3 mV (0.40 V hold: headroom) |
+  | ff_hot | 0.595 V | 45.8 nA | 42.2 mV |
+  | ss 70 C (review/crossings.toml ss_hot) | 0.816 V | 7.5 nA | 25.7 mV |
+  | ff 0 C (crossings ff_cold_low) | 0.581 V | 20.6 nA | 20.7 mV |
+
+  The detector's own draw is about 3.5 Ib (3.8 nA tt, about 10 nA ff_hot); the rest of
+  ff_hot's 45.8 nA is the logic's off leakage at ff 70 C (the open item below). Cold deck
+  (62.5 mV/us): SER_H rises at VOUT 0.92 / 1.20 / 0.69 V at tt / ss_cold / ff_hot: on a
+  fast ramp the 13.5 fF that keeps the copy off makes the trip late, the safe side.
+- **Attempts for the detector.** (1) A sink of one 0.25 um finger against a 1 um diode
+  (L 4 um) did not track at ff: at ff 0 C ZG stayed at 0.4 V with VOUT at 1.0 V and the
+  deck drew 2.56 uA through the next inverter; fix: every NMOS mirror device of 0.5 um
+  fingers, ratios by finger count. (2) One composite diode of 8 / 16 / 32 series L 10 um
+  PMOS, to work nearer strong inversion: 0.57-0.85 V at 32, no narrower; not kept.
+  (3) K = 4 with the multiplier at 2 fingers and the limit and sink at 2 and 1: 0.58-0.86 V
+  but 22 nA at ff 70 C (the detector and one inverter): K = 2 halves Ib. (4) Start-up: with a 24 fF cap
+  from the PMOS gate line to GND alone the reference read 13.2 mV after 95 us at 0.40 V
+  (ss_cold); a start-up PMOS (XSU) whose gate SU the VOUT ramp lifted to 0.23 V through
+  gate coupling read 1.1 mV; with 13.5 fF from SU to GND the loop runs within 10 us of
+  VOUT reaching 0.40 V (ss_cold), and the 24 fF cap was dropped.
+- Whole IP with both changes (extracted core, other blocks schematic): sim stress tt
+  1.469 V, in the core (x245 drain to body: S1's gate-control node xs1_gb), the level
+  shifter's worst 1.243 V (= VOUT's peak); GD rises at 13.07 us with VOUT at 0.952 V and
+  PAR_H at 14.20 us (the first circuit's detector had let SERB rise by 7.3 us). sim stress
+  ss_cold 1.295 V (x1, S4's secondary NMOS, gate to body), but VOUT peaks at only 0.686 V:
+  the leakage monitor shunts at ss (review D3), GOOD (0.885 V at ss_cold) never rises and
+  the run stays in series, so this figure is not the parallel start-up's at ss_cold.
+  sim limiter_step ss_cold 20.1 mV pp (VOUT mean 0.679 V, the same monitor; run S3 35.1 mV
+  pp). sim high_range tt runs through with the MOS-only detector: 10.71 uA, PCE 56.9 %,
+  18.84 uW. sim low_range tt 0.960 V (rising 1.34 mV/us).
+- **Latch at the bottom of the window after the change** (scratch block run, ss_cold,
+  VIN 0.26 V with RANGE at 0, then VIN 0.40 V and RANGE = VIN at 250 us, VOUT 1.10 V): A
+  1.100 V and B 0 V with SER_H and PAR_H below 2 mV before the step; after it B 1.100 V,
+  SER_H and PAR_H 1.100 V.
+
 ## Whole circuit: open rows and attempts (run S2 unless said otherwise)
 
 Run S2 is the whole `signoff run` of 2026-12-22 named in the README; every figure here is
