@@ -182,7 +182,8 @@ XWDSER DSER GND cparasitic c=2f
 
 * ---- delay dPAR: DP falls slowly after PAR_H falls (PARB rises), rises fast ----
 * starved pull-down: a short switch at the top (its source dp0 rests at GND) over W 0.15 um,
-* 8 x L 10 um held on (gates at VOUT), about 0.24 uA at Vgs 1.1 V out of CDP
+* 8 x L 10 um held on (gates at VOUT), about 0.24 uA at Vgs 1.1 V out of CDP; their gate
+* tunnelling is the block's largest static draw (about 4 nA tt, 21 nA ff 70 C: design notes)
 XDPP DP PARB VOUT VOUT sg13_lv_pmos w=0.6u l=0.5u
 XDPNS DP PARB dp0 GND sg13_lv_nmos w=0.15u l=0.5u    ; switch, L 0.5 um: little injected charge
 XDPN1 dp0 VOUT dp1 GND sg13_lv_nmos w=0.15u l=10u

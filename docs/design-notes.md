@@ -617,6 +617,39 @@ read their tables.
   sim limiter_step ss_cold 20.1 mV pp (VOUT mean 0.679 V, the same monitor; run S3 35.1 mV
   pp). sim high_range tt runs through with the MOS-only detector: 10.71 uA, PCE 56.9 %,
   18.84 uW. sim low_range tt 0.960 V (rising 1.34 mV/us).
+  sim stress_series tt 1.399 V (x1, gate to body; the level shifter's worst 1.225 V; SER_H
+  and PAR_H below 34 mV after 2 us; 19.2 minutes, against 19.8 minutes and 1.400 V with
+  only the chains changed). sim function_modes tt (28.4 minutes on a loaded machine):
+  vout_min 0.925 V (met), VOUT first 0.80 V at 115.7 us, GD up at 104.1 us with VOUT at
+  0.741 V, SER_H up at 155.08 us and PAR_H at 155.67 us (break-before-make, 0.59 us at
+  VOUT 1.32 V), 1.112 V at the end; device_stress_modes 1.594 V, now in the core (x67, S3's
+  gate-control node xs3_gb, drain to body, at 155.08 us with VOUT at 1.316 V: the range
+  change during the overshoot after the 0.50 V step, VOUT peaking at 1.329 V); the level
+  shifter's worst 1.345 V (xsdp, drain to gate, = VOUT's peak plus the range switches'
+  kick on SER_H). GD also crossed VOUT/2 at 24.7-30.4 us with VOUT at 0.10-0.16 V, where
+  no VOUT-domain gate switches: SER_H and PAR_H stayed below 36 mV until 155 us.
+- **Open: the level shifter's idle at ff 70 C** is 45.8 nA against the 20 nA budget
+  (review_ls_good ff_hot). A scratch block run at ff_hot with a meter in the source of every
+  PMOS on VOUT (VOUT held at 1.00 V through a 0 V meter, series): the detector 18.3 nA
+  (XBP1 and XBP2 3.3 nA each, the stack XS1 6.4 nA, its copy XGM 4.2 nA, the start-up copy
+  XSUM 1.1 nA: XSUL, an L 10 um NMOS, leaks 1.1 nA there; an L 0.13 um one leaked 0.26 nA),
+  the latch's held-on chain 2.6 nA (the off A pull-down pair), the rest below 0.7 nA a
+  device. The multiplier's NMOS diode sits at 30 mV (about Vt at 70 C; the L 4 um NMOS
+  threshold is low there) while the limit and sink copies work at 0.3 V and more, so they
+  carry about twice their share (6.4 nA against Ib 3.3 nA); both copies move together, so
+  the trip moves up at ff (the right way), but the draw doubles. Not mended yet: a diode
+  device with a higher threshold at nA, or the copies taken from the PMOS side (whose Vsg
+  is 0.18 V there).
+  The other 20.3 nA of the 45.8 nA enters through terminals on VOUT that carry no meter
+  (n-wells, NMOS gates on VOUT): the kit's model has gate tunnelling, 2.68 nA for one
+  W 0.15 um / L 10 um NMOS with its gate at 1.0 V at ff 70 C (0.53 nA tt 27 C, 0.11 nA ss
+  0 C; a PMOS of that size with its gate 1.0 V below its channel 0.13 nA at ff 70 C; scratch
+  operating points). The PAR delay's chain of eight such NMOS, now held on with its gates
+  at VOUT, therefore draws about 21 nA at ff 70 C and 4 nA at tt: in series that is what the
+  first circuit drew too (PARB high held that chain on), in parallel it is new. Parallel
+  state, VOUT at 1.00 V, RANGE at the VIN pin (scratch block run): 11.2 nA tt and 62.1 nA
+  ff_hot, against 126 nA and 516 nA for the first circuit. Not mended yet: a shorter chain
+  with a larger CDP, or less gate area.
 - **Latch at the bottom of the window after the change** (scratch block run, ss_cold,
   VIN 0.26 V with RANGE at 0, then VIN 0.40 V and RANGE = VIN at 250 us, VOUT 1.10 V): A
   1.100 V and B 0 V with SER_H and PAR_H below 2 mV before the step; after it B 1.100 V,
