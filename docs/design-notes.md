@@ -617,6 +617,9 @@ read their tables.
   sim limiter_step ss_cold 20.1 mV pp (VOUT mean 0.679 V, the same monitor; run S3 35.1 mV
   pp). sim high_range tt runs through with the MOS-only detector: 10.71 uA, PCE 56.9 %,
   18.84 uW. sim low_range tt 0.960 V (rising 1.34 mV/us).
+  sim stress ff_hot 1.530 V (x1, S4's secondary NMOS, drain to body; run S3 1.511 V, gate
+  to body), VOUT peaking at 1.304 V (code 1111 at ff 70 C); the level shifter's worst
+  1.304 V (= VOUT's peak); PAR_H up at 8.72 us with VOUT at 0.778 V.
   sim stress_series tt 1.399 V (x1, gate to body; the level shifter's worst 1.225 V; SER_H
   and PAR_H below 34 mV after 2 us; 19.2 minutes, against 19.8 minutes and 1.400 V with
   only the chains changed). sim function_modes tt (28.4 minutes on a loaded machine):
