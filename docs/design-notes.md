@@ -620,6 +620,10 @@ read their tables.
   sim stress ff_hot 1.530 V (x1, S4's secondary NMOS, drain to body; run S3 1.511 V, gate
   to body), VOUT peaking at 1.304 V (code 1111 at ff 70 C); the level shifter's worst
   1.304 V (= VOUT's peak); PAR_H up at 8.72 us with VOUT at 0.778 V.
+  sim stress_series ff_hot 1.562 V (x121, S3's gate-control NMOS, source xs3_ga to body;
+  run S3 1.549 V), VOUT peaking at 1.377 V in series at 0.64 V (the limiter at ff 70 C,
+  code 1111); the level shifter's worst 1.380 V (xsdp, VOUT across it while SER_H is held at
+  0 V); the run took 22.4 minutes on a loaded machine, over the 20-minute aim.
   sim stress_series tt 1.399 V (x1, gate to body; the level shifter's worst 1.225 V; SER_H
   and PAR_H below 34 mV after 2 us; 19.2 minutes, against 19.8 minutes and 1.400 V with
   only the chains changed). sim function_modes tt (28.4 minutes on a loaded machine):

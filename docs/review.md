@@ -32,7 +32,7 @@ item whose row fails is in `signoff/pending`.
 | O5 model against a different circuit | model bench at three corners | not built yet | not yet (pending: model_agreement, model) |
 | L1 monitor current at low codes | monitor_iq at codes 1000 and 1111 at every corner, 70 C (run S3); threshold at 70 C per corner: review review_mon_trip | run S3: see the README (the row now runs, D8); sim monitor_iq ss_cold: 471 nA at code 1000 (leakage monitor); the code 1000 trip lies below 1.00 V at ss (high_range ss_cold shunts the holding source); the ratio monitor's trip at 70 C, 1.104-1.152 V over corners, was not kept (D3) | open (pending: monitor_iq, high_range_iout) |
 | L2 detector crossover current | monitor_iq split into monitor and shunt (sim monitor_iq ff_hot) | code 1000: monitor 15.7 nA, shunt 0.21 nA; code 1111: monitor 12.8 nA, shunt 0.21 nA (the monitor is a current comparison: its divider and inverters share one supply pin; they are not split further) | answered at ff_hot 70 C |
-| L3 aux top node over the device rating | project rows device_stress (0.64 V parallel start-up from cold, code 1111, whole run), device_stress_series (the same with RANGE at series), device_stress_modes (the whole function_modes run), every corner where the row runs (run S3), `tools/stress.py` over every sg13_lv device and terminal pair | see the README's table (run S3); before the extracted core: stress tt 1.429 V, ff_hot 1.508 V (S4's secondary, gate to body; schematic core of this round, sim stress); in the first circuit's transients 1.921 V (level shifter xdsp1/2), 1.717 V on the aux line, 5.76 V in function_modes (level shifter, D6); level shifter revised (held-on chains, design notes): sim stress tt 1.469 V (core x245, S1's gate-control NMOS, drain to body; the level shifter's worst 1.243 V = VOUT's peak), sim stress ss_cold 1.295 V (core x1, gate to body; VOUT only 0.686 V, series throughout: the monitor, D3), sim stress ff_hot 1.530 V (core x1, drain to body; VOUT peak 1.304 V; the level shifter's worst 1.304 V), sim stress_series tt 1.399 V (core x1; level shifter 1.225 V), sim function_modes tt 1.594 V (core x67, S3's gate-control node xs3_gb at 155.08 us, the range change, with VOUT at 1.316 V after the 0.50 V step; the level shifter's worst 1.345 V, VOUT peaking at 1.329 V), all extracted core | open (pending: device_stress at ff_hot, device_stress_series at ff_hot, both in the core; device_stress_modes now in the core and VOUT's overshoot) |
+| L3 aux top node over the device rating | project rows device_stress (0.64 V parallel start-up from cold, code 1111, whole run), device_stress_series (the same with RANGE at series), device_stress_modes (the whole function_modes run), every corner where the row runs (run S3), `tools/stress.py` over every sg13_lv device and terminal pair | see the README's table (run S3); before the extracted core: stress tt 1.429 V, ff_hot 1.508 V (S4's secondary, gate to body; schematic core of this round, sim stress); in the first circuit's transients 1.921 V (level shifter xdsp1/2), 1.717 V on the aux line, 5.76 V in function_modes (level shifter, D6); level shifter revised (held-on chains, design notes): sim stress tt 1.469 V (core x245, S1's gate-control NMOS, drain to body; the level shifter's worst 1.243 V = VOUT's peak), sim stress ss_cold 1.295 V (core x1, gate to body; VOUT only 0.686 V, series throughout: the monitor, D3), sim stress ff_hot 1.530 V (core x1, drain to body; VOUT peak 1.304 V; the level shifter's worst 1.304 V), sim stress_series tt 1.399 V (core x1; level shifter 1.225 V), sim stress_series ff_hot 1.562 V (core x121, S3's gate-control NMOS, source to body; VOUT peak 1.377 V), sim function_modes tt 1.594 V (core x67, S3's gate-control node xs3_gb at 155.08 us, the range change, with VOUT at 1.316 V after the 0.50 V step; the level shifter's worst 1.345 V, VOUT peaking at 1.329 V), all extracted core | open (pending: device_stress at ff_hot, device_stress_series at ff_hot, both in the core; device_stress_modes now in the core and VOUT's overshoot) |
 | L4 range change without break-before-make; RANGE before VOUT exists | review review_change (tt, 0.50 V, RANGE 0 -> 1 at 40 us); review review_range1 (tt, 0.30 V, RANGE strapped to VIN from cold); function_modes (run S2) | peak Sa current 90.9 uA during the change against 90.2 uA in series operation before it (no overlap current), VOUT 1.081 V lowest during the change; with RANGE strapped to 1 VOUT reaches 0.70 V at 75.7 us (75.7 us with RANGE at 0); function_modes: VOUT at or above 1.093 V from the 0.50 V step through both range changes, lowest 0.79991 V only at the first ripple trough after VOUT first reaches 0.80 V in series (docs/design-notes.md) | answered at tt |
 | L5 capacitor plan against the parallel mode | per-chain currents of O2 | 6.81 and 6.88 uA | answered at tt |
 | B1 margin on 5 uA at 0.50 V | high_range at every corner with the clock printed (run S2) | tt 12.3 uA at 1.62 MHz; ff_hot 12.7 uA at 2.07 MHz; ss_cold -78.3 uA at 1.02 MHz (the limiter shunts the holding source: L1) | open at ss_cold (pending: high_range_iout, high_range_pce) |
