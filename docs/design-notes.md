@@ -592,6 +592,10 @@ read their tables.
   | ss 70 C (review/crossings.toml ss_hot) | 0.816 V | 7.5 nA | 25.7 mV |
   | ff 0 C (crossings ff_cold_low) | 0.581 V | 20.6 nA | 20.7 mV |
 
+  The same bench reran at tt, ss_cold and ff_hot on the committed netlist with equal
+  figures. gd_hold_v (the highest GD while VOUT first rises to 0.40 V and holds) is below
+  0.1 mV at tt and ff_hot and 0.146 V at ss_cold, at 5 us while VOUT reaches 0.40 V, where
+  the inverters at ss 0 C do not yet switch; GD is 0 V from 10 us.
   The detector's own draw is about 3.5 Ib (3.8 nA tt, about 10 nA ff_hot); the rest of
   ff_hot's 45.8 nA is the logic's off leakage at ff 70 C (the open item below). Cold deck
   (62.5 mV/us): SER_H rises at VOUT 0.92 / 1.20 / 0.69 V at tt / ss_cold / ff_hot: on a
