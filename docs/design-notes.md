@@ -596,8 +596,9 @@ read their tables.
   figures. gd_hold_v (the highest GD while VOUT first rises to 0.40 V and holds) is below
   0.1 mV at tt and ff_hot and 0.146 V at ss_cold, at 5 us while VOUT reaches 0.40 V, where
   the inverters at ss 0 C do not yet switch; GD is 0 V from 10 us.
-  The detector's own draw is about 3.5 Ib (3.8 nA tt, about 10 nA ff_hot); the rest of
-  ff_hot's 45.8 nA is the logic's off leakage at ff 70 C (the open item below). Cold deck
+  The detector's own draw is about 3.5 Ib by design (3.8 nA at tt); at ff_hot a metered
+  run reads 18.3 nA for it, and the rest of the 45.8 nA is gate tunnelling and leakage
+  (the open item below). Cold deck
   (62.5 mV/us): SER_H rises at VOUT 0.92 / 1.20 / 0.69 V at tt / ss_cold / ff_hot: on a
   fast ramp the 13.5 fF that keeps the copy off makes the trip late, the safe side.
 - **Attempts for the detector.** (1) A sink of one 0.25 um finger against a 1 um diode
