@@ -96,7 +96,8 @@ XWB B GND cparasitic c=2f
 * VOUT_trip = Vsg(XS1) + Vsg(XS2, body on VOUT) at Ib/2. Long PMOS at this current sit near
 * their threshold, where Vsg moves only about -0.6 mV/K; the process corners move it by
 * about +-0.15 V (review_ls_good runs in docs/design-notes.md). Above the trip the stack is held at Ib by XSL, so the
-* detector draws about 3.5 Ib whatever VOUT is. All NMOS mirror devices are 0.5 um / 4 um
+* detector draws about 3.5 Ib whatever VOUT is (twice that at ff 70 C, where the NMOS diode
+* sits at about Vt and its copies carry more: design notes). All NMOS mirror devices are 0.5 um / 4 um
 * fingers (ratios by finger count; a narrower sink did not track at ff).
 XBP1 bn1 bn1 VOUT VOUT sg13_lv_pmos w=1u l=4u        ; multiplier PMOS mirror, L 4 um for output resistance
 XBP2 bn2 bn1 VOUT VOUT sg13_lv_pmos w=1u l=4u
