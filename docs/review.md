@@ -67,8 +67,8 @@ than 1.5 V apart.
 0.26 V (ff_cold_low, ff_hot_low), ss 0 C at 0.64 V (ss_cold_high), and tt with res/cap/hbt
 at wcs and at bcs. `review/crossings.sh` ran each block's shortest bench there once, outside
 CI, two runs at a time (`signoff sim review/crossings.toml BENCH --corner C`; figures from
-the runs' logs under build/crossings/, this round's blocks before the level shifter's
-revision and the MOS decoupling, extracted core):
+the runs' logs under build/crossings/, extracted core; every column but the level shifter's
+made before the level shifter's revision and the MOS decoupling):
 
 - clock: review_clkdrv (oscillator and driver on the core, at the corner's VIN; P1's
   final PMOS on-resistance, budget 10 kohm at 0.26-0.30 V);
@@ -80,12 +80,12 @@ revision and the MOS decoupling, extracted core):
 
 | corner | clock | core | monitor trip | limiter ring | level shifter |
 |---|---|---|---|---|---|
-| ss_hot (ss, 70 C, 0.26 V) | 1.12 MHz, P1 swing 91 %, final PMOS 20.6 kohm; P1's edges not found (the bench's edge measures failed) | 10.71 uA | 1.033-1.098 V | 18.5 mV, VOUT 1.010 V | no trip found (see below) |
-| ff_cold_low (ff, 0 C, 0.26 V) | 1.89 MHz, 99 %, 5.75 kohm | 7.35 uA | 1.171-1.213 V | run stopped at 1.36 us ("timestep too small", node vinp, with chgtol) | no trip found |
-| ff_hot_low (ff, 70 C, 0.26 V) | 5.11 MHz, 98 %, 1.99 kohm; driver 14.3 uA | 6.43 uA | 1.134-1.179 V | 37.2 mV, VOUT 1.142 V | no trip found |
-| ss_cold_high (ss, 0 C, 0.64 V) | 1.34 MHz, 0.12 kohm | 9.81 uA | no trip: DET already high at the ramp's 1.00 V start (the leakage monitor trips below 1.00 V at ss 0 C, D3) | 58.8 mV, VOUT 1.072 V | no trip found |
-| tt_wcs (tt, res/cap wcs, 0.50 V) | 1.46 MHz, 0.20 kohm | 10.40 uA | 1.163-1.209 V | 26.5 mV, VOUT 1.112 V | no trip found |
-| tt_bcs (tt, res/cap bcs, 0.50 V) | 1.77 MHz, 0.20 kohm | 9.03 uA | 1.161-1.205 V | 24.2 mV, VOUT 1.112 V | no trip found |
+| ss_hot (ss, 70 C, 0.26 V) | 1.12 MHz, P1 swing 91 %, final PMOS 20.6 kohm; P1's edges not found (the bench's edge measures failed) | 10.71 uA | 1.033-1.098 V | 18.5 mV, VOUT 1.010 V | 0.816 V, idle 7.5 nA |
+| ff_cold_low (ff, 0 C, 0.26 V) | 1.89 MHz, 99 %, 5.75 kohm | 7.35 uA | 1.171-1.213 V | run stopped at 1.36 us ("timestep too small", node vinp, with chgtol) | 0.581 V, idle 20.6 nA |
+| ff_hot_low (ff, 70 C, 0.26 V) | 5.11 MHz, 98 %, 1.99 kohm; driver 14.3 uA | 6.43 uA | 1.134-1.179 V | 37.2 mV, VOUT 1.142 V | 0.595 V, idle 45.8 nA |
+| ss_cold_high (ss, 0 C, 0.64 V) | 1.34 MHz, 0.12 kohm | 9.81 uA | no trip: DET already high at the ramp's 1.00 V start (the leakage monitor trips below 1.00 V at ss 0 C, D3) | 58.8 mV, VOUT 1.072 V | 0.885 V, idle 4.3 nA |
+| tt_wcs (tt, res/cap wcs, 0.50 V) | 1.46 MHz, 0.20 kohm | 10.40 uA | 1.163-1.209 V | 26.5 mV, VOUT 1.112 V | 0.709 V, idle 9.6 nA |
+| tt_bcs (tt, res/cap bcs, 0.50 V) | 1.77 MHz, 0.20 kohm | 9.03 uA | 1.161-1.205 V | 24.2 mV, VOUT 1.112 V | 0.738 V, idle 12.1 nA |
 
 What the crossings show, and where it stands:
 - The clock at 0.26 V slow and hot is D2's case at 70 C (final PMOS 20.6 kohm against
@@ -97,7 +97,9 @@ What the crossings show, and where it stands:
 - limiter_step at ff 0 C stopped on the simulator's time step at the VIN pin (the failure
   of the design notes' bisection, here with chgtol): no figure (pending:
   review_crossing_ff_cold_sim).
-- review_ls_good found no trip at any crossing, nor at tt (`signoff sim review/review.toml
-  review_ls_good --corner tt`): the bench's trip measure does not fit the landed detector;
-  the level shifter's revision reworks both (pending: review_crossing_levelshift).
+- review_ls_good: the landed level shifter's detector (MOS only, on a kit rhigh resistor)
+  trips at every crossing (rerun after its revision; the first circuit's leakage detector
+  gave no trip in this bench at any corner, tt included); its idle current is 45.8 nA at
+  ff 70 C (pending: review_ls_idle_ff_hot) and the trip spreads 0.58-0.89 V over process
+  (pending: review_ls_trip_spread).
 - Core and limiter hold their rows at every crossing where they ran.
