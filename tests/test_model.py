@@ -211,3 +211,16 @@ def test_bench_without_signoff_environment_fails():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "err_pct" not in result.stdout
+
+
+def test_block_deck_carries_the_top_levels_vin_decoupling():
+    """The block run wires the blocks itself, so it repeats the top level's VIN decoupling:
+    every decoupling device of netlist/velvet_pump.spice (XCdec*, XCmos*) must be in it,
+    with VIN as vinp and GND as 0."""
+    with open(os.path.join(ROOT, "netlist", "velvet_pump.spice")) as handle:
+        top = [line.split() for line in handle if line.startswith(("XCdec", "XCmos"))]
+    assert len(top) == 8
+    deck = model.pump_deck("header.spice", "cells.spice", ROOT, 0.30, 27)
+    block = [line.split() for line in deck.splitlines() if line.startswith(("XCdec", "XCmos"))]
+    rename = {"VIN": "vinp", "GND": "0"}
+    assert sorted(block) == sorted([[rename.get(w, w) for w in words] for words in top])

@@ -422,6 +422,10 @@ XCdec1 vinp 0 cap_cmim w=129u l=129u
 XCdec2 vinp 0 cap_cmim w=129u l=129u
 XCdec3 vinp 0 cap_cmim w=129u l=129u
 XCdec4 vinp 0 cap_cmim w=129u l=129u
+XCmos1 0 vinp 0 0 sg13_lv_pmos w=1500u l=10u ng=150
+XCmos2 0 vinp 0 0 sg13_lv_pmos w=1500u l=10u ng=150
+XCmos3 0 vinp 0 0 sg13_lv_pmos w=1500u l=10u ng=150
+XCmos4 0 vinp 0 0 sg13_lv_pmos w=1500u l=10u ng=150
 * 0 V sources: each block's supply current, and the core's output current
 Vosc   vinp vosc 0
 Vdrv   vinp vdrv 0
