@@ -121,9 +121,11 @@ Two commands on a fresh machine, from the repository's root:
   `tools/stress.py`, `tools/model.py`) and of the behavioural model in Icarus
   (`make model-test` runs those two alone), then the pump core's GDS (`make gds`) and the whole sign-off
   run: the drawn core alone (`signoff/vp_pump_core.toml`: DRC, LVS, its row on the
-  extracted netlist) and the IP on 8 workers (`signoff/velvet_pump.toml`, the core
-  extracted). This is what CI runs (`.ci/run`); its time on a clean clone is under
-  Results.
+  extracted netlist, the planted layout fault) on 2 workers beside the IP on 8
+  (`signoff/velvet_pump.toml`, the core extracted, the two planted circuit faults). The
+  IP's run streams; the core's output follows once both are done, and the last two lines
+  are the two verdicts, the IP's last. This is what CI runs (`.ci/run`); its time on a
+  clean clone is under Results.
 
 `make layout` draws the pump core (`layout/vp_pump_core.py`, KLayout with the kit's
 PCells) into `build/gds/vp_pump_core.gds` and its picture `docs/plots/vp_pump_core.png`.
@@ -135,7 +137,7 @@ runs outside CI.
 
 - **signoff**, the project's sign-off command (`signoff help`). `make test` runs
   `signoff run signoff/vp_pump_core.toml` and `signoff run signoff/velvet_pump.toml`.
-  Each run's last line is its verdict: only
+  Each run's last line is its verdict (`make test` repeats both at its end): only
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN (exit 0) means that everything that failed
   is on the pending list, `signoff/pending`, which CI prints; SIGNOFF FAIL fails CI.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (PSP models as OSDI),
