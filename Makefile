@@ -4,6 +4,8 @@
 #   make test   the product code's tests, then the whole sign-off run on 8 workers: the IP
 #               (signoff/velvet_pump.toml) and the pump core alone (signoff/vp_pump_core.toml)
 #   make pending  print the open items (signoff/pending)
+#   make sweeps the datasheet's sweeps, too long for CI: transistor points (two runs at a
+#               time, about 90 minutes), model curves from the model bench's parameters, plots
 #   make layout the pump core's GDS (build/gds/, not committed) and its picture in docs/plots/
 SHELL := /bin/bash
 CONFIG := signoff/velvet_pump.toml
@@ -64,3 +66,16 @@ review:
 	signoff sim review/review.toml review_change --corner tt --at vdd=0.5
 	signoff sim review/review.toml review_clkdrv --corner tt --at vdd=0.3
 	signoff sim review/review.toml review_core_series --corner ss_cold --at vdd=0.3
+
+# The datasheet's sweeps (docs/sweeps.md, docs/plots/sweep_*.png): the transistor points
+# (tools/sweeps.py's POINTS, build/sweeps/NAME), the model's dense curves from the model
+# bench's parameter file at tt (MODEL_PARAMS), then the plots. Not part of CI.
+MODEL_PARAMS ?= build/sweeps/model_tt/spec/model/tt_vdd_0.3/model.params
+sweeps:
+	$(PYTHON) tools/sweeps.py runs
+	$(MAKE) sweeps-plots
+# the curves and plots again from the runs already in build/sweeps
+sweeps-plots:
+	$(PYTHON) tools/sweeps.py collect
+	$(PYTHON) tools/sweeps.py model $(MODEL_PARAMS)
+	$(PYTHON) tools/sweeps.py plots

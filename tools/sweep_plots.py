@@ -1,0 +1,190 @@
+"""The datasheet's sweep plots (docs/plots/sweep_*.png) from build/sweeps/*.csv.
+
+Model curves are lines, transistor points (whole IP, extracted pump core) are markers;
+a point whose run gave no figure is drawn as an x at the axis's bottom and named in the
+caption. Each figure's caption names the runs that made it and their source.
+"""
+
+import csv
+import os
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+RUN = "make sweeps (tools/sweeps.py), signoff sim at tt unless named"
+
+
+def read_csv(path):
+    if not os.path.isfile(path):
+        return None
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def num(text):
+    return None if text in (None, "", "none") else float(text)
+
+
+def points(rows, curve, figure):
+    """[(at, value or None, note)] of one curve's figure."""
+    out = []
+    for r in rows or []:
+        if r["curve"] == curve and r["figure"] == figure:
+            at = dict(kv.split("=") for kv in r["at"].split())
+            out.append((at, num(r["value"]), r["note"], r["corner"]))
+    return out
+
+
+def si(text):
+    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def finish(fig, path, caption):
+    fig.text(0.01, 0.01, caption, fontsize=6, ha="left", va="bottom", wrap=True)
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def plot_load(out, rows, plots):
+    fig, axes = plt.subplots(1, 2, figsize=(7.2, 3.0))
+    for ax, key, curve, vin in ((axes[0], "series", "vout_load_series", 0.30),
+                                (axes[1], "parallel", "vout_load_parallel", 0.50)):
+        model = read_csv(os.path.join(out, f"model_load_{key}.csv"))
+        if model:
+            ax.plot([1e6 * float(r["i_out_a"]) for r in model], [float(r["vout_v"]) for r in model],
+                    "-", label="model")
+        got = points(rows, curve, "vout_v")
+        ok = [(1e6 * si(a["iload"]), v) for a, v, _, _ in got if v is not None]
+        if ok:
+            ax.plot(*zip(*ok), "o", label="transistors (extracted core)")
+        bad = [1e6 * si(a["iload"]) for a, v, _, _ in got if v is None]
+        if bad:
+            ax.plot(bad, [0.0] * len(bad), "x", color="red", label="no figure")
+        ax.set_title(f"{key}, VIN {vin:.2f} V, tt", fontsize=9)
+        ax.set_xlabel("load current (uA)")
+        ax.set_ylabel("VOUT (V)")
+        ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=7)
+    finish(fig, os.path.join(plots, "sweep_vout_load.png"),
+           f"VOUT against load. Lines: model (build/sweeps/model_load_*.csv). Markers: low_range and "
+           f"parallel_load, settled start, mean 70-80 us, extracted core. {RUN}.")
+
+
+def plot_pce(out, rows, plots):
+    fig, axes = plt.subplots(1, 2, figsize=(7.2, 3.0))
+    ax = axes[0]
+    model = read_csv(os.path.join(out, "model_pce_vin.csv"))
+    if model:
+        ok = [(float(r["vin_v"]), float(r["pce_pct"])) for r in model if r["pce_pct"] != "none"]
+        if ok:
+            ax.plot(*zip(*ok), "-", label="model, VOUT held 1.00 V")
+    got = points(rows, "pce_vin", "pce_pct")
+    readme = [(0.50, 56.3)]      # run S3, high_range tt vdd=0.5 (README), extracted core
+    ok = [(float(a["vdd"]), v) for a, v, _, _ in got if v is not None] + readme
+    ax.plot(*zip(*sorted(ok)), "o", label="high_range (extracted core)")
+    bad = [float(a["vdd"]) for a, v, _, _ in got if v is None]
+    if bad:
+        ax.plot(bad, [0.0] * len(bad), "x", color="red", label="no figure")
+    ax.axhline(20.0, color="grey", ls="--", lw=0.8)
+    ax.set_title("PCE against VIN, parallel, tt", fontsize=9)
+    ax.set_xlabel("VIN open-circuit (V)")
+    ax.set_ylabel("PCE (%)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    ax = axes[1]
+    for key, vin in (("series", 0.30), ("parallel", 0.50)):
+        model = read_csv(os.path.join(out, f"model_load_{key}.csv"))
+        if model:
+            ax.plot([1e6 * float(r["i_out_a"]) for r in model], [float(r["pce_pct"]) for r in model],
+                    "-", label=f"model, {key} {vin:.2f} V")
+    vout = {p[0]["iload"]: p[1] for p in points(rows, "vout_load_parallel", "vout_v")}
+    vpin = {p[0]["iload"]: p[1] for p in points(rows, "vout_load_parallel", "vin_pin_v")}
+    iin = {p[0]["iload"]: p[1] for p in points(rows, "vout_load_parallel", "iin_ua")}
+    ok = []
+    for k in vout:
+        if None not in (vout[k], vpin.get(k), iin.get(k)) and iin[k] > 0:
+            ok.append((1e6 * si(k), 100 * vout[k] * si(k) / (vpin[k] * iin[k] * 1e-6)))
+    if ok:
+        ax.plot(*zip(*sorted(ok)), "o", label="parallel_load 0.50 V (extracted core)")
+    ax.set_title("PCE against load, tt", fontsize=9)
+    ax.set_xlabel("load current (uA)")
+    ax.set_ylabel("PCE (%)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    finish(fig, os.path.join(plots, "sweep_pce.png"),
+           "PCE = P_out / P_in at the VIN pin. Left: high_range (VOUT held at 1.00 V) at 0.40 and 0.64 V "
+           "(make sweeps), 0.50 V from run S3 (README). Right: along the load curves (parallel_load: mean "
+           f"70-80 us). Lines: model. {RUN}.")
+
+
+def plot_vin(out, plots):
+    fig, ax = plt.subplots(figsize=(4.2, 3.0))
+    for key in ("series", "parallel"):
+        model = read_csv(os.path.join(out, f"model_vin_{key}.csv"))
+        if model:
+            ax.plot([float(r["vin_v"]) for r in model], [float(r["vout_v"]) for r in model], "-",
+                    label=f"model, {key}")
+    ax.plot([0.50], [1.112], "o", label="function_window tt (run S3)")
+    ax.axvline(0.40, color="grey", ls=":", lw=0.8)
+    ax.set_title("VOUT against VIN, 0.2 uA, tt", fontsize=9)
+    ax.set_xlabel("VIN open-circuit (V)")
+    ax.set_ylabel("VOUT (V)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    finish(fig, os.path.join(plots, "sweep_vout_vin.png"),
+           "Lines: model (build/sweeps/model_vin_*.csv), parameters from model bench tt (0.30 V, series). "
+           "Marker: function_window tt, run S3, extracted core.")
+
+
+def plot_trim(out, plots):
+    fig, ax = plt.subplots(figsize=(4.2, 3.0))
+    means = read_csv(os.path.join(out, "trim_means.csv")) or []
+    for r in means:
+        vals = [(c, num(r[f"{c:04b}"])) for c in range(16)]
+        ok = [(c, v) for c, v in vals if v is not None]
+        if ok:
+            ax.plot(*zip(*ok), "o-", ms=3, label=f"{r['corner']}, 27 C")
+    ax.axhline(1.10, color="grey", ls="--", lw=0.8)
+    ax.set_title("VOUT against trim code (search step means)", fontsize=9)
+    ax.set_xlabel("code TRIM3..0")
+    ax.set_ylabel("VOUT (V)")
+    ax.set_xticks(range(0, 16, 3))
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    finish(fig, os.path.join(plots, "sweep_trim.png"),
+           "Mean VOUT over the last 2 us of each 6 us code step of tools/trim.py's search (search.dat), "
+           f"VIN 0.64 V, 0.2 uA, extracted core. {RUN}.")
+
+
+def plot_startup(out, rows, plots):
+    fig, ax = plt.subplots(figsize=(4.2, 3.0))
+    got = points(rows, "startup_vin", "t070_us")
+    ok = [(float(a["vdd"]), v) for a, v, _, _ in got if v is not None] + [(0.30, 67.9)]
+    ax.plot(*zip(*sorted(ok)), "o-", label="startup (extracted core)")
+    bad = [float(a["vdd"]) for a, v, _, _ in got if v is None]
+    if bad:
+        ax.plot(bad, [220.0] * len(bad), "x", color="red", ms=8, label="no 0.70 V in 220 us")
+    ax.axhline(200.0, color="grey", ls="--", lw=0.8)
+    ax.set_title("start-up time to 0.70 V, series, no load, tt", fontsize=9)
+    ax.set_xlabel("VIN open-circuit (V)")
+    ax.set_ylabel("t(VOUT = 0.70 V) (us)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    finish(fig, os.path.join(plots, "sweep_startup.png"),
+           f"startup bench from all nodes at 0 V; 0.30 V from run S3 (README), the rest {RUN}.")
+
+
+def main(out, plots):
+    os.makedirs(plots, exist_ok=True)
+    rows = read_csv(os.path.join(out, "points.csv"))
+    if rows is None:
+        raise OSError(f"no {out}/points.csv: run `tools/sweeps.py collect` first")
+    plot_load(out, rows, plots)
+    plot_pce(out, rows, plots)
+    plot_vin(out, plots)
+    plot_trim(out, plots)
+    plot_startup(out, rows, plots)

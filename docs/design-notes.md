@@ -698,3 +698,26 @@ extracted netlist and every other block's schematic.
   had been chosen for the ratio monitor, which was then not kept. Fix: the operating
   point again holds the ladder (it converges at tt and ff_hot; at ss 0 C it fails and
   ngspice starts from 0 V, and the row fails there either way).
+
+## Sweeps for the datasheet (`make sweeps`, tools/sweeps.py, docs/sweeps.md)
+
+- **Reading the figures of a sweep point.** `signoff sim` prints each run's figures on one
+  summary line (`BENCH CORNER k=v ...: name=value, ...`), not as the deck's `name = value`
+  lines; the first collector read the latter and found nothing in low_range's log. Fix:
+  tools/sweeps.py reads the summary line (parse_sim_log) and refuses a garbled value or two
+  summary lines in one log.
+- **A load point of low_range through --at.** signoff writes the --at parameters both before
+  and after the deck's own `.param iload = 0.5u`, and in ngspice the last `.param` of a
+  name wins (checked on a two-line deck): `--at iload=0.2u` sets low_range's load without a
+  new deck. The parallel range had no settled bench with a load, so benches/parallel_load.sp
+  (low_range's deck with RANGE to the VIN pin, two chains of two, VOUT from 1.00 V) was
+  written for it, run through sweeps/sweeps.toml.
+- **The model's held point (PCE against VIN, VOUT held at 1.00 V).** The Dickson term is
+  linear in the load current in the model's equations, so two model runs give the line and
+  a third at the answer checks it (|Dickson - 1.00 V| < 10 uV); no iteration.
+- **The model's parameters at other conditions.** The only parameter file of the model
+  bench is from its tt run at 0.30 V in series (f, I_clk and V_sw from that block run). The
+  model curves hold those parameters at every VIN and in both ranges; the oscillator
+  follows VIN (1.54 MHz at 0.40 V and 1.91 MHz at 0.30 V measured on the transistors), so
+  curves far from 0.30 V series are an extrapolation of the model, not a fit. Not fixed:
+  a block run a VIN (the model bench at --at vdd=...) would give its own parameter file.

@@ -10,3 +10,12 @@ tests of `tools/pce.py` and `tools/trim.py` feed in where an input must be refus
 | pce_no_clock.dat | the clock column is missing |
 
 The known-answer signals are built by the tests themselves (tests/signals.py).
+
+Inputs of `tools/sweeps.py`'s tests (tests/test_sweeps.py), typed by hand, not results:
+
+| file | what it is |
+|---|---|
+| sweep_params_test.txt | a model parameter file with round values and a known answer (no stray, no drops) |
+| sweep_params_garbled.txt | the same with a value that is not a number |
+| sweep_params_missing.txt | the same with v_lim_v missing |
+| trim_search_garbled.dat | a trim search table with a field that is not a number |
