@@ -139,9 +139,15 @@ LOG = ("Not a sign-off.\n"
 
 
 def test_sim_log_known_answer():
-    got = sweeps.parse_sim_log(LOG, "low_range", "tt")
-    assert got["vout_v"] == 0.8761 and got["dvdt_mv_us"] == -1.25
-    assert sweeps.parse_sim_log(LOG, "low_range", "ff_hot") == {}
+    got, note = sweeps.parse_sim_log(LOG, "low_range", "tt")
+    assert got["vout_v"] == 0.8761 and got["dvdt_mv_us"] == -1.25 and note == ""
+    assert sweeps.parse_sim_log(LOG, "low_range", "ff_hot") == ({}, "")
+
+
+def test_sim_log_run_without_figures():
+    text = "startup tt vdd=0.22: the measure t070 found nothing, and other figures rest on it; see x/run.log\n"
+    got, note = sweeps.parse_sim_log(text, "startup", "tt")
+    assert got == {} and note.startswith("the measure t070 found nothing")
 
 
 @pytest.mark.parametrize("bad", ["vout_v=0.87x", "vout_v 0.87", "=0.87"])
@@ -160,10 +166,11 @@ def test_collect_records_a_missing_figure(tmp_path):
     with open(os.path.join(out, "low_0p2.log"), "w") as handle:
         handle.write("low_range tt iload=0.2u vdd=0.3: vout_v=0.912, fclk_mhz=1.9\n")
     with open(os.path.join(out, "start_0p22.log"), "w") as handle:
-        handle.write("nothing here\n")
+        handle.write("startup tt vdd=0.22: the measure t070 found nothing, and other figures rest on it\n")
     rows = {(r[0], r[5]): r for r in sweeps.collect(out)}
     assert rows[("low_0p2", "vout_v")][6] == "0.912"
     assert rows[("low_0p2", "dvdt_mv_us")][6] == "none"
     assert rows[("start_0p22", "t070_us")][6] == "none"
+    assert "found nothing" in rows[("start_0p22", "t070_us")][7]
     assert rows[("low_1", "-")][7] == "not run"
     assert os.path.isfile(os.path.join(out, "points.csv"))

@@ -44,7 +44,7 @@ def si(text):
 
 def finish(fig, path, caption):
     fig.text(0.01, 0.01, caption, fontsize=6, ha="left", va="bottom", wrap=True)
-    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    fig.tight_layout(rect=(0, 0.11, 1, 1))
     fig.savefig(path, dpi=90)
     plt.close(fig)
 
@@ -59,6 +59,8 @@ def plot_load(out, rows, plots):
                     "-", label="model")
         got = points(rows, curve, "vout_v")
         ok = [(1e6 * si(a["iload"]), v) for a, v, _, _ in got if v is not None]
+        if key == "series":
+            ok.append((0.5, 0.948))    # low_range's own point (README: signoff sim low_range tt)
         if ok:
             ax.plot(*zip(*ok), "o", label="transistors (extracted core)")
         bad = [1e6 * si(a["iload"]) for a, v, _, _ in got if v is None]
@@ -70,8 +72,9 @@ def plot_load(out, rows, plots):
         ax.grid(True, alpha=0.3)
         ax.legend(fontsize=7)
     finish(fig, os.path.join(plots, "sweep_vout_load.png"),
-           f"VOUT against load. Lines: model (build/sweeps/model_load_*.csv). Markers: low_range and "
-           f"parallel_load, settled start, mean 70-80 us, extracted core. {RUN}.")
+           f"VOUT against load. Lines: model (model bench tt parameters, 0.30 V series). Markers: low_range and "
+           f"parallel_load, settled start, mean 70-80 us, extracted core, {RUN}; 0.5 uA series: "
+           f"signoff sim low_range tt (README).")
 
 
 def plot_pce(out, rows, plots):
@@ -99,7 +102,10 @@ def plot_pce(out, rows, plots):
     for key, vin in (("series", 0.30), ("parallel", 0.50)):
         model = read_csv(os.path.join(out, f"model_load_{key}.csv"))
         if model:
-            ax.plot([1e6 * float(r["i_out_a"]) for r in model], [float(r["pce_pct"]) for r in model],
+            # where the limiter sets VOUT the model's input current leaves out the shunt's
+            # sink, so its PCE there means nothing: drawn only where the Dickson term sets VOUT
+            free = [r for r in model if float(r["limited"]) < 0.5]
+            ax.plot([1e6 * float(r["i_out_a"]) for r in free], [float(r["pce_pct"]) for r in free],
                     "-", label=f"model, {key} {vin:.2f} V")
     vout = {p[0]["iload"]: p[1] for p in points(rows, "vout_load_parallel", "vout_v")}
     vpin = {p[0]["iload"]: p[1] for p in points(rows, "vout_load_parallel", "vin_pin_v")}
@@ -118,7 +124,8 @@ def plot_pce(out, rows, plots):
     finish(fig, os.path.join(plots, "sweep_pce.png"),
            "PCE = P_out / P_in at the VIN pin. Left: high_range (VOUT held at 1.00 V) at 0.40 and 0.64 V "
            "(make sweeps), 0.50 V from run S3 (README). Right: along the load curves (parallel_load: mean "
-           f"70-80 us). Lines: model. {RUN}.")
+           f"70-80 us). Lines: model (tt parameters, 0.30 V series), drawn only where the pump, not the "
+           f"limiter, sets VOUT. {RUN}.")
 
 
 def plot_vin(out, plots):

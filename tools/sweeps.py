@@ -104,10 +104,12 @@ def parse_figures(text):
 
 
 def parse_sim_log(text, bench, corner):
-    """{name: float} from `signoff sim`'s summary line of one run:
+    """({name: float}, note) from `signoff sim`'s summary line of one run:
         BENCH CORNER [k=v ...]: name=value, name=value, ...
-    Several such lines (a second run in one log) are an error."""
-    found, lines = {}, 0
+    or, for a run that gave no figures, signoff's words on why (no '=' in them), returned as
+    the note. A line that mixes figures with garbled items, or two summary lines in one
+    log, is an error."""
+    found, note, lines = {}, "", 0
     for line in text.splitlines():
         head, sep, tail = line.partition(": ")
         words = head.split()
@@ -116,17 +118,21 @@ def parse_sim_log(text, bench, corner):
         if not all("=" in w for w in words[2:]):
             continue
         lines += 1
-        for item in tail.split(","):
-            name, eq, value = item.strip().partition("=")
+        items = [item.strip() for item in tail.split(",")]
+        if not any("=" in item for item in items):
+            note = tail.strip()
+            continue
+        for item in items:
+            name, eq, value = item.partition("=")
             if not eq or not re.match(r"^[A-Za-z_][A-Za-z0-9_]*$", name):
-                raise SweepError(f"garbled figure {item.strip()!r} in: {line[:120]}")
+                raise SweepError(f"garbled figure {item!r} in: {line[:120]}")
             try:
                 found[name] = float(value)
             except ValueError as err:
                 raise SweepError(f"{name} is not a number: {value!r}") from err
     if lines > 1:
         raise SweepError(f"{lines} summary lines of {bench} {corner}, one expected")
-    return found
+    return found, note
 
 
 # ---------------------------------------------------------------- model
@@ -339,13 +345,13 @@ def collect(out=OUT):
             rows.append([name, curve, bench, corner, " ".join(at), "-", "none", "not run"])
             continue
         with open(log, errors="replace") as handle:
-            figures = parse_sim_log(handle.read(), bench, corner)
+            figures, note = parse_sim_log(handle.read(), bench, corner)
         for fig in wanted:
             if fig in figures:
                 rows.append([name, curve, bench, corner, " ".join(at), fig, f"{figures[fig]:.6g}", ""])
             else:
                 rows.append([name, curve, bench, corner, " ".join(at), fig, "none",
-                             last_error(os.path.join(out, name))])
+                             note or last_error(os.path.join(out, name))])
     with open(os.path.join(out, "points.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(("point", "curve", "bench", "corner", "at", "figure", "value", "note"))

@@ -721,3 +721,13 @@ extracted netlist and every other block's schematic.
   follows VIN (1.54 MHz at 0.40 V and 1.91 MHz at 0.30 V measured on the transistors), so
   curves far from 0.30 V series are an extrapolation of the model, not a fit. Not fixed:
   a block run a VIN (the model bench at --at vdd=...) would give its own parameter file.
+- **Start-up at the bottom of the window (run W1, docs/sweeps.md).** startup at tt with
+  --at vdd=0.26 and 0.22: VOUT does not reach 0.70 V in 220 us (the measure t070 finds
+  nothing; the runs went to their end), where 0.30 V takes 67.9 us and 0.40 V 16.1 us. The
+  bench prints only t070, so whether VOUT is slow or settles below 0.70 V is not known from
+  these runs (the model, 0.30 V parameters: 0.769 V settled at 0.26 V, 0.583 V at 0.22 V).
+  Not fixed: the clock driver's and chain end's revision (review D1, D2) owns it.
+- **Trim search step means are not monotonic (run W1).** At tt 0001 reads 29 mV below
+  0000; at ff_hot every odd code reads above the even code after it (0111 1.240 V, 1000
+  1.150 V). The loop has not settled 6 us into a step (review D5); the chosen codes (tt
+  0110, ff_hot 0100) still met the 27 C check (14.6 and 39.2 mV). Not fixed here.
