@@ -731,3 +731,7 @@ extracted netlist and every other block's schematic.
   0000; at ff_hot every odd code reads above the even code after it (0111 1.240 V, 1000
   1.150 V). The loop has not settled 6 us into a step (review D5); the chosen codes (tt
   0110, ff_hot 0100) still met the 27 C check (14.6 and 39.2 mV). Not fixed here.
+- **Series load at 2 uA (run W1 low_2).** low_range with --at iload=2u: VOUT falls from the
+  settled start at 0.80 V to 0.395 V at 70-80 us, still falling 4.7 mV/us (1 uA: 0.832 V,
+  rising). The model with tt parameters gives 0.694 V: the chain's output falls off between
+  1 and 2 uA far faster than n / (2 f C). Not fixed; the 0.5 uA row is met.

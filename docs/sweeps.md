@@ -33,13 +33,15 @@ drift is from the 50-60 us mean (positive: the figure is a lower bound of the se
 | series, 0.30 V | 0.2 uA | 1.0065 V | +1.35 mV/us | W1 low_0p2 (low_range --at iload=0.2u) | 0.929 V |
 | series, 0.30 V | 0.5 uA | 0.948 V | | README (signoff sim low_range tt) | 0.890 V |
 | series, 0.30 V | 1 uA | 0.8324 V | +0.53 mV/us | W1 low_1 | 0.824 V |
-| series, 0.30 V | 2 uA | not run | | W1 low_2: left out for the session's time | 0.694 V |
+| series, 0.30 V | 2 uA | 0.395 V | -4.71 mV/us | W1 low_2 | 0.694 V |
 | parallel, 0.50 V | 1 uA | 1.1105 V | -0.57 mV/us | W1 par_1 (parallel_load --at iload=1u) | 1.156 V (limiter) |
 | parallel, 0.50 V | 5 uA | not run | | W1 par_5: left out for the session's time | 1.015 V |
 | parallel, 0.50 V | 10 uA | 1.0048 V | -0.001 mV/us | W1 par_10 | 0.838 V |
 
 The series range meets the low_range row's 0.80 V at 0.30 V up to 1 uA (0.832 V, still
-rising). The model agrees at 1 uA (0.824 V against 0.832 V, 1.0 % low; the model bench's own
+rising). **Failure:** at 2 uA it does not hold: VOUT falls from 0.80 V to 0.395 V at 70-80 us
+and is still falling 4.7 mV/us (an upper bound), where the model gives 0.694 V; the pump's
+output falls off between 1 and 2 uA far faster than the model's linear n / (2 f C). The model agrees at 1 uA (0.824 V against 0.832 V, 1.0 % low; the model bench's own
 condition) and reads low at light load (0.929 V against at least 1.0065 V at 0.2 uA): the
 transistors' output resistance falls with load less steeply than the model's n / (2 f C). In
 parallel at 0.50 V the model with the series parameters reads far low at 10 uA (0.838 V
@@ -56,9 +58,10 @@ PCE = P_out / P_in at the VIN pin over 20 clock periods (tools/pce.py).
 |---|---|---|---|---|---|---|
 | 0.40 V | 3.09 % | 0.123 uA | 3.97 uW | 1.539 MHz | W1 high_0p40 | no current (the model's pump gives 1.00 V only above 0.44 V) |
 | 0.50 V | 56.3 % | 10.59 uA | 18.84 uW | | README (run S3) | 57.5 %, 5.41 uA |
-| 0.64 V | HIGH064_PCE | HIGH064_IOUT | HIGH064_PIN | HIGH064_F | W1 high_0p64 | 53.2 %, 16.6 uA |
+| 0.64 V | 50.0 % | 19.07 uA | 38.41 uW | 1.488 MHz | W1 high_0p64 | 53.2 %, 16.6 uA |
 
-At 0.40 V, the bottom of the parallel range, the two chains of two lift VIN to 1.00 V with
+At 0.64 V the pump delivers 19.1 uA into 1.00 V at 50.0 % (38.4 uW in: the high_range_pin
+row's 20 uW bounds 0.50 V only). At 0.40 V, the bottom of the parallel range, the two chains of two lift VIN to 1.00 V with
 almost nothing to spare: 0.12 uA and 3.1 % (the high_range rows bind 5 uA and 20 % at 0.50 V
 only; at 0.40 V this is a record, not a row). A load on the rail at 0.40 V is better served in
 series (the range pin's choice at the range boundary).
@@ -150,8 +153,8 @@ of the two it is.
 
 ## What was not run
 
-- low_2 (series 2 uA) and par_5 (parallel 5 uA): in tools/sweeps.py's list, left out of run W1
-  for the session's time; `make sweeps` runs them.
+- par_5 (parallel 5 uA): in tools/sweeps.py's list, left out of run W1 for the session's
+  time; `make sweeps` runs it.
 - Trim at ss_cold: not run (refused by the trim script there in run S3).
 - The model bench at tt was not rerun for these curves: its parameter file is the one of the
   model bench's tt run made with the model (values above); `make sweeps` takes the file of
