@@ -939,3 +939,40 @@ model/velvet_pump.sv with those parameters, "transistors" from the whole-IP run)
 The whole bench takes 8.7 / 1.7 / 21.5 minutes at tt / ss_cold / ff_hot; the ff_hot
 whole-IP run (60 us at a 6 MHz clock) is the longest single run, under the 20-minute limit
 but above the 10 minutes aimed at.
+
+## Sweeps for the datasheet (`make sweeps`, tools/sweeps.py, docs/sweeps.md)
+
+- **Reading the figures of a sweep point.** `signoff sim` prints each run's figures on one
+  summary line (`BENCH CORNER k=v ...: name=value, ...`), not as the deck's `name = value`
+  lines; the first collector read the latter and found nothing in low_range's log. Fix:
+  tools/sweeps.py reads the summary line (parse_sim_log) and refuses a garbled value or two
+  summary lines in one log.
+- **A load point of low_range through --at.** signoff writes the --at parameters both before
+  and after the deck's own `.param iload = 0.5u`, and in ngspice the last `.param` of a
+  name wins (checked on a two-line deck): `--at iload=0.2u` sets low_range's load without a
+  new deck. The parallel range had no settled bench with a load, so benches/parallel_load.sp
+  (low_range's deck with RANGE to the VIN pin, two chains of two, VOUT from 1.00 V) was
+  written for it, run through sweeps/sweeps.toml.
+- **The model's held point (PCE against VIN, VOUT held at 1.00 V).** The Dickson term is
+  linear in the load current in the model's equations, so two model runs give the line and
+  a third at the answer checks it (|Dickson - 1.00 V| < 10 uV); no iteration.
+- **The model's parameters at other conditions.** The only parameter file of the model
+  bench is from its tt run at 0.30 V in series (f, I_clk and V_sw from that block run). The
+  model curves hold those parameters at every VIN and in both ranges; the oscillator
+  follows VIN (1.54 MHz at 0.40 V and 1.91 MHz at 0.30 V measured on the transistors), so
+  curves far from 0.30 V series are an extrapolation of the model, not a fit. Not fixed:
+  a block run a VIN (the model bench at --at vdd=...) would give its own parameter file.
+- **Start-up at the bottom of the window (run W1, docs/sweeps.md).** startup at tt with
+  --at vdd=0.26 and 0.22: VOUT does not reach 0.70 V in 220 us (the measure t070 finds
+  nothing; the runs went to their end), where 0.30 V takes 67.9 us and 0.40 V 16.1 us. The
+  bench prints only t070, so whether VOUT is slow or settles below 0.70 V is not known from
+  these runs (the model, 0.30 V parameters: 0.769 V settled at 0.26 V, 0.583 V at 0.22 V).
+  Not fixed: the clock driver's and chain end's revision (review D1, D2) owns it.
+- **Trim search step means are not monotonic (run W1).** At tt 0001 reads 29 mV below
+  0000; at ff_hot every odd code reads above the even code after it (0111 1.240 V, 1000
+  1.150 V). The loop has not settled 6 us into a step (review D5); the chosen codes (tt
+  0110, ff_hot 0100) still met the 27 C check (14.6 and 39.2 mV). Not fixed here.
+- **Series load at 2 uA (run W1 low_2).** low_range with --at iload=2u: VOUT falls from the
+  settled start at 0.80 V to 0.395 V at 70-80 us, still falling 4.7 mV/us (1 uA: 0.832 V,
+  rising). The model with tt parameters gives 0.694 V: the chain's output falls off between
+  1 and 2 uA far faster than n / (2 f C). Not fixed; the 0.5 uA row is met.
