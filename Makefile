@@ -71,7 +71,7 @@ review:
 	signoff sim review/review.toml review_clkdrv --corner tt --at vdd=0.3
 	signoff sim review/review.toml review_core_series --corner ss_cold --at vdd=0.3
 
-# The datasheet's sweeps (docs/sweeps.md, docs/plots/sweep_*.png): the transistor points
+# The datasheet's sweeps (docs/datasheet.md, section Sweeps; docs/plots/sweep_*.png): the transistor points
 # (tools/sweeps.py's POINTS, build/sweeps/NAME), the model's dense curves from the model
 # bench's parameter file at tt (MODEL_PARAMS), then the plots. Not part of CI.
 MODEL_PARAMS ?= build/sweeps/model_tt/spec/model/tt_vdd_0.3/model.params

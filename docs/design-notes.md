@@ -940,7 +940,7 @@ The whole bench takes 8.7 / 1.7 / 21.5 minutes at tt / ss_cold / ff_hot; the ff_
 whole-IP run (60 us at a 6 MHz clock) is the longest single run, under the 20-minute limit
 but above the 10 minutes aimed at.
 
-## Sweeps for the datasheet (`make sweeps`, tools/sweeps.py, docs/sweeps.md)
+## Sweeps for the datasheet (`make sweeps`, tools/sweeps.py, docs/datasheet.md, Sweeps)
 
 - **Reading the figures of a sweep point.** `signoff sim` prints each run's figures on one
   summary line (`BENCH CORNER k=v ...: name=value, ...`), not as the deck's `name = value`
@@ -962,7 +962,7 @@ but above the 10 minutes aimed at.
   follows VIN (1.54 MHz at 0.40 V and 1.91 MHz at 0.30 V measured on the transistors), so
   curves far from 0.30 V series are an extrapolation of the model, not a fit. Not fixed:
   a block run a VIN (the model bench at --at vdd=...) would give its own parameter file.
-- **Start-up at the bottom of the window (run W1, docs/sweeps.md).** startup at tt with
+- **Start-up at the bottom of the window (run W1, docs/datasheet.md, Sweeps).** startup at tt with
   --at vdd=0.26 and 0.22: VOUT does not reach 0.70 V in 220 us (the measure t070 finds
   nothing; the runs went to their end), where 0.30 V takes 67.9 us and 0.40 V 16.1 us. The
   bench prints only t070, so whether VOUT is slow or settles below 0.70 V is not known from
