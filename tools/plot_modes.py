@@ -35,7 +35,7 @@ def main(argv):
     ax.axhline(1.10, color="grey", lw=0.5)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
-    ax.set_title("velvet-pump, schematic, tt 27 C: cold start 0.30 V series, 0.50 V parallel, 0.64 V", fontsize=8)
+    ax.set_title("velvet-pump, extracted core, tt 27 C: cold start 0.30 V series, 0.50 V parallel, 0.64 V", fontsize=8)
     ax.legend(fontsize=7, loc="lower right")
     ax.grid(alpha=0.3)
     fig.tight_layout()

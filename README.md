@@ -37,73 +37,88 @@ VIN; a current-comparison monitor with a 4-bit trim drives a stacked shunt limit
 <!-- results:start -->
 | row | figure | where | value | limit | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
-| low_range_vout | low_range.vout_v | tt vdd=0.3 | 0.7784 V | >= 0.8 V | -0.0216 | schematic | missed |
-| low_range_vout | low_range.vout_v | ss_cold vdd=0.3 | 0.1383 V | >= 0.8 V | -0.662 | schematic | missed |
-| low_range_vout | low_range.vout_v | ff_hot vdd=0.3 | 0.9881 V | >= 0.8 V | +0.188 | schematic | met |
-| high_range_iout | high_range.iout_ua | tt vdd=0.5 | 10.59 uA | >= 5.0 uA | +5.59 | schematic | met |
-| high_range_iout | high_range.iout_ua | ss_cold vdd=0.5 | -77.21 uA | >= 5.0 uA | -82.2 | schematic | missed |
-| high_range_iout | high_range.iout_ua | ff_hot vdd=0.5 | 8.471 uA | >= 5.0 uA | +3.47 | schematic | met |
-| high_range_pce | high_range.pce_pct | tt vdd=0.5 | 56.3 % | >= 20.0 % | +36.3 | schematic | met |
-| high_range_pce | high_range.pce_pct | ss_cold vdd=0.5 | -515.7 % | >= 20.0 % | -536 | schematic | missed |
-| high_range_pce | high_range.pce_pct | ff_hot vdd=0.5 | 41.6 % | >= 20.0 % | +21.6 | schematic | met |
-| high_range_pin | high_range.pin_uw | tt vdd=0.5 | 18.84 uW | <= 20.0 uW | +1.16 | schematic | met |
+| low_range_vout | low_range.vout_v | tt vdd=0.3 | 0.9601 V | >= 0.8 V | +0.16 | schematic | met |
+| low_range_vout | low_range.vout_v | ss_cold vdd=0.3 | 0.5089 V | >= 0.8 V | -0.291 | schematic | missed |
+| low_range_vout | low_range.vout_v | ff_hot vdd=0.3 | 0.9633 V | >= 0.8 V | +0.163 | schematic | met |
+| high_range_iout | high_range.iout_ua | tt vdd=0.5 | 10.26 uA | >= 5.0 uA | +5.26 | schematic | met |
+| high_range_iout | high_range.iout_ua | ss_cold vdd=0.5 | 8.74 uA | >= 5.0 uA | +3.74 | schematic | met |
+| high_range_iout | high_range.iout_ua | ff_hot vdd=0.5 | 8.616 uA | >= 5.0 uA | +3.62 | schematic | met |
+| high_range_pce | high_range.pce_pct | tt vdd=0.5 | 55.52 % | >= 20.0 % | +35.5 | schematic | met |
+| high_range_pce | high_range.pce_pct | ss_cold vdd=0.5 | 60.17 % | >= 20.0 % | +40.2 | schematic | met |
+| high_range_pce | high_range.pce_pct | ff_hot vdd=0.5 | 42.71 % | >= 20.0 % | +22.7 | schematic | met |
+| high_range_pin | high_range.pin_uw | tt vdd=0.5 | 18.52 uW | <= 20.0 uW | +1.48 | schematic | met |
 | startup_time | startup.t070_us | | not measured | <= 200.0 us | | | open |
-| trimmed_vout | trim.err_mv | | not measured | <= 60.0 mV | | | open |
+| trimmed_vout | trim.err_mv | tt temp=0 vdd=0.64 | 21.86 mV | <= 60.0 mV | +38.1 | schematic | met |
+| trimmed_vout | trim.err_mv | tt temp=27 vdd=0.64 | 13.37 mV | <= 60.0 mV | +46.6 | schematic | met |
+| trimmed_vout | trim.err_mv | tt temp=70 vdd=0.64 | 28.48 mV | <= 60.0 mV | +31.5 | schematic | met |
+| trimmed_vout | trim.err_mv | ss_cold temp=0 vdd=0.64 | 437.3 mV | <= 60.0 mV | -377 | schematic | missed |
+| trimmed_vout | trim.err_mv | ss_cold temp=27 vdd=0.64 | 440.7 mV | <= 60.0 mV | -381 | schematic | missed |
+| trimmed_vout | trim.err_mv | ss_cold temp=70 vdd=0.64 | 450.1 mV | <= 60.0 mV | -390 | schematic | missed |
+| trimmed_vout | trim.err_mv | ff_hot temp=0 vdd=0.64 | 39.47 mV | <= 60.0 mV | +20.5 | schematic | met |
+| trimmed_vout | trim.err_mv | ff_hot temp=27 vdd=0.64 | 39.11 mV | <= 60.0 mV | +20.9 | schematic | met |
+| trimmed_vout | trim.err_mv | ff_hot temp=70 vdd=0.64 | 27.32 mV | <= 60.0 mV | +32.7 | schematic | met |
 | monitor_iq | monitor_iq.iq_na | tt temp=70 | 4.429 nA | <= 100.0 nA | +95.6 | schematic | met |
 | monitor_iq | monitor_iq.iq_na | ss_cold temp=70 | 471.5 nA | <= 100.0 nA | -371 | schematic | missed |
 | monitor_iq | monitor_iq.iq_na | ff_hot temp=70 | 15.91 nA | <= 100.0 nA | +84.1 | schematic | met |
-| model_agreement | model.err_pct | | not measured | <= 5.0 % | | | open |
+| model_agreement | model.err_pct | tt vdd=0.3 | 0.02649 % | <= 5.0 % | +4.97 | schematic | met |
+| model_agreement | model.err_pct | ss_cold vdd=0.3 | 23.71 % | <= 5.0 % | -18.7 | schematic | missed |
+| model_agreement | model.err_pct | ff_hot vdd=0.3 | 2.609 % | <= 5.0 % | +2.39 | schematic | met |
 | threshold_spread (stretch) | threshold.trip_v | tt, sigma of 10 samples | 0.01491 V | reported V |  | schematic | reported |
 | function_window | function_window.vout_v | tt | 1.112 V | >= 0.7 V | +0.412 | schematic | met |
-| function_window | function_window.vout_v | ss_cold | 0.0001978 V | >= 0.7 V | -0.7 | schematic | missed |
-| function_window | function_window.vout_v | ff_hot | 1.143 V | >= 0.7 V | +0.443 | schematic | met |
-| function_modes | function_modes.vout_min_v | tt | 0.921 V | >= 0.8 V | +0.121 | schematic | met |
-| limiter_stability | limiter_step.ring_pp_mv | tt vdd=0.64 | 16.69 mV | <= 120.0 mV | +103 | schematic | met |
-| limiter_stability | limiter_step.ring_pp_mv | ss_cold vdd=0.64 | 35.06 mV | <= 120.0 mV | +84.9 | schematic | met |
-| limiter_stability | limiter_step.ring_pp_mv | ff_hot vdd=0.64 | 29.12 mV | <= 120.0 mV | +90.9 | schematic | met |
-| high_range_pce_stretch (stretch) | high_range.pce_pct | tt vdd=0.5 | 56.3 % | >= 35.0 % | +21.3 | schematic | met |
+| function_window | function_window.vout_v | ss_cold | 0.0001983 V | >= 0.7 V | -0.7 | schematic | missed |
+| function_window | function_window.vout_v | ff_hot | 1.142 V | >= 0.7 V | +0.442 | schematic | met |
+| function_modes | function_modes.vout_min_v | tt | 0.9255 V | >= 0.8 V | +0.125 | schematic | met |
+| limiter_stability | limiter_step.ring_pp_mv | tt vdd=0.64 | 25.16 mV | <= 120.0 mV | +94.8 | schematic | met |
+| limiter_stability | limiter_step.ring_pp_mv | ss_cold vdd=0.64 | 22.99 mV | <= 120.0 mV | +97 | schematic | met |
+| limiter_stability | limiter_step.ring_pp_mv | ff_hot vdd=0.64 | 37.2 mV | <= 120.0 mV | +82.8 | schematic | met |
+| high_range_pce_stretch (stretch) | high_range.pce_pct | tt vdd=0.5 | 55.52 % | >= 35.0 % | +20.5 | schematic | met |
 | startup_low_stretch (stretch) | startup.t070_us | | not measured | <= 200.0 us | | | open |
-| device_stress | stress.vstress_v | tt vdd=0.64 | 2.15 V | <= 1.5 V | -0.65 | schematic | missed |
-| device_stress | stress.vstress_v | ss_cold vdd=0.64 | 3.206 V | <= 1.5 V | -1.71 | schematic | missed |
-| device_stress | stress.vstress_v | ff_hot vdd=0.64 | 1.511 V | <= 1.5 V | -0.011 | schematic | missed |
-| device_stress_series | stress_series.vstress_v | tt vdd=0.64 | 1.399 V | <= 1.5 V | +0.101 | schematic | met |
-| device_stress_series | stress_series.vstress_v | ss_cold vdd=0.64 | 1.275 V | <= 1.5 V | +0.225 | schematic | met |
-| device_stress_series | stress_series.vstress_v | ff_hot vdd=0.64 | 1.549 V | <= 1.5 V | -0.049 | schematic | missed |
-| device_stress_modes | function_modes.vstress_v | tt | 6.038 V | <= 1.5 V | -4.54 | schematic | missed |
+| device_stress | stress.vstress_v | tt vdd=0.64 | 1.463 V | <= 1.5 V | +0.037 | schematic | met |
+| device_stress | stress.vstress_v | ss_cold vdd=0.64 | 1.29 V | <= 1.5 V | +0.21 | schematic | met |
+| device_stress | stress.vstress_v | ff_hot vdd=0.64 | 1.499 V | <= 1.5 V | +0.001 | schematic | met |
+| device_stress_series | stress_series.vstress_v | tt vdd=0.64 | 1.394 V | <= 1.5 V | +0.106 | schematic | met |
+| device_stress_series | stress_series.vstress_v | ss_cold vdd=0.64 | 1.267 V | <= 1.5 V | +0.233 | schematic | met |
+| device_stress_series | stress_series.vstress_v | ff_hot vdd=0.64 | 1.557 V | <= 1.5 V | -0.057 | schematic | missed |
+| device_stress_modes | function_modes.vstress_v | tt | 1.568 V | <= 1.5 V | -0.068 | schematic | missed |
 
-Made by `tools/results_table.py` from run S3: .ci/run on a clean clone with an empty HOME, 2026-12-23 (signoff run signoff/velvet_pump.toml -j 8, 71.5 minutes for the whole .ci/run, SIGNOFF OPEN). The netlist column is signoff's word
+Made by `tools/results_table.py` from run S4: .ci/run on a clean clone with an empty HOME, 2026-12-23 (76.6 minutes for the whole .ci/run on 8 cores; the IP's run ended SIGNOFF FAIL only on two pending rows that no longer failed, high_range_iout and high_range_pce, since removed; vp_pump_core SIGNOFF PASS). The netlist column is signoff's word
 for what was simulated: 'schematic' where every block simulated was a schematic, otherwise the
 drawn blocks' extracted netlists with the other blocks' schematics. No figure here is from the model.
 <!-- results:end -->
 
 signoff's values.csv writes 'schematic' for these runs, yet every one of them simulated the
 drawn core's extracted netlist (its run folders' cells.spice hold the extracted
-vp_pump_core, its devices and capacitances extracted from the layout) with the other blocks' schematics.
+vp_pump_core, its devices and capacitances extracted from the layout) with the other
+blocks' schematics. The model_agreement row compares the model (model/velvet_pump.sv) with
+those transistors.
 
 signoff leaves a row out of `values.csv` when any of its runs gave no value, so the table
-above says "not measured" for such rows; the runs of run S3 that gave no value, read from
+above says "not measured" for such rows; the runs of run S4 that gave no value, read from
 their run folders' logs:
 
 | row | where | what the run gave |
 |---|---|---|
-| startup_time | ss_cold vdd=0.3 | VOUT never reaches 0.70 V in 220 us (tt 67.9 us and ff_hot 22.1 us meet 200 us) |
-| trimmed_vout | ss_cold temp=27 | refused by the trim script: its 27 C check settles at 1.090 V, 336 mV from the search's 0.754 V (the leakage monitor at ss, review D3, D5) |
+| startup_time | ss_cold vdd=0.3 | VOUT never reaches 0.70 V in 220 us (tt 68.1 us and ff_hot 21.7 us meet 200 us) |
+| startup_low_stretch (stretch) | tt, ss_cold, ff_hot vdd=0.22 | VOUT never reaches 0.70 V in 220 us at any corner |
 
-low_range at tt reads 0.778 V in run S3 because that run started its settled state
-without an operating point (uic), which let the first circuit's monitor shunt VOUT at the
-start; the bench now lets the operating point hold the ladder, and `signoff sim
-signoff/velvet_pump.toml low_range --corner tt` then gives 0.948 V (extracted core, met;
-docs/design-notes.md). The drawn core alone, `signoff run signoff/vp_pump_core.toml` in run
-S3: DRC clean, LVS match, core_parallel_iout 9.76 / 9.81 / 6.43 uA at tt / ss_cold /
-ff_hot (extracted, limit 5 uA), SIGNOFF PASS. What is open, and why, is in
-`signoff/pending`; the design review's figures are in `docs/review.md`.
+Run S4 (commit bbb4fb4) ended SIGNOFF FAIL for velvet_pump on two items alone:
+`pending/high_range_iout` and `pending/high_range_pce`, pending rows under which nothing
+failed any more (high_range at ss_cold now delivers 8.74 uA at 60.2 %, since the level
+shifter's revision). Every other failure was on the pending list, and both planted circuit
+faults were caught (faults: 2 of 2). The two rows were then removed from `signoff/pending`
+with no other change to what CI runs; the whole run was not repeated after that. The drawn
+core alone (`signoff run signoff/vp_pump_core.toml` in run S4): DRC clean, LVS match,
+core_parallel_iout met at every corner on the extracted netlist, the planted layout fault
+caught, SIGNOFF PASS. The whole .ci/run took 76.6 minutes on 8 cores, over the 30-minute aim
+(pending: ci_time). What is open, and why, is in `signoff/pending`; the design review's
+figures are in `docs/review.md`; the datasheet is `docs/datasheet.md`.
 
 ![function_modes at tt](docs/plots/function_modes_tt.png)
 
-The whole IP from cold at tt (bench function_modes, run S2, first circuit, schematic):
-start-up at 0.30 V in series, the step to 0.50 V with RANGE to parallel at 155 us, and
-0.64 V from 200 us. In run S3 (extracted core) VOUT reaches 0.80 V at 114.9 us and stays
-at or above 0.921 V from 150 us; it peaks at 1.318 V after the step.
+The whole IP from cold at tt (bench function_modes, run S4, extracted core): start-up at
+0.30 V in series, the step to 0.50 V with RANGE to parallel at 155 us, and 0.64 V from
+200 us. VOUT reaches 0.80 V at 115.7 us, stays at or above 0.925 V from 150 us, peaks at
+1.327 V after the step and ends at 1.112 V.
 
 ![the pump core's layout](docs/plots/vp_pump_core.png)
 
@@ -127,6 +142,9 @@ Two commands on a fresh machine, from the repository's root:
   are the two verdicts, the IP's last. This is what CI runs (`.ci/run`); its time on a
   clean clone is under Results.
 
+`make sweeps` makes the datasheet's records too long for CI (tools/sweeps.py: transistor
+points through `signoff sim`, dense curves from the model in Icarus, the plots
+docs/plots/sweep_*.png); its results are in `docs/datasheet.md`.
 `make layout` draws the pump core (`layout/vp_pump_core.py`, KLayout with the kit's
 PCells) into `build/gds/vp_pump_core.gds` and its picture `docs/plots/vp_pump_core.png`.
 `make review` runs the design review's own benches (`review/review.toml`); their figures
