@@ -32,7 +32,7 @@ item whose row fails is in `signoff/pending`.
 | O5 model against a different circuit | sim model tt / ss_cold / ff_hot at 0.30 V, 1 uA (model with parameters from the extracted core's netlist and block runs at the corner, against the whole IP with the extracted core, 50-60 us from the settled start) | the model has the 1 kohm drop and the limiter bound and prints which set VOUT: the Dickson term at all three corners (V_lim 1.175 / 1.270 / 1.144 V above it). Model 0.8245 / 0.4085 / 0.9084 V against the transistors' 0.8221 / 0.3309 / 0.9123 V: err 0.29 / 23.4 / 0.43 % (limit 5 %); at ss_cold the transistors' VOUT is still falling (7.9 mV/us) and the pump is current-limited, which the constant switch drop does not describe (docs/design-notes.md) | met at tt and ff_hot; ss_cold open (pending: model_agreement) |
 | L1 monitor current at low codes | monitor_iq at codes 1000 and 1111 at every corner, 70 C (run S3); threshold at 70 C per corner: review review_mon_trip | run S3: see the README (the row now runs, D8); sim monitor_iq ss_cold: 471 nA at code 1000 (leakage monitor); the code 1000 trip lies below 1.00 V at ss (high_range ss_cold shunts the holding source); the ratio monitor's trip at 70 C, 1.104-1.152 V over corners, was not kept (D3) | open (pending: monitor_iq, high_range_iout) |
 | L2 detector crossover current | monitor_iq split into monitor and shunt (sim monitor_iq ff_hot) | code 1000: monitor 15.7 nA, shunt 0.21 nA; code 1111: monitor 12.8 nA, shunt 0.21 nA (the monitor is a current comparison: its divider and inverters share one supply pin; they are not split further) | answered at ff_hot 70 C |
-| L3 aux top node over the device rating | project rows device_stress (0.64 V parallel start-up from cold, code 1111, whole run), device_stress_series (the same with RANGE at series), device_stress_modes (the whole function_modes run), every corner where the row runs (run S3), `tools/stress.py` over every sg13_lv device and terminal pair | see the README's table (run S3); before the extracted core: stress tt 1.429 V, ff_hot 1.508 V (S4's secondary, gate to body; schematic core of this round, sim stress); in the first circuit's transients 1.921 V (level shifter xdsp1/2), 1.717 V on the aux line, 5.76 V in function_modes (level shifter, D6); level shifter revised (held-on chains, design notes): sim stress tt 1.469 V (core x245, S1's gate-control NMOS, drain to body; the level shifter's worst 1.243 V = VOUT's peak), sim stress ss_cold 1.295 V (core x1, gate to body; VOUT only 0.686 V, series throughout: the monitor, D3), sim stress ff_hot 1.530 V (core x1, drain to body; VOUT peak 1.304 V; the level shifter's worst 1.304 V), sim stress_series tt 1.399 V (core x1; level shifter 1.225 V), sim stress_series ff_hot 1.562 V (core x121, S3's gate-control NMOS, source to body; VOUT peak 1.377 V), sim function_modes tt 1.594 V (core x67, S3's gate-control node xs3_gb at 155.08 us, the range change, with VOUT at 1.316 V after the 0.50 V step; the level shifter's worst 1.345 V, VOUT peaking at 1.329 V), all extracted core | open (pending: device_stress at ff_hot, device_stress_series at ff_hot, both in the core; device_stress_modes now in the core and VOUT's overshoot) |
+| L3 aux top node over the device rating | project rows device_stress (0.64 V parallel start-up from cold, code 1111, whole run), device_stress_series (the same with RANGE at series), device_stress_modes (the whole function_modes run), every corner where the row runs (run S3), `tools/stress.py` over every sg13_lv device and terminal pair | see the README's table (run S3); before the extracted core: stress tt 1.429 V, ff_hot 1.508 V (S4's secondary, gate to body; schematic core of this round, sim stress); in the first circuit's transients 1.921 V (level shifter xdsp1/2), 1.717 V on the aux line, 5.76 V in function_modes (level shifter, D6); level shifter revised (held-on chains, design notes): sim stress tt 1.469 V (core x245, S1's gate-control NMOS, drain to body; the level shifter's worst 1.243 V = VOUT's peak), sim stress ss_cold 1.295 V (core x1, gate to body; VOUT only 0.686 V, series throughout: the monitor, D3), sim stress ff_hot 1.530 V (core x1, drain to body; VOUT peak 1.304 V; the level shifter's worst 1.304 V), sim stress_series tt 1.399 V (core x1; level shifter 1.225 V), sim stress_series ff_hot 1.562 V (core x121, S3's gate-control NMOS, source to body; VOUT peak 1.377 V), sim function_modes tt 1.594 V (core x67, S3's gate-control node xs3_gb at 155.08 us, the range change, with VOUT at 1.316 V after the 0.50 V step; the level shifter's worst 1.345 V, VOUT peaking at 1.329 V), all extracted core; run S4 (clean-clone .ci/run, extracted core): device_stress 1.463 / 1.290 / 1.499 V at tt / ss_cold / ff_hot (met), device_stress_series 1.394 / 1.267 / 1.557 V (ff_hot missed), device_stress_modes 1.568 V at tt (core x1, S4's secondary NMOS, drain to body; missed) | open (pending: device_stress_series at ff_hot, device_stress_modes) |
 | L4 range change without break-before-make; RANGE before VOUT exists | review review_change (tt, 0.50 V, RANGE 0 -> 1 at 40 us); review review_range1 (tt, 0.30 V, RANGE strapped to VIN from cold); function_modes (run S2) | peak Sa current 90.9 uA during the change against 90.2 uA in series operation before it (no overlap current), VOUT 1.081 V lowest during the change; with RANGE strapped to 1 VOUT reaches 0.70 V at 75.7 us (75.7 us with RANGE at 0); function_modes: VOUT at or above 1.093 V from the 0.50 V step through both range changes, lowest 0.79991 V only at the first ripple trough after VOUT first reaches 0.80 V in series (docs/design-notes.md) | answered at tt |
 | L5 capacitor plan against the parallel mode | per-chain currents of O2 | 6.81 and 6.88 uA | answered at tt |
 | B1 margin on 5 uA at 0.50 V | high_range at every corner with the clock printed (run S2) | tt 12.3 uA at 1.62 MHz; ff_hot 12.7 uA at 2.07 MHz; ss_cold -78.3 uA at 1.02 MHz (the limiter shunts the holding source: L1) | open at ss_cold (pending: high_range_iout, high_range_pce) |
@@ -41,17 +41,17 @@ item whose row fails is in `signoff/pending`.
 | B4 trim bench run time | trim script tests (`tests/test_trim.py`: known-answer code pattern, nearest code both ways, window error both ways, failed simulation and missing input fail); trim bench run time | two transients an instance (140 us search, 120 us check); one instance took 17-20 minutes on one thread in run S2 (the search 10-11 minutes), nine instances in parallel | answered |
 | B5 long-L shunt leakage | monitor_iq's shunt share (sim monitor_iq ff_hot, 70 C) | shunt 0.21 nA at both codes (limit 30 nA) | answered at ff_hot 70 C |
 | C1 clock driver strength at the bottom of the window | review review_clkdrv (vp_osc + vp_clkdrv on the pump core, VOUT held) at ss_cold 0.26 / 0.30, tt 0.30 / 0.50, ss_cold 0.50, ff_hot 0.64 | final PMOS / NMOS of P1: ss_cold 0.30 V 35 / 11 kohm (budget 10 kohm), edges 125 / 108 ns (6.3 / 5.4 % of the period, budget 5 %); ss_cold 0.26 V P1 does not rise; ss_cold 0.50 V 0.28 / 0.39 kohm (budget 2 kohm); tt 0.30 V 3.2 / 1.8 kohm | open at 0.26-0.30 V ss_cold (boosted drive: D2) |
-| C2 the 1 kohm source and the clock edges | high_range prints the VIN-pin ripple | with PMOS accumulation capacitors under the four MIM plates (4 x 15,000 um2, netlist/velvet_pump.spice): 25.3 / 24.5 / 25.8 mV pp at tt / ss_cold / ff_hot (sim high_range, extracted core); 54.5 mV tt and 48.7 mV ss_cold with the MIM plates alone, 30.9 mV tt with 4 x 10,000 um2 (design notes) (budget 30 mV pp) | answered |
+| C2 the 1 kohm source and the clock edges | high_range prints the VIN-pin ripple | with PMOS accumulation capacitors under the four MIM plates (4 x 15,000 um2, netlist/velvet_pump.spice): 25.3 / 24.5 / 25.8 mV pp at tt / ss_cold / ff_hot (sim high_range, extracted core); 54.5 mV tt and 48.7 mV ss_cold with the MIM plates alone, 30.9 mV tt with 4 x 10,000 um2 (design notes) (budget 30 mV pp); run S4: 25.3 / 24.2 / 25.8 mV pp at tt / ss_cold / ff_hot | answered |
 | D1 chain-end switches without gate drive at ss 0 C | review review_core_series ss_cold 0.30 (see O1), before the driver change; then low_range, startup, function_window at ss_cold (run S3) | MNo and MNc 80 um x 1 um in isolated p-wells on VIN (an isolated 5 um x 1 um device passed DRC and LVS alone first; the drawn core matches in LVS with them), the aux NMOS likewise: core alone 0.862 V at 0.5 MHz, 0.763 V at 0.35 MHz; 2 VIN of gate drive not reached: five attempts recorded (design notes), each broke parallel mode or put 2.5 V across devices at 0.64 V | open (pending: low_range_vout, startup_time, function_window) |
 | D2 clock driver at 0.26-0.30 V ss 0 C | review review_clkdrv (see C1); oscillator frequency (see B2) | the driver's well pull-down 1 -> 16 um made both phases swing at 0.30 V ss_cold (P1 0.262 / 0.007 V; P1 never rose before); at 0.26 V P1 still does not rise; boosted gate drive: four attempts, none starts by itself (design notes) | open |
-| D3 the monitor's reference is a leakage | threshold, monitor_iq, trim at every corner (run S3); review review_mon_trip C 1.0 at 0 / 27 / 70 C; review review_ls_good | a ratio monitor (PNP core, Vt ln 4 across rhigh, tap string, trip 1.128 / 1.121 / 1.115 V at tt 0 / 27 / 70 C, 1.126 / 1.117 / 1.104 V ss_cold, 1.135 / 1.133 / 1.152 V ff_hot; monitor_iq 31.8 / 24.3 / 47.7 nA) was built and not kept: it stopped sim high_range tt on its PNP at the first microsecond with the extracted core, and settles in about 300 us from cold (high_range ss_cold -77 uA with it); the ratio VOUT-good detector (trip 0.756 / 0.725 / 0.710 V ss_cold / tt / ff_hot) stopped a whole-IP run the same way. The landed monitor is the first circuit's. The level shifter's VOUT-good detector is now MOS-only on a kit resistor (beta multiplier on 20 Mohm rhigh, two-PMOS stack at Ib/2; review review_ls_good, schematic): trip 0.745 / 0.721 / 0.705 V at tt 0 / 27 / 70 C, 0.885 V ss_cold, 0.595 V ff_hot (0.816 V ss 70 C, 0.581 V ff 0 C, review/crossings.toml); the reference starts within 10 us of VOUT reaching 0.40 V at ss_cold; level shifter idle from VOUT at 1.00 V 10.5 / 4.3 / 45.8 nA at tt / ss_cold / ff_hot (the first circuit's detector, same deck: GD high already at 0.40 V, 129 / 19.5 / 520 nA); sim high_range tt runs through with it (10.71 uA, 56.9 %) | open (pending: high_range_iout, high_range_pce, trimmed_vout, monitor_iq; the detector's process spread 0.58-0.89 V and the level shifter's 45.8 nA at ff_hot) |
+| D3 the monitor's reference is a leakage | threshold, monitor_iq, trim at every corner (run S3); review review_mon_trip C 1.0 at 0 / 27 / 70 C; review review_ls_good | a ratio monitor (PNP core, Vt ln 4 across rhigh, tap string, trip 1.128 / 1.121 / 1.115 V at tt 0 / 27 / 70 C, 1.126 / 1.117 / 1.104 V ss_cold, 1.135 / 1.133 / 1.152 V ff_hot; monitor_iq 31.8 / 24.3 / 47.7 nA) was built and not kept: it stopped sim high_range tt on its PNP at the first microsecond with the extracted core, and settles in about 300 us from cold (high_range ss_cold -77 uA with it); the ratio VOUT-good detector (trip 0.756 / 0.725 / 0.710 V ss_cold / tt / ff_hot) stopped a whole-IP run the same way. The landed monitor is the first circuit's. The level shifter's VOUT-good detector is now MOS-only on a kit resistor (beta multiplier on 20 Mohm rhigh, two-PMOS stack at Ib/2; review review_ls_good, schematic): trip 0.745 / 0.721 / 0.705 V at tt 0 / 27 / 70 C, 0.885 V ss_cold, 0.595 V ff_hot (0.816 V ss 70 C, 0.581 V ff 0 C, review/crossings.toml); the reference starts within 10 us of VOUT reaching 0.40 V at ss_cold; level shifter idle from VOUT at 1.00 V 10.5 / 4.3 / 45.8 nA at tt / ss_cold / ff_hot (the first circuit's detector, same deck: GD high already at 0.40 V, 129 / 19.5 / 520 nA); sim high_range tt runs through with it (10.71 uA, 56.9 %); run S4: high_range at ss_cold 8.74 uA, PCE 60.2 % (met, -77 uA in run S3 with the first circuit's level shifter: the sink was not the monitor's shunt alone, not analysed further); trimmed_vout ss_cold 437-450 mV, monitor_iq ss_cold 471.5 nA (missed) | open (pending: high_range_iout, high_range_pce, trimmed_vout, monitor_iq; the detector's process spread 0.58-0.89 V and the level shifter's 45.8 nA at ff_hot) |
 | D4 the temperature junction is a vertical PNP | trimmed_vout at 0 / 27 / 70 C (run S3) | the ratio monitor used the kit's pnpMPA whole (collector on the substrate) and drifted +7 / -6 mV (tt 0 / 70 C against 27 C); not kept (D3): the landed monitor still has the shorted-PMOS junction | open (pending: trimmed_vout) |
 | D5 the trim search reads VOUT before the loop settles | tools/trim.py: settled start, agreement of the 27 C check with the search within 10 mV or the script fails (tests/test_trim.py, test_check_agreement_both_signs); trim at every corner (run S3) | sim trim tt 27 C from the settled state: code 0110, check 1.0957 V against the search's 1.0993 V (3.6 mV), err 12.6 mV; but every code step drops VOUT 100-150 mV and overshoots up to 1.33 V (the leakage monitor's loop), so the step means still drift 5-10 mV/us at 6 us a step (design notes) | open: the loop (D3) |
 | D6 overshoot and stress only in steady state | device_stress over the whole 0.64 V start-ups (stress, stress_series) and device_stress_modes over the whole function_modes run, every node resampled every 10 ns (run S3); Sa and S3's lower-tap select off level from max(S2 out, VOUT) (review review_change tt 0.50, schematic core) | Sa's and the select's off level now follow the rail; review_change: Sa peak 83.0 uA during the change against 83.0 uA in series before it (no overlap), VOUT >= 1.073 V; VOUT peak after the 0.30 -> 0.50 V step 1.302 V (sim function_modes tt, first circuit's blocks, limit 1.25 V); stress figures: see L3; the level shifter's inner nodes no longer leave the rails (sim function_modes tt: SER_H up at 155.08 us, PAR_H at 155.67 us, 0.59 us apart; VOUT 1.329 V peak after the step) | open (pending: device_stress_modes, now in the core; the step's overshoot is the limiter's) |
 | D7 function_modes measured a ripple trough | the locked window from the first VIN step (150 us), function_modes at tt (run S3) | sim function_modes tt (first circuit's blocks): VOUT first 0.80 V at 137.1 us, lowest from 150 us 0.835 V, met; run S3: see the README | answered |
 | D8 monitor_iq could not run | monitor_iq at every corner (run S3) | the row runs; sim monitor_iq ss_cold (leakage monitor): 471 nA at code 1000, 1.29 nA at 1111 | open at ss_cold (pending: monitor_iq; D3) |
 | D9 cold start with RANGE still 0 at 0.64 V | stress_series (0.64 V from cold, RANGE at GND through 10 kohm, code 1111, prints VOUT's peak and the VIN-pin current) at every corner (run S3); review review_cold064 ff_hot 0.64; oscillator wells | the oscillator's wells moved from RANGE to a VIN-limited node: forward bias 0.28 V (tt) and 0.20 V (ff_hot) at a 0.64 V series cold start, the driver's 0.38 / 0.36 V (scratch whole-IP runs, design notes); first circuit's sim stress tt: VOUT peak 1.222 V, 162 uA peak and 127 uA settled from VIN in series at 0.64 V; run S3: see the README | open: stress (pending: device_stress_series); the substrate current of the forward-biased wells (pnpMPA) is not estimated yet |
-| D10 the whole sign-off run takes 50 minutes | the README's clean-clone time (run S3) | settled starts (trim 11 instead of 17-20 minutes an instance at tt; low_range 80 us, limiter_step 80 us instead of 200 and 160 us), startup ends at 220 us; the drawn core's extracted netlist costs about 1.5x per whole-IP run (low_range tt 7.3 minutes) | open (pending: ci_time) |
+| D10 the whole sign-off run takes 50 minutes | the README's clean-clone time (run S3) | settled starts (trim 11 instead of 17-20 minutes an instance at tt; low_range 80 us, limiter_step 80 us instead of 200 and 160 us), startup ends at 220 us; the drawn core's extracted netlist costs about 1.5x per whole-IP run (low_range tt 7.3 minutes); run S4: 76.6 minutes for the whole clean-clone .ci/run (the IP's spec runs 66 minutes, its two circuit faults 10 minutes, the core's configuration beside it); trying to drop chgtol (about 1.5x) failed on the VIN-pin time step (design notes) | open (pending: ci_time) |
 | R2-1 tap-select drivers over 1.5 V, no row fails | the project row device_stress (above), at code 1111 and every corner, PMOS included; the tap drivers' low side is on VIN and their input devices are cascoded | see L3: the worst pair is not on a tap driver but the output NMOS MNo's gate to body | open (pending: device_stress) |
 
 R2-1 held for the plan: as planned, nothing bounded the voltage across a tap-select PMOS
