@@ -838,6 +838,19 @@ extracted netlist and every other block's schematic.
   point again holds the ladder (it converges at tt and ff_hot; at ss 0 C it fails and
   ngspice starts from 0 V, and the row fails there either way).
 
+- **Run S4** (`.ci/run` on a clean clone of commit bbb4fb4, 76.6 minutes; the level
+  shifter's revision, the MOS decoupling, the model bench and the planted faults in):
+  vp_pump_core SIGNOFF PASS with its layout fault caught; velvet_pump SIGNOFF FAIL on two
+  items only, `pending/high_range_iout` and `pending/high_range_pce`: high_range at
+  ss_cold, -77 uA before, delivered 8.74 uA at 60.2 % with the revised level shifter, and
+  nothing failed under those rows any more. Cause: the row was not rerun at ss_cold after
+  the level shifter landed (only tt, and the stress rows). Fix: the two rows removed. Both
+  circuit faults were caught (faults 2 of 2). Still open at ss_cold: low_range 0.509 V,
+  startup none, trimmed_vout 437-450 mV, monitor_iq 471.5 nA, model_agreement 23.7 %,
+  function_window 0.0002 V; device_stress_series 1.557 V at ff_hot and device_stress_modes
+  1.568 V at tt, both in the core. device_stress now meets at every corner, at ff_hot by
+  1 mV (1.499 V).
+
 ## The behavioural model (model/velvet_pump.sv, tools/model.py)
 
 The model is real-valued SystemVerilog run in Icarus (`iverilog -g2012`): a combinational
