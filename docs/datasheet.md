@@ -146,8 +146,11 @@ not stated.
 
 ![function_modes at tt](plots/function_modes_tt.png)
 
-The whole IP from cold at tt (bench function_modes, `make sim`): start-up at 0.30 V in
-series, the step to 0.50 V with RANGE to parallel, and 0.64 V from 200 us.
+The whole IP from cold at tt (bench function_modes, run S4, extracted core; `make sim`
+makes it again): start-up at 0.30 V in series, VOUT at 0.80 V at 115.7 us, the step to
+0.50 V with RANGE to parallel at 155 us (VOUT peaks at 1.327 V), 0.64 V from 200 us, 1.112 V
+at the end. Start-up at 0.30 V: 68.1 us at tt, 21.7 us at ff_hot, none within 220 us at
+ss_cold (run S4); from 0.22 V at no corner (stretch row).
 
 ### Sweeps (`make sweeps`): the records too long for CI
 
