@@ -154,17 +154,23 @@ def write_spiceinit(workdir, root):
         handle.write("\n".join(lines) + "\n")
 
 
-def main():
+def bench_env(tool):
+    """(header, netlist, workdir, vdd, temp) of a command bench run by signoff, or None after
+    saying on stderr which variable is missing or bad (`tool` names the script)."""
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
         os.environ["PDK_ROOT"]
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
     except (KeyError, ValueError) as err:
-        print(f"trim.py: run by signoff as a command bench; missing or bad {err}", file=sys.stderr)
+        print(f"{tool}: run by signoff as a command bench; missing or bad {err}", file=sys.stderr)
+        return None
+
+
+def main():
+    env = bench_env("trim.py")
+    if env is None:
         return 2
+    header, netlist, workdir, vdd, temp = env
     root = os.getcwd()
     write_spiceinit(workdir, root)
     try:
