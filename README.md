@@ -106,7 +106,9 @@ Run S4 (commit bbb4fb4) ended SIGNOFF FAIL for velvet_pump on two items alone:
 failed any more (high_range at ss_cold now delivers 8.74 uA at 60.2 %, since the level
 shifter's revision). Every other failure was on the pending list, and both planted circuit
 faults were caught (faults: 2 of 2). The two rows were then removed from `signoff/pending`
-with no other change to what CI runs; the whole run was not repeated after that. The drawn
+and trim.py and model.py then came to share one helper for the command bench's
+environment (a refactor: `signoff sim` of model at ss_cold and of trim at tt, 27 C, gave
+run S4's 23.71 % and 13.37 mV again); the whole run was not repeated after that. The drawn
 core alone (`signoff run signoff/vp_pump_core.toml` in run S4): DRC clean, LVS match,
 core_parallel_iout met at every corner on the extracted netlist, the planted layout fault
 caught, SIGNOFF PASS. The whole .ci/run took 76.6 minutes on 8 cores, over the 30-minute aim
