@@ -16,6 +16,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 RUN = "make sweeps (tools/sweeps.py), signoff sim at tt unless named"
 
 
+def dress(ax, title, xlabel, ylabel):
+    """The plots' common frame: title, axis labels, light grid, small legend."""
+    ax.set_title(title, fontsize=9)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+
+
 def read_csv(path):
     if not os.path.isfile(path):
         return None
@@ -66,11 +75,7 @@ def plot_load(out, rows, plots):
         bad = [1e6 * si(a["iload"]) for a, v, _, _ in got if v is None]
         if bad:
             ax.plot(bad, [0.0] * len(bad), "x", color="red", label="no figure")
-        ax.set_title(f"{key}, VIN {vin:.2f} V, tt", fontsize=9)
-        ax.set_xlabel("load current (uA)")
-        ax.set_ylabel("VOUT (V)")
-        ax.grid(True, alpha=0.3)
-        ax.legend(fontsize=7)
+        dress(ax, f"{key}, VIN {vin:.2f} V, tt", "load current (uA)", "VOUT (V)")
     finish(fig, os.path.join(plots, "sweep_vout_load.png"),
            f"VOUT against load. Lines: model (model bench tt parameters, 0.30 V series). Markers: low_range and "
            f"parallel_load, settled start, mean 70-80 us, extracted core, {RUN}; 0.5 uA series: "
@@ -93,11 +98,7 @@ def plot_pce(out, rows, plots):
     if bad:
         ax.plot(bad, [0.0] * len(bad), "x", color="red", label="no figure")
     ax.axhline(20.0, color="grey", ls="--", lw=0.8)
-    ax.set_title("PCE against VIN, parallel, tt", fontsize=9)
-    ax.set_xlabel("VIN open-circuit (V)")
-    ax.set_ylabel("PCE (%)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
+    dress(ax, "PCE against VIN, parallel, tt", "VIN open-circuit (V)", "PCE (%)")
     ax = axes[1]
     for key, vin in (("series", 0.30), ("parallel", 0.50)):
         model = read_csv(os.path.join(out, f"model_load_{key}.csv"))
@@ -116,11 +117,7 @@ def plot_pce(out, rows, plots):
             ok.append((1e6 * si(k), 100 * vout[k] * si(k) / (vpin[k] * iin[k] * 1e-6)))
     if ok:
         ax.plot(*zip(*sorted(ok)), "o", label="parallel_load 0.50 V (extracted core)")
-    ax.set_title("PCE against load, tt", fontsize=9)
-    ax.set_xlabel("load current (uA)")
-    ax.set_ylabel("PCE (%)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
+    dress(ax, "PCE against load, tt", "load current (uA)", "PCE (%)")
     finish(fig, os.path.join(plots, "sweep_pce.png"),
            "PCE = P_out / P_in at the VIN pin. Left: high_range (VOUT held at 1.00 V) at 0.40 and 0.64 V "
            "(make sweeps), 0.50 V from run S3 (README). Right: along the load curves (parallel_load: mean "
@@ -137,11 +134,7 @@ def plot_vin(out, plots):
                     label=f"model, {key}")
     ax.plot([0.50], [1.112], "o", label="function_window tt (run S3)")
     ax.axvline(0.40, color="grey", ls=":", lw=0.8)
-    ax.set_title("VOUT against VIN, 0.2 uA, tt", fontsize=9)
-    ax.set_xlabel("VIN open-circuit (V)")
-    ax.set_ylabel("VOUT (V)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
+    dress(ax, "VOUT against VIN, 0.2 uA, tt", "VIN open-circuit (V)", "VOUT (V)")
     finish(fig, os.path.join(plots, "sweep_vout_vin.png"),
            "Lines: model (build/sweeps/model_vin_*.csv), parameters from model bench tt (0.30 V, series). "
            "Marker: function_window tt, run S3, extracted core.")
@@ -176,11 +169,7 @@ def plot_startup(out, rows, plots):
     if bad:
         ax.plot(bad, [220.0] * len(bad), "x", color="red", ms=8, label="no 0.70 V in 220 us")
     ax.axhline(200.0, color="grey", ls="--", lw=0.8)
-    ax.set_title("start-up time to 0.70 V, series, no load, tt", fontsize=9)
-    ax.set_xlabel("VIN open-circuit (V)")
-    ax.set_ylabel("t(VOUT = 0.70 V) (us)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
+    dress(ax, "start-up time to 0.70 V, series, no load, tt", "VIN open-circuit (V)", "t(VOUT = 0.70 V) (us)")
     finish(fig, os.path.join(plots, "sweep_startup.png"),
            f"startup bench from all nodes at 0 V; 0.30 V from run S3 (README), the rest {RUN}.")
 
