@@ -14,7 +14,7 @@ CORE_CONFIG := signoff/vp_pump_core.toml
 JOBS ?= 8
 PYTHON ?= python3
 
-.PHONY: all sim test pytest model-test signoff lock pending clean review
+.PHONY: all sim test pytest model-test signoff lock pending clean review sweeps sweeps-plots
 
 all: test
 

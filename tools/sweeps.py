@@ -55,6 +55,7 @@ POINTS = [
     ("high_0p64", "pce_vin", IP, "high_range", "tt", ["vdd=0.64"], ["pce_pct", "iout_ua", "pin_uw"]),
     ("trim_tt", "trim", IP, "trim", "tt", ["temp=27"], ["code", "err_mv", "vout_search_v"]),
     ("trim_ff_hot", "trim", IP, "trim", "ff_hot", ["temp=27"], ["code", "err_mv", "vout_search_v"]),
+    ("trim_ss_cold", "trim", IP, "trim", "ss_cold", ["temp=27"], ["code", "err_mv", "vout_search_v"]),
     ("start_0p22", "startup_vin", IP, "startup", "tt", ["vdd=0.22"], ["t070_us"]),
     ("start_0p26", "startup_vin", IP, "startup", "tt", ["vdd=0.26"], ["t070_us"]),
     ("start_0p40", "startup_vin", IP, "startup", "tt", ["vdd=0.4"], ["t070_us"]),

@@ -792,6 +792,52 @@ made on the first circuit's blocks (the netlists of run S2), schematic.
   decoupling's model; not resolved, chgtol stays. The crossing corner ff 0 C at 0.64 V stops
   limiter_step at 1.36 us even with chgtol (review crossings).
 
+- **Sign-off run time: where the time goes, and three more attempts (ci_time).** Scratch
+  decks outside the project: the whole IP in trim's settled start (code 1000, 0.2 uA,
+  0.64 V), ff 27 C, one ngspice thread each, four at a time. 10 us took 68 s with 11,389
+  time points, 37,285 Newton iterations and 29 % of the points rejected; ngspice's rusage
+  put 60 of the 68 s into loading the matrix (evaluating the PSP model; 57 of 63 s with
+  KLU, where factoring and solving took 3.3 s), so the run time is device evaluations: time points x
+  iterations x device instances (418 lv MOS, 256 of them the drawn core's fingers, which
+  Magic writes one device each).
+  (1) **KLU** (`option klu`): 63 s against 68 s; not worth a change.
+  (2) **reltol.** 20 us: reltol 1e-3 took 15 s against 136 s at 1e-4, but stopped at
+  0.53 us ("timestep too small", node vinp); so did 1e-3 with 50 ns steps, with
+  chgtol 1e-16, with trapezoidal integration, with gmin 1e-10, abstol 1e-10 or
+  1e-13/vntol 1e-7, vntol 1e-4 (at 1.40 us), trtol 3 (1.90 us); 1e-3 ran through only with
+  a 2 ns largest step or trtol 1 (105 s and 126 s: no gain). reltol 5e-4 ran 20 us (84 s,
+  1.6x); in signoff sim at ff_hot with the merged core below, high_range, limiter_step and
+  stress stopped at 0.36, 1.26 and 1.87 us.
+  (3) **The drawn core's fingers merged** (a tool that writes the Magic netlist with the
+  fingers sharing drain, gate, source, body and length as one device with w, ng and the
+  junction areas and perimeters summed; signoff takes such a file through the cell's
+  `extracted` key and matched it against the schematic with netgen, "Circuits match
+  uniquely"). The DC operating point at 0.64 V tt agreed within 0.2 mV at every node and
+  10 us of the trim deck within 1-5 mV; 244 device instances instead of 414 cost 1.08 ms
+  an iteration instead of 1.77 ms, and the runs took 1.3-1.6x less (ff_hot, signoff sim:
+  trim 27 C 731 s, function_window 660 s, stress_series 711 s, low_range 733 s, figures
+  39.39 mV, 1.142 V, 1.547 V, 0.971 V). But the settled start's operating point (VIN 0 V,
+  the stage nodes held by .ic) no longer converged: gmin and source stepping failed and
+  ngspice's transient operating point began the trim deck at VOUT 0.69 V instead of 1.00 V,
+  silently; `rshunt=1e12` (1 pA/V on every node) mended it, and then limiter_step ff_hot
+  stopped at 1.25 us. In a survey of the first 8 us of every whole-IP bench at the three
+  corners (trim search, stress, stress_series, limiter_step, high_range, low_range,
+  function_window), with the statements in another order than signoff writes them, the
+  committed netlist and options ran 21 of 21 and the merged core with rshunt 1e13 20 of 21
+  (limiter_step ss_cold stopped at 0.67 us); with rshunt 1e11, 1e13, gmin 1e-13 or
+  chgtol 1e-16 the ff_hot limiter_step case ran. Which run stops depends on its exact
+  time steps, and one stop in a sign-off run's 51 fails it, so the merged core is not
+  taken. device_stress ff_hot read 1.516 V with it against 1.499 V in run S4: that row has
+  no margin against the simulator's step sequence.
+  A deck that reruns itself with chgtol 1e-16 after a stop was tried once in a scratch
+  configuration: ngspice finished the second run, but signoff judges the run log, which
+  still holds the first run's error, and failed the run; not taken.
+  Where that leaves the run time: about 500 CPU-minutes a sign-off run (run S3's run
+  folders: trim's nine instances 40 %, stress and stress_series 16 %, startup 9 %,
+  function_window 8 %), so 62 minutes on 8 workers at best with the committed options and
+  about 40 with the merged core; the 30-minute aim needs about 2.5x fewer Newton
+  iterations, which reltol 1e-3 would give if the vinp stop were understood. Open.
+
 ## Top level (velvet_pump): VIN decoupling (review C2)
 
 - **The MIM plates alone left 54.5 mV pp on the VIN pin** (sim high_range tt, 0.50 V,
@@ -850,6 +896,26 @@ extracted netlist and every other block's schematic.
   function_window 0.0002 V; device_stress_series 1.557 V at ff_hot and device_stress_modes
   1.568 V at tt, both in the core. device_stress now meets at every corner, at ff_hot by
   1 mV (1.499 V).
+
+- **Where VOUT's overshoot comes from: the monitor's sensing stack, not its comparison
+  node.** The stress rows (device_stress ff_hot 1.499 V at S4's gate, device_stress_series
+  1.557 V, device_stress_modes 1.568 V) follow VOUT's peaks (1.33-1.38 V) after a strong
+  pump outruns the detector (review D6, D9). Scratch block deck, not a product bench: the
+  monitor and limiter alone on 100 pF with 0.2 uA, VOUT from 1.00 V, a current source of
+  5 or 20 uA switched on at 20 us in place of the pump (0.05 or 0.2 V/us), code 1000. DET
+  rose 2.3-2.5 us after VOUT passed the trip at tt and ff 70 C; VOUT peaked at 1.367 /
+  1.564 V (tt, 5 / 20 uA), 1.183 / 1.282 V (ff 70 C) and 1.445 / 1.647 V (ss 0 C).
+  Attempt: the mirror into Z and the reference sink 4x and 8x wider (the comparison node's
+  currents 4x and 8x, the trip condition unchanged in the design): the peaks stayed within
+  20 mV (tt 20 uA 1.545 / 1.570 V) and DET's delay within 0.2 us, while the narrow-width
+  effect lifted the settled level from 1.11 to 1.18 / 1.25 V; not taken. The delay is the
+  sensing stack's own: its nodes carry about 1 nA and the 13.5 fF from VOUT to N1 keeps
+  the mirror's Vsg at its DC value on a ramp (so that an ss 0 C start-up does not read as
+  a trip), so the mirrored current rises only as fast as the stack's nodes settle. A
+  passive clamp cannot stand in: from 1 nA at 1.10 V to the 20 uA surplus by 1.25 V needs
+  about 15 mV an e-fold, where a lv stack gives 0.14-0.19 V. Next: a stack several times
+  faster (more current in the sensing stack, which the 100 nA monitor_iq allows at tt and
+  ff_hot) with a ramp rejection that does not hold the mirror; open.
 
 ## The behavioural model (model/velvet_pump.sv, tools/model.py)
 
