@@ -63,6 +63,8 @@ POINTS = [
     ("model_tt", "model", IP, "model", "tt", ["vdd=0.3"], ["vout_model_v", "vout_t_v", "err_pct"]),
 ]
 
+JUDGED = (0, 1)        # signoff sim's exits for a run it judged: all rows met / a row missed or not measured
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -297,7 +299,12 @@ def point_command(point, out=OUT):
 
 
 def run_points(names, out=OUT, parallel=2):
-    """Run the points, `parallel` at a time; True where every run exited 0."""
+    """Run the points, `parallel` at a time; True where every run was judged by signoff sim.
+
+    signoff sim exits 1 where a row is missed or a run gave no value (a point at the bottom
+    of the window, or the trim at ss_cold): such a point is a result, which `collect`
+    records (its figures, or 'none' with the run log's error line) and the datasheet names.
+    Any other exit (the configuration refused, signoff not found) fails the sweep."""
     os.makedirs(out, exist_ok=True)
     todo = [p for p in POINTS if not names or p[0] in names]
     unknown = set(names or []) - {p[0] for p in POINTS}
@@ -317,7 +324,7 @@ def run_points(names, out=OUT, parallel=2):
                 log.close()
                 running.remove(item)
                 print(f"sweeps: {point[0]} exit {proc.returncode}", flush=True)
-                ok = ok and proc.returncode == 0
+                ok = ok and proc.returncode in JUDGED
         if running:
             try:
                 running[0][1].wait(timeout=5)

@@ -1055,3 +1055,14 @@ but above the 10 minutes aimed at.
   settled start at 0.80 V to 0.395 V at 70-80 us, still falling 4.7 mV/us (1 uA: 0.832 V,
   rising). The model with tt parameters gives 0.694 V: the chain's output falls off between
   1 and 2 uA far faster than n / (2 f C). Not fixed; the 0.5 uA row is met.
+- **`make sweeps` had never run: its targets were not phony.** The project has a folder
+  sweeps/ (sweeps/sweeps.toml), so make found `sweeps` up to date and ran nothing (run W1
+  had been made by calling tools/sweeps.py directly). Fix: sweeps and sweeps-plots are
+  .PHONY. The next `make sweeps` (run W2, 15 points, about 70 minutes two at a time beside a
+  sign-off run) then stopped after its runs: `sweeps.py runs` failed the sweep where any
+  signoff sim exited non-zero, and signoff sim exits 1 whenever a row is missed or a run
+  gives no value, which is the record itself at 2 uA, at 0.22 / 0.26 V and in the trim at
+  ss_cold. Fix: exits 0 and 1 are a judged run (collect records its figures, or 'none' with
+  the run log's error line; a point never run still fails collect); any other exit fails
+  the sweep. The plots were made by `make sweeps-plots` from the same runs; an uninterrupted
+  `make sweeps` has not been run since (pending sweeps_end_to_end).
