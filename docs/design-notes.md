@@ -917,6 +917,46 @@ extracted netlist and every other block's schematic.
   faster (more current in the sensing stack, which the 100 nA monitor_iq allows at tt and
   ff_hot) with a ramp rejection that does not hold the mirror; open.
 
+- **Run S5** (`.ci/run` on a clean clone of commit 6ee27cb with an empty HOME, 88.2
+  minutes on 8 cores with `make sweeps` running beside it on two workers): velvet_pump
+  SIGNOFF OPEN, every failure on the pending list, faults 2 of 2 caught (616 s);
+  vp_pump_core SIGNOFF PASS. Every figure of run S4 came again (the runs are
+  deterministic: fixed seeds, one thread a run).
+- **The settled start's operating point fails at many corners and temperatures, and the
+  run then starts elsewhere (pending settled_start_op).** Read in run S5's run logs: in the
+  trim at ff_hot (search, and the checks at 0, 27 and 70 C) VOUT began at 0.709 V instead
+  of 1.00 V; in the trim's 0 C check at ss_cold at 0.002 V; limiter_step at ss_cold at
+  -0.006 V, a start-up where the row asks for a settled start. Again on commit 0de3aa8:
+  `signoff sim signoff/velvet_pump.toml limiter_step --corner ss_cold`: dynamic gmin,
+  true gmin and source stepping failed, ngspice's transient operating point took over and
+  VOUT began at -0.0056 V; the run ended at VOUT 0.677 V mean over 60-80 us (ring 23.0 mV:
+  the row is met on the limiter regulating at ss's low trip, review D3). Cause, read in
+  ngspice's source (cktload.c): a node held by `.ic` whose row carries no branch current
+  has its KCL row replaced by V = ic, so the held nodes are exact; what does not converge
+  is the rest of the IP with VIN at 0 V and VOUT at 1.00 V (the monitor, limiter and the
+  level shifter's detector powered from VOUT, their nA nodes and latches). When the three
+  methods fail, the transient operating point (on by default, 10 us in 100 ns steps)
+  starts from the held values but does not hold them: VOUT falls by the pump's backward
+  current and the shunt's (at ss 0 C the monitor's DET, powered up from 0 V, turns the
+  limiter on, review_D3_monitor_powerup, and VOUT is emptied). Survey (scratch decks, not
+  product benches; statements in another order than signoff writes them): the starts of
+  limiter_step and low_range and of trim's checks at codes 1000, 0110, 0011 and 1100 at 0,
+  27 and 70 C, each at tt, ss_cold and ff_hot, 42 decks, a 20 ns transient each. With the
+  committed options the operating point failed in 25 of 42 and VOUT began away from its
+  .ic in 13. Attempts, same 42 decks: (1) `noopiter` (straight to gmin stepping): 25
+  failed, 14 away; (2) gmin 1e-15: 25 and 13; rshunt 1e12 (1 pA/V on every node): 20 and
+  7; rshunt 1e13: 22 and 8; the fixed 3f5 ladders (gminsteps=20 srcsteps=20): 42 and 42;
+  (3) VIN held at its value during the operating point (the source DC, so that the
+  VIN-powered blocks are on): 35 and 24, with noopiter 33 and 23. None holds every deck,
+  and which deck fails moves with the options, so no option is taken. Figures affected:
+  the trim at ff_hot met its row with windows that begin 20 us (search) and 30 us (check)
+  after a start from 0.71 V rather than 1.00 V (how much of the settled start that leaves
+  was not measured); the trim and limiter_step at ss_cold are the monitor's rows (review
+  D3). Next: a settled state that does not rest on the operating
+  point of VIN at 0 V, such as every node's state written from a run that has settled at
+  the same corner (per corner and temperature), or a monitor whose sensing stack has one
+  operating point at VIN 0 V; open.
+
 ## The behavioural model (model/velvet_pump.sv, tools/model.py)
 
 The model is real-valued SystemVerilog run in Icarus (`iverilog -g2012`): a combinational

@@ -46,12 +46,12 @@ item whose row fails is in `signoff/pending`.
 | D2 clock driver at 0.26-0.30 V ss 0 C | review review_clkdrv (see C1); oscillator frequency (see B2) | the driver's well pull-down 1 -> 16 um made both phases swing at 0.30 V ss_cold (P1 0.262 / 0.007 V; P1 never rose before); at 0.26 V P1 still does not rise; boosted gate drive: four attempts, none starts by itself (design notes) | open |
 | D3 the monitor's reference is a leakage | threshold, monitor_iq, trim at every corner (run S3); review review_mon_trip C 1.0 at 0 / 27 / 70 C; review review_ls_good | a ratio monitor (PNP core, Vt ln 4 across rhigh, tap string, trip 1.128 / 1.121 / 1.115 V at tt 0 / 27 / 70 C, 1.126 / 1.117 / 1.104 V ss_cold, 1.135 / 1.133 / 1.152 V ff_hot; monitor_iq 31.8 / 24.3 / 47.7 nA) was built and not kept: it stopped sim high_range tt on its PNP at the first microsecond with the extracted core, and settles in about 300 us from cold (high_range ss_cold -77 uA with it); the ratio VOUT-good detector (trip 0.756 / 0.725 / 0.710 V ss_cold / tt / ff_hot) stopped a whole-IP run the same way. The landed monitor is the first circuit's. The level shifter's VOUT-good detector is now MOS-only on a kit resistor (beta multiplier on 20 Mohm rhigh, two-PMOS stack at Ib/2; review review_ls_good, schematic): trip 0.745 / 0.721 / 0.705 V at tt 0 / 27 / 70 C, 0.885 V ss_cold, 0.595 V ff_hot (0.816 V ss 70 C, 0.581 V ff 0 C, review/crossings.toml); the reference starts within 10 us of VOUT reaching 0.40 V at ss_cold; level shifter idle from VOUT at 1.00 V 10.5 / 4.3 / 45.8 nA at tt / ss_cold / ff_hot (the first circuit's detector, same deck: GD high already at 0.40 V, 129 / 19.5 / 520 nA); sim high_range tt runs through with it (10.71 uA, 56.9 %); run S4: high_range at ss_cold 8.74 uA, PCE 60.2 % (met, -77 uA in run S3 with the first circuit's level shifter: the sink was not the monitor's shunt alone, not analysed further); trimmed_vout ss_cold 437-450 mV, monitor_iq ss_cold 471.5 nA (missed) | open (pending: high_range_iout, high_range_pce, trimmed_vout, monitor_iq; the detector's process spread 0.58-0.89 V and the level shifter's 45.8 nA at ff_hot) |
 | D4 the temperature junction is a vertical PNP | trimmed_vout at 0 / 27 / 70 C (run S3) | the ratio monitor used the kit's pnpMPA whole (collector on the substrate) and drifted +7 / -6 mV (tt 0 / 70 C against 27 C); not kept (D3): the landed monitor still has the shorted-PMOS junction | open (pending: trimmed_vout) |
-| D5 the trim search reads VOUT before the loop settles | tools/trim.py: settled start, agreement of the 27 C check with the search within 10 mV or the script fails (tests/test_trim.py, test_check_agreement_both_signs); trim at every corner (run S3) | sim trim tt 27 C from the settled state: code 0110, check 1.0957 V against the search's 1.0993 V (3.6 mV), err 12.6 mV; but every code step drops VOUT 100-150 mV and overshoots up to 1.33 V (the leakage monitor's loop), so the step means still drift 5-10 mV/us at 6 us a step (design notes) | open: the loop (D3) |
+| D5 the trim search reads VOUT before the loop settles | tools/trim.py: settled start, agreement of the 27 C check with the search within 10 mV or the script fails (tests/test_trim.py, test_check_agreement_both_signs); trim at every corner (run S3) | sim trim tt 27 C from the settled state: code 0110, check 1.0957 V against the search's 1.0993 V (3.6 mV), err 12.6 mV; but every code step drops VOUT 100-150 mV and overshoots up to 1.33 V (the leakage monitor's loop), so the step means still drift 5-10 mV/us at 6 us a step (design notes); run S5's logs: the settled start's operating point failed in trim ff_hot (VOUT began at 0.709 V, not 1.00 V) and in trim ss_cold's 0 C check (0.002 V), and ngspice's transient operating point started those runs away from the held state; a scratch survey of 42 starts (design notes) found no simulator option that holds every one | open: the loop (D3); the settled start (pending: settled_start_op) |
 | D6 overshoot and stress only in steady state | device_stress over the whole 0.64 V start-ups (stress, stress_series) and device_stress_modes over the whole function_modes run, every node resampled every 10 ns (run S3); Sa and S3's lower-tap select off level from max(S2 out, VOUT) (review review_change tt 0.50, schematic core) | Sa's and the select's off level now follow the rail; review_change: Sa peak 83.0 uA during the change against 83.0 uA in series before it (no overlap), VOUT >= 1.073 V; VOUT peak after the 0.30 -> 0.50 V step 1.302 V (sim function_modes tt, first circuit's blocks, limit 1.25 V); stress figures: see L3; the level shifter's inner nodes no longer leave the rails (sim function_modes tt: SER_H up at 155.08 us, PAR_H at 155.67 us, 0.59 us apart; VOUT 1.329 V peak after the step); the overshoot's cause (scratch block deck: monitor and limiter on 100 pF, a 5 or 20 uA source for the pump, design notes): DET rises 2.3-2.5 us after VOUT passes the trip, set by the sensing stack's nA nodes; a 4x or 8x comparison node left the peaks within 20 mV | open (pending: device_stress_modes, now in the core; the step's overshoot is the limiter's) |
 | D7 function_modes measured a ripple trough | the locked window from the first VIN step (150 us), function_modes at tt (run S3) | sim function_modes tt (first circuit's blocks): VOUT first 0.80 V at 137.1 us, lowest from 150 us 0.835 V, met; run S3: see the README | answered |
 | D8 monitor_iq could not run | monitor_iq at every corner (run S3) | the row runs; sim monitor_iq ss_cold (leakage monitor): 471 nA at code 1000, 1.29 nA at 1111 | open at ss_cold (pending: monitor_iq; D3) |
 | D9 cold start with RANGE still 0 at 0.64 V | stress_series (0.64 V from cold, RANGE at GND through 10 kohm, code 1111, prints VOUT's peak and the VIN-pin current) at every corner (run S3); review review_cold064 ff_hot 0.64; oscillator wells | the oscillator's wells moved from RANGE to a VIN-limited node: forward bias 0.28 V (tt) and 0.20 V (ff_hot) at a 0.64 V series cold start, the driver's 0.38 / 0.36 V (scratch whole-IP runs, design notes); first circuit's sim stress tt: VOUT peak 1.222 V, 162 uA peak and 127 uA settled from VIN in series at 0.64 V; run S3: see the README | open: stress (pending: device_stress_series); the substrate current of the forward-biased wells (pnpMPA) is not estimated yet |
-| D10 the whole sign-off run takes 50 minutes | the README's clean-clone time (run S3) | settled starts (trim 11 instead of 17-20 minutes an instance at tt; low_range 80 us, limiter_step 80 us instead of 200 and 160 us), startup ends at 220 us; the drawn core's extracted netlist costs about 1.5x per whole-IP run (low_range tt 7.3 minutes); run S4: 76.6 minutes for the whole clean-clone .ci/run (the IP's spec runs 66 minutes, its two circuit faults 10 minutes, the core's configuration beside it); trying to drop chgtol (about 1.5x) failed on the VIN-pin time step (design notes); this round (scratch decks and signoff sim, design notes, "Sign-off run time: where the time goes"): 60 of 68 s of a whole-IP run in evaluating the PSP model, KLU 8 % faster, reltol 5e-4 or 1e-3 and the drawn core's fingers merged (1.3-1.6x) each stopped runs on the VIN-pin time step (2 of 28 with the merged core), a deck that reruns itself is failed by signoff on the first error; none taken; run S5: S5TIME minutes | open (pending: ci_time) |
+| D10 the whole sign-off run takes 50 minutes | the README's clean-clone time (run S3) | settled starts (trim 11 instead of 17-20 minutes an instance at tt; low_range 80 us, limiter_step 80 us instead of 200 and 160 us), startup ends at 220 us; the drawn core's extracted netlist costs about 1.5x per whole-IP run (low_range tt 7.3 minutes); run S4: 76.6 minutes for the whole clean-clone .ci/run (the IP's spec runs 66 minutes, its two circuit faults 10 minutes, the core's configuration beside it); trying to drop chgtol (about 1.5x) failed on the VIN-pin time step (design notes); this round (scratch decks and signoff sim, design notes, "Sign-off run time: where the time goes"): 60 of 68 s of a whole-IP run in evaluating the PSP model, KLU 8 % faster, reltol 5e-4 or 1e-3 and the drawn core's fingers merged (1.3-1.6x) each stopped runs on the VIN-pin time step (2 of 28 with the merged core), a deck that reruns itself is failed by signoff on the first error; none taken; run S5: 88.2 minutes with `make sweeps` running on two workers beside it, every figure as run S4's | open (pending: ci_time) |
 | R2-1 tap-select drivers over 1.5 V, no row fails | the project row device_stress (above), at code 1111 and every corner, PMOS included; the tap drivers' low side is on VIN and their input devices are cascoded | see L3: the worst pair is not on a tap driver but the output NMOS MNo's gate to body | open (pending: device_stress) |
 
 R2-1 held for the plan: as planned, nothing bounded the voltage across a tap-select PMOS
