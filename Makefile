@@ -18,7 +18,8 @@ PYTHON ?= python3
 
 all: test
 
-sim:
+# the IP's configuration simulates the drawn core's extracted netlist: the GDS first
+sim: gds
 	signoff sim $(CONFIG) function_modes --corner tt
 	$(PYTHON) tools/plot_modes.py build/signoff/velvet_pump.sim.function_modes/spec/function_modes/tt/modes.dat docs/plots/function_modes_tt.png
 
@@ -75,7 +76,7 @@ review:
 # (tools/sweeps.py's POINTS, build/sweeps/NAME), the model's dense curves from the model
 # bench's parameter file at tt (MODEL_PARAMS), then the plots. Not part of CI.
 MODEL_PARAMS ?= build/sweeps/model_tt/spec/model/tt_vdd_0.3/model.params
-sweeps:
+sweeps: gds
 	$(PYTHON) tools/sweeps.py runs
 	$(MAKE) sweeps-plots
 # the curves and plots again from the runs already in build/sweeps

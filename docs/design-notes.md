@@ -1106,3 +1106,8 @@ but above the 10 minutes aimed at.
   the run log's error line; a point never run still fails collect); any other exit fails
   the sweep. The plots were made by `make sweeps-plots` from the same runs; an uninterrupted
   `make sweeps` has not been run since (pending sweeps_end_to_end).
+- **`make sim` and `make sweeps` on a fresh clone had no GDS.** Both simulate through
+  signoff/velvet_pump.toml, whose core is the drawn one (build/gds/vp_pump_core.gds), but
+  only `make signoff` made the GDS first: on a fresh clone every run of theirs would stop
+  with "there is no file build/gds/vp_pump_core.gds" (seen with `signoff sim` in a
+  checkout without build/). Fix: sim and sweeps depend on gds, as signoff does.
