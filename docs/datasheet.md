@@ -117,7 +117,7 @@ row startup_low_stretch at every corner, where VOUT never reaches 0.70 V in 220 
 | device_stress_series | stress_series.vstress_v | ff_hot vdd=0.64 | 1.557 V | <= 1.5 V | -0.057 | schematic | missed |
 | device_stress_modes | function_modes.vstress_v | tt | 1.568 V | <= 1.5 V | -0.068 | schematic | missed |
 
-Made by `tools/results_table.py` from run S4: .ci/run on a clean clone with an empty HOME, 2026-12-23 (extracted core). The netlist column is signoff's word
+Made by `tools/results_table.py` from run S6: .ci/run on a clean clone of commit e5f810c with an empty HOME, 2026-12-23 (104.4 minutes for the whole .ci/run on 8 cores, with `make sweeps` running on two workers beside it for 99 of them; the IP's run ended SIGNOFF OPEN, every failure on the pending list, planted circuit faults 2 of 2 caught; vp_pump_core SIGNOFF PASS; extracted core). The netlist column is signoff's word
 for what was simulated: 'schematic' where every block simulated was a schematic, otherwise the
 drawn blocks' extracted netlists with the other blocks' schematics. No figure here is from the model.
 <!-- results:end -->
@@ -170,7 +170,10 @@ as revised, the MOS decoupling; all 15 points of tools/sweeps.py, two ngspice ru
 one thread each, beside a sign-off run). `make sweeps` ran the 15 points and then stopped on
 its runs' exit status (a point whose row is missed exits 1); that exit was mended (such a point
 is a result, which collect records) and the plots were made by `make sweeps-plots` from the
-same runs. Every transistor figure here is from the whole IP with the **extracted pump core**
+same runs. **Run W3**, `make sweeps` on a clean clone of commit e5f810c (2026-12-23, 99
+minutes, two runs at a time beside sign-off run S6), ran through all 15 points, the curves
+and the plots without a stop (exit 0) and gave every figure of W2 again; the plots it drew
+are W2's byte for byte, so the tables below keep W2's names. Every transistor figure here is from the whole IP with the **extracted pump core**
 (signoff's log names the other blocks as schematics: vp_osc, vp_clkdrv, vp_levelshift,
 vp_monitor, vp_limiter; its values.csv column still says 'schematic' for such runs, see the
 README). All at tt, 27 C, unless named. Figures marked "README" are from the sign-off run named

@@ -922,6 +922,13 @@ extracted netlist and every other block's schematic.
   SIGNOFF OPEN, every failure on the pending list, faults 2 of 2 caught (616 s);
   vp_pump_core SIGNOFF PASS. Every figure of run S4 came again (the runs are
   deterministic: fixed seeds, one thread a run).
+- **Run S6** (`.ci/run` on a clean clone of commit e5f810c with an empty HOME, 104.4
+  minutes on 8 cores, `make sweeps` (run W3) running on two workers beside it for 99 of
+  them; the IP's spec phase 5580 s, its faults 672 s): velvet_pump SIGNOFF OPEN with every
+  figure of runs S4 and S5, faults 2 of 2; vp_pump_core SIGNOFF PASS. signoff now notes
+  that limiter_step's operating point converged only by the transient fallback; the run
+  logs show the same in trim ff_hot (searches at 0, 27 and 70 C, the 27 C check) and in
+  trim ss_cold's 0 C check (below).
 - **The settled start's operating point fails at many corners and temperatures, and the
   run then starts elsewhere (pending settled_start_op).** Read in run S5's run logs: in the
   trim at ff_hot (search, and the checks at 0, 27 and 70 C) VOUT began at 0.709 V instead
@@ -947,7 +954,14 @@ extracted netlist and every other block's schematic.
   failed, 14 away; (2) gmin 1e-15: 25 and 13; rshunt 1e12 (1 pA/V on every node): 20 and
   7; rshunt 1e13: 22 and 8; the fixed 3f5 ladders (gminsteps=20 srcsteps=20): 42 and 42;
   (3) VIN held at its value during the operating point (the source DC, so that the
-  VIN-powered blocks are on): 35 and 24, with noopiter 33 and 23. None holds every deck,
+  VIN-powered blocks are on): 35 and 24, with noopiter 33 and 23; nodesets on the
+  monitor's diode stack (N1-N3 at 153 mV steps below VOUT, and N4): 27 and 14, 28 and 15.
+  In signoff's own limiter_step deck at ss_cold, with blocks taken out (diagnosis only):
+  without the monitor and limiter, or without the oscillator, the operating point
+  converged; without the level shifter, the driver, the limiter alone or the core it
+  still failed; the monitor alone with VOUT held needed source stepping (its diode stack
+  and leakage reference run on leakage-level currents at ss 0 C, of the order of what
+  gmin adds across each junction; those currents were not measured here). None holds every deck,
   and which deck fails moves with the options, so no option is taken. Figures affected:
   the trim at ff_hot met its row with windows that begin 20 us (search) and 30 us (check)
   after a start from 0.71 V rather than 1.00 V (how much of the settled start that leaves
@@ -1105,7 +1119,9 @@ but above the 10 minutes aimed at.
   ss_cold. Fix: exits 0 and 1 are a judged run (collect records its figures, or 'none' with
   the run log's error line; a point never run still fails collect); any other exit fails
   the sweep. The plots were made by `make sweeps-plots` from the same runs; an uninterrupted
-  `make sweeps` has not been run since (pending sweeps_end_to_end).
+  `make sweeps` had not been run then. Run W3 (`make sweeps` on a clean clone of e5f810c)
+  ran through the points, curves and plots with exit 0 and W2's figures and plots again;
+  the pending row sweeps_end_to_end was removed.
 - **`make sim` and `make sweeps` on a fresh clone had no GDS.** Both simulate through
   signoff/velvet_pump.toml, whose core is the drawn one (build/gds/vp_pump_core.gds), but
   only `make signoff` made the GDS first: on a fresh clone every run of theirs would stop
