@@ -61,7 +61,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import (WaveformError, column, mean_between, read_table,  # noqa: E402
                       rising_edges)
-from trim import bench_env, run_ngspice, write_spiceinit  # noqa: E402
+from trim import bench_setup, run_ngspice  # noqa: E402
 
 R_SRC = 1e3            # the rectifier's source resistance (specification)
 I_LOAD = 1e-6          # the row's load
@@ -521,12 +521,10 @@ def trip_voltage(time, vo, det, t0):
 # ---------------------------------------------------------------- the bench
 
 def main():
-    env = bench_env("model.py")
+    env = bench_setup("model.py")
     if env is None:
         return 2
-    header, netlist, workdir, vdd, temp = env
-    root = os.getcwd()
-    write_spiceinit(workdir, root)
+    header, netlist, workdir, vdd, temp, root = env
     try:
         with open(netlist) as handle:
             core = read_core(handle.read())

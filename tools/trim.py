@@ -166,13 +166,23 @@ def bench_env(tool):
         return None
 
 
+def bench_setup(tool):
+    """bench_env's (header, netlist, workdir, vdd, temp) plus the project root (the working
+    folder signoff runs a command bench in), with the run folder's .spiceinit written; None
+    where bench_env refuses."""
+    env = bench_env(tool)
+    if env is None:
+        return None
+    root = os.getcwd()
+    write_spiceinit(env[2], root)
+    return env + (root,)
+
+
 def main():
-    env = bench_env("trim.py")
+    env = bench_setup("trim.py")
     if env is None:
         return 2
-    header, netlist, workdir, vdd, temp = env
-    root = os.getcwd()
-    write_spiceinit(workdir, root)
+    header, netlist, workdir, vdd, temp, root = env
     try:
         search_lines = "\n".join(
             f"Vt{bit} ts{bit} 0 {pwl_text(bit_pwl(bit))}\nRt{bit} ts{bit} trim{bit} 10k" for bit in range(4))
