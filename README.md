@@ -81,7 +81,7 @@ VIN; a current-comparison monitor with a 4-bit trim drives a stacked shunt limit
 | device_stress_series | stress_series.vstress_v | ff_hot vdd=0.64 | 1.557 V | <= 1.5 V | -0.057 | schematic | missed |
 | device_stress_modes | function_modes.vstress_v | tt | 1.568 V | <= 1.5 V | -0.068 | schematic | missed |
 
-Made by `tools/results_table.py` from run S6: .ci/run on a clean clone of commit e5f810c with an empty HOME, 2026-12-23 (104.4 minutes for the whole .ci/run on 8 cores, with `make sweeps` running on two workers beside it for 99 of them; the IP's run ended SIGNOFF OPEN, every failure on the pending list, planted circuit faults 2 of 2 caught; vp_pump_core SIGNOFF PASS; extracted core). The netlist column is signoff's word
+Made by `tools/results_table.py` from run S7: .ci/run on a clean clone of commit 9a4d9dd with an empty HOME, 2026-12-23 (102.2 minutes for the whole .ci/run on 8 cores, alone on the machine; the IP's run ended SIGNOFF OPEN, every failure on the pending list, planted circuit faults 2 of 2 caught; vp_pump_core SIGNOFF PASS; extracted core). The netlist column is signoff's word
 for what was simulated: 'schematic' where every block simulated was a schematic, otherwise the
 drawn blocks' extracted netlists with the other blocks' schematics. No figure here is from the model.
 <!-- results:end -->
@@ -93,26 +93,28 @@ blocks' schematics. The model_agreement row compares the model (model/velvet_pum
 those transistors.
 
 signoff leaves a row out of `values.csv` when any of its runs gave no value, so the table
-above says "not measured" for such rows; the runs of run S6 that gave no value, read from
-their run folders' logs (the same as in runs S4 and S5):
+above says "not measured" for such rows; the runs of run S7 that gave no value, read from
+their run folders' logs (the same as in runs S4 to S6):
 
 | row | where | what the run gave |
 |---|---|---|
 | startup_time | ss_cold vdd=0.3 | VOUT never reaches 0.70 V in 220 us (tt 68.1 us and ff_hot 21.7 us meet 200 us) |
 | startup_low_stretch (stretch) | tt, ss_cold, ff_hot vdd=0.22 | VOUT never reaches 0.70 V in 220 us at any corner |
 
-Run S6 ended SIGNOFF OPEN for velvet_pump: every failure is on the pending list, and both
-planted circuit faults were caught (faults: 2 of 2, 672 s). Its figures are those of runs
-S4 and S5 to the last digit (fixed seeds, one thread a run). The drawn core alone
-(`signoff run signoff/vp_pump_core.toml` in run S6): DRC clean, LVS match,
+Run S7 ended SIGNOFF OPEN for velvet_pump: every failure is on the pending list, and both
+planted circuit faults were caught (faults: 2 of 2, 868 s). Its figures are those of runs
+S4 to S6 to the last digit (fixed seeds, one thread a run). The drawn core alone
+(`signoff run signoff/vp_pump_core.toml` in run S7): DRC clean, LVS match,
 core_parallel_iout met at every corner on the extracted netlist, the planted layout fault
-caught, SIGNOFF PASS. The whole .ci/run took 76.6 minutes alone on the machine (run S4) and
-88.2 / 104.4 minutes with `make sweeps` beside it (runs S5, S6), over the 30-minute aim
-(pending: ci_time). signoff notes that limiter_step's operating point converged only by
+caught, SIGNOFF PASS. The whole .ci/run took 102.2 minutes alone on the machine in run S7
+(76.6 in run S4; 88.2 and 104.4 with `make sweeps` beside it in runs S5 and S6), over the
+30-minute aim and under the 120-minute bound (pending: ci_time). signoff notes that limiter_step's operating point converged only by
 ngspice's transient fallback, and the logs show the same in the trim at ff_hot and at
 ss_cold: those runs begin away from the held settled state (pending: settled_start_op).
 What is open, and why, is in `signoff/pending`; the design review's figures are in
-`docs/review.md`; the datasheet is `docs/datasheet.md`.
+`docs/review.md`; the datasheet is `docs/datasheet.md`. After run S7 only the README, the
+datasheet, the design notes, the review table and signoff/pending's text changed (run
+S7's own record).
 
 ![function_modes at tt](docs/plots/function_modes_tt.png)
 

@@ -117,7 +117,7 @@ row startup_low_stretch at every corner, where VOUT never reaches 0.70 V in 220 
 | device_stress_series | stress_series.vstress_v | ff_hot vdd=0.64 | 1.557 V | <= 1.5 V | -0.057 | schematic | missed |
 | device_stress_modes | function_modes.vstress_v | tt | 1.568 V | <= 1.5 V | -0.068 | schematic | missed |
 
-Made by `tools/results_table.py` from run S6: .ci/run on a clean clone of commit e5f810c with an empty HOME, 2026-12-23 (104.4 minutes for the whole .ci/run on 8 cores, with `make sweeps` running on two workers beside it for 99 of them; the IP's run ended SIGNOFF OPEN, every failure on the pending list, planted circuit faults 2 of 2 caught; vp_pump_core SIGNOFF PASS; extracted core). The netlist column is signoff's word
+Made by `tools/results_table.py` from run S7: .ci/run on a clean clone of commit 9a4d9dd with an empty HOME, 2026-12-23 (102.2 minutes for the whole .ci/run on 8 cores, alone on the machine; the IP's run ended SIGNOFF OPEN, every failure on the pending list, planted circuit faults 2 of 2 caught; vp_pump_core SIGNOFF PASS; extracted core). The netlist column is signoff's word
 for what was simulated: 'schematic' where every block simulated was a schematic, otherwise the
 drawn blocks' extracted netlists with the other blocks' schematics. No figure here is from the model.
 <!-- results:end -->

@@ -929,6 +929,13 @@ extracted netlist and every other block's schematic.
   that limiter_step's operating point converged only by the transient fallback; the run
   logs show the same in trim ff_hot (searches at 0, 27 and 70 C, the 27 C check) and in
   trim ss_cold's 0 C check (below).
+- **Run S7** (`.ci/run` on a clean clone of commit 9a4d9dd with an empty HOME, alone on the
+  machine): exit 0 in 102.2 minutes (spec phase 5257 s, faults 868 s), against 76.6 minutes
+  for run S4 with the same runs; every figure as in runs S4-S6, velvet_pump SIGNOFF OPEN,
+  faults 2 of 2, vp_pump_core SIGNOFF PASS. The last spec run to end was stress_series at
+  ff_hot, alone for its last minutes. Why the same runs took a third longer than in run S4
+  was not looked into (the machine was restarted in between; no per-run times of run S4
+  are kept).
 - **The settled start's operating point fails at many corners and temperatures, and the
   run then starts elsewhere (pending settled_start_op).** Read in run S5's run logs: in the
   trim at ff_hot (search, and the checks at 0, 27 and 70 C) VOUT began at 0.709 V instead

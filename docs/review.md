@@ -51,7 +51,7 @@ item whose row fails is in `signoff/pending`.
 | D7 function_modes measured a ripple trough | the locked window from the first VIN step (150 us), function_modes at tt (run S3) | sim function_modes tt (first circuit's blocks): VOUT first 0.80 V at 137.1 us, lowest from 150 us 0.835 V, met; run S3: see the README | answered |
 | D8 monitor_iq could not run | monitor_iq at every corner (run S3) | the row runs; sim monitor_iq ss_cold (leakage monitor): 471 nA at code 1000, 1.29 nA at 1111 | open at ss_cold (pending: monitor_iq; D3) |
 | D9 cold start with RANGE still 0 at 0.64 V | stress_series (0.64 V from cold, RANGE at GND through 10 kohm, code 1111, prints VOUT's peak and the VIN-pin current) at every corner (run S3); review review_cold064 ff_hot 0.64; oscillator wells | the oscillator's wells moved from RANGE to a VIN-limited node: forward bias 0.28 V (tt) and 0.20 V (ff_hot) at a 0.64 V series cold start, the driver's 0.38 / 0.36 V (scratch whole-IP runs, design notes); first circuit's sim stress tt: VOUT peak 1.222 V, 162 uA peak and 127 uA settled from VIN in series at 0.64 V; run S3: see the README | open: stress (pending: device_stress_series); the substrate current of the forward-biased wells (pnpMPA) is not estimated yet |
-| D10 the whole sign-off run takes 50 minutes | the README's clean-clone time (run S3) | settled starts (trim 11 instead of 17-20 minutes an instance at tt; low_range 80 us, limiter_step 80 us instead of 200 and 160 us), startup ends at 220 us; the drawn core's extracted netlist costs about 1.5x per whole-IP run (low_range tt 7.3 minutes); run S4: 76.6 minutes for the whole clean-clone .ci/run (the IP's spec runs 66 minutes, its two circuit faults 10 minutes, the core's configuration beside it); trying to drop chgtol (about 1.5x) failed on the VIN-pin time step (design notes); this round (scratch decks and signoff sim, design notes, "Sign-off run time: where the time goes"): 60 of 68 s of a whole-IP run in evaluating the PSP model, KLU 8 % faster, reltol 5e-4 or 1e-3 and the drawn core's fingers merged (1.3-1.6x) each stopped runs on the VIN-pin time step (2 of 28 with the merged core), a deck that reruns itself is failed by signoff on the first error; none taken; run S5: 88.2 minutes and run S6 104.4 minutes, each with `make sweeps` running on two workers beside it (for 99 minutes in S6), every figure as run S4's | open (pending: ci_time) |
+| D10 the whole sign-off run takes 50 minutes | the README's clean-clone time (run S3) | settled starts (trim 11 instead of 17-20 minutes an instance at tt; low_range 80 us, limiter_step 80 us instead of 200 and 160 us), startup ends at 220 us; the drawn core's extracted netlist costs about 1.5x per whole-IP run (low_range tt 7.3 minutes); run S4: 76.6 minutes for the whole clean-clone .ci/run (the IP's spec runs 66 minutes, its two circuit faults 10 minutes, the core's configuration beside it); trying to drop chgtol (about 1.5x) failed on the VIN-pin time step (design notes); this round (scratch decks and signoff sim, design notes, "Sign-off run time: where the time goes"): 60 of 68 s of a whole-IP run in evaluating the PSP model, KLU 8 % faster, reltol 5e-4 or 1e-3 and the drawn core's fingers merged (1.3-1.6x) each stopped runs on the VIN-pin time step (2 of 28 with the merged core), a deck that reruns itself is failed by signoff on the first error; none taken; run S5: 88.2 minutes and run S6 104.4 minutes, each with `make sweeps` running on two workers beside it (for 99 minutes in S6), every figure as run S4's; run S7 (commit 9a4d9dd) alone on the machine: 102.2 minutes, the same figures | open (pending: ci_time) |
 | R2-1 tap-select drivers over 1.5 V, no row fails | the project row device_stress (above), at code 1111 and every corner, PMOS included; the tap drivers' low side is on VIN and their input devices are cascoded | see L3: the worst pair is not on a tap driver but the output NMOS MNo's gate to body | open (pending: device_stress) |
 
 R2-1 held for the plan: as planned, nothing bounded the voltage across a tap-select PMOS
