@@ -108,9 +108,10 @@ S4 to S6 to the last digit (fixed seeds, one thread a run). The drawn core alone
 core_parallel_iout met at every corner on the extracted netlist, the planted layout fault
 caught, SIGNOFF PASS. The whole .ci/run took 102.2 minutes alone on the machine in run S7
 (76.6 in run S4; 88.2 and 104.4 with `make sweeps` beside it in runs S5 and S6), over the
-30-minute aim and under the 120-minute bound (pending: ci_time). signoff notes that limiter_step's operating point converged only by
-ngspice's transient fallback, and the logs show the same in the trim at ff_hot and at
-ss_cold: those runs begin away from the held settled state (pending: settled_start_op).
+30-minute aim and under the 120-minute bound (pending: ci_time). signoff notes that
+limiter_step's operating point converged only by ngspice's transient fallback, and the logs
+show the same in the trim at ff_hot and at ss_cold: those runs begin away from the held
+settled state (pending: settled_start_op).
 What is open, and why, is in `signoff/pending`; the design review's figures are in
 `docs/review.md`; the datasheet is `docs/datasheet.md`. After run S7 only the README, the
 datasheet, the design notes, the review table and signoff/pending's text changed (run

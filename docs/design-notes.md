@@ -938,8 +938,8 @@ extracted netlist and every other block's schematic.
   are kept).
 - **The settled start's operating point fails at many corners and temperatures, and the
   run then starts elsewhere (pending settled_start_op).** Read in run S5's run logs: in the
-  trim at ff_hot (search, and the checks at 0, 27 and 70 C) VOUT began at 0.709 V instead
-  of 1.00 V; in the trim's 0 C check at ss_cold at 0.002 V; limiter_step at ss_cold at
+  trim at ff_hot (the searches of the 0, 27 and 70 C instances, all run at 27 C, and the
+  27 C check) VOUT began at 0.709 V instead of 1.00 V; in the trim's 0 C check at ss_cold at 0.002 V; limiter_step at ss_cold at
   -0.006 V, a start-up where the row asks for a settled start. Again on commit 0de3aa8:
   `signoff sim signoff/velvet_pump.toml limiter_step --corner ss_cold`: dynamic gmin,
   true gmin and source stepping failed, ngspice's transient operating point took over and
@@ -947,8 +947,8 @@ extracted netlist and every other block's schematic.
   the row is met on the limiter regulating at ss's low trip, review D3). Cause, read in
   ngspice's source (cktload.c): a node held by `.ic` whose row carries no branch current
   has its KCL row replaced by V = ic, so the held nodes are exact; what does not converge
-  is the rest of the IP with VIN at 0 V and VOUT at 1.00 V (the monitor, limiter and the
-  level shifter's detector powered from VOUT, their nA nodes and latches). When the three
+  is the rest of the IP with VIN at 0 V and VOUT at 1.00 V (the monitor and the oscillator
+  take part, by the diagnosis below). When the three
   methods fail, the transient operating point (on by default, 10 us in 100 ns steps)
   starts from the held values but does not hold them: VOUT falls by the pump's backward
   current and the shunt's (at ss 0 C the monitor's DET, powered up from 0 V, turns the
