@@ -6,6 +6,7 @@
 //
 //   VIN_pin = VIN - R_src * I_in
 //   I_in    = (n_chain + 1) * I_chain * n_par + I_clk      (one chain carries I_chain)
+//   V_sw    = V_sw0 + R_sw * I_chain                       (switch drop grows with current)
 //   Dickson = VIN_pin + n_chain * (VIN_pin / (1 + alpha) - V_sw)
 //             - n_chain * I_chain / (2 * f * C)
 //   VOUT    = min(Dickson, V_lim)
@@ -15,7 +16,8 @@
 //
 // N      stages (4)                     alpha  stray over pump capacitance on a pumped node
 // f      clock frequency                C      pump capacitance of one branch of a stage
-// V_sw   switch drop of one stage       I_clk  oscillator, driver and level-shifter draw
+// V_sw0  switch drop of one stage at no current      R_sw  its growth with the chain current
+//                                       I_clk  oscillator, driver and level-shifter draw
 // V_lim  limiter trip at the code       R_src  the rectifier's source resistance (1 kohm)
 //
 // The output is a dual-branch pump: both branches deliver, one each half period, so the
@@ -36,7 +38,8 @@ module vp_pump_eq (
     input  real alpha,      // stray ratio on a pumped node
     input  real f_clk,      // clock frequency, Hz
     input  real c_pump,     // pump capacitance of one branch of a stage, F
-    input  real v_sw,       // switch drop of one stage, V
+    input  real v_sw0,      // switch drop of one stage at no current, V
+    input  real r_sw,       // growth of the switch drop with the chain current, ohm
     input  real i_clk,      // clock, driver and level-shifter draw from VIN, A
     input  real v_lim,      // limiter trip, V
     input  real i_out,      // load current, A
@@ -47,11 +50,12 @@ module vp_pump_eq (
     output real vout,       // VOUT = min(Dickson, V_lim), V
     output real limited     // 1.0 where V_lim set VOUT, 0.0 where the pump did
 );
-  real n_par, i_chain;
+  real n_par, i_chain, v_sw;
 
   assign n_par   = (parallel > 0.5) ? 2.0 : 1.0;
   assign n_chain = n_stages / n_par;
   assign i_chain = i_out / n_par;
+  assign v_sw    = v_sw0 + r_sw * i_chain;
   assign i_in    = (n_chain + 1.0) * i_chain * n_par + i_clk;
   assign vin_pin = vin - r_src * i_in;
   assign dickson = vin_pin + n_chain * (vin_pin / (1.0 + alpha) - v_sw)
@@ -62,18 +66,18 @@ endmodule
 
 
 module velvet_pump_model;
-  localparam integer NPAR = 11;
+  localparam integer NPAR = 12;
   // parameter names, in the order of the value array below
   reg [8*16-1:0] names [0:NPAR-1];
   real    value [0:NPAR-1];
   integer seen  [0:NPAR-1];
 
-  real vin, r_src, n_stages, parallel, alpha, f_clk, c_pump, v_sw, i_clk, v_lim, i_out;
+  real vin, r_src, n_stages, parallel, alpha, f_clk, c_pump, v_sw0, r_sw, i_clk, v_lim, i_out;
   real n_chain, i_in, vin_pin, dickson, vout, limited;
 
   vp_pump_eq eq (
       .vin(vin), .r_src(r_src), .n_stages(n_stages), .parallel(parallel), .alpha(alpha),
-      .f_clk(f_clk), .c_pump(c_pump), .v_sw(v_sw), .i_clk(i_clk), .v_lim(v_lim),
+      .f_clk(f_clk), .c_pump(c_pump), .v_sw0(v_sw0), .r_sw(r_sw), .i_clk(i_clk), .v_lim(v_lim),
       .i_out(i_out), .n_chain(n_chain), .i_in(i_in), .vin_pin(vin_pin),
       .dickson(dickson), .vout(vout), .limited(limited));
 
@@ -98,8 +102,8 @@ module velvet_pump_model;
   initial begin
     names[0] = "vin_v";      names[1] = "r_src_ohm";  names[2] = "n_stages";
     names[3] = "parallel";   names[4] = "alpha";      names[5] = "f_hz";
-    names[6] = "c_f";        names[7] = "v_sw_v";     names[8] = "i_clk_a";
-    names[9] = "v_lim_v";    names[10] = "i_out_a";
+    names[6] = "c_f";        names[7] = "v_sw0_v";    names[8] = "i_clk_a";
+    names[9] = "v_lim_v";    names[10] = "i_out_a";   names[11] = "r_sw_ohm";
     for (k = 0; k < NPAR; k = k + 1) seen[k] = 0;
 
     if (!$value$plusargs("params=%s", path))
@@ -139,8 +143,8 @@ module velvet_pump_model;
         $fatal(1, "velvet_pump_model: %0s: parameter %0s is missing", path, names[k]);
 
     vin = value[0];  r_src = value[1]; n_stages = value[2]; parallel = value[3];
-    alpha = value[4]; f_clk = value[5]; c_pump = value[6]; v_sw = value[7];
-    i_clk = value[8]; v_lim = value[9]; i_out = value[10];
+    alpha = value[4]; f_clk = value[5]; c_pump = value[6]; v_sw0 = value[7];
+    i_clk = value[8]; v_lim = value[9]; i_out = value[10]; r_sw = value[11];
 
     // values outside their meaning
     if (n_stages < 1.0 || n_stages != $floor(n_stages))

@@ -119,12 +119,28 @@ def test_v_sw_round_trip():
     n, alpha, f, c = 4, 0.05, 2e6, 10e-12
     vin, v_sw, i_clk, i_out = 0.30, 0.040, 2e-6, 1e-6
     vout = model.dickson(vin, n, alpha, f, c, v_sw, i_clk, i_out)
+    # with R_sw the drop at 1 uA is V_sw0 + R_sw x 1 uA
+    assert model.dickson(vin, n, alpha, f, c, 0.030, i_clk, i_out, r_sw=10e3) == pytest.approx(vout, abs=1e-12)
     vin_pin = vin - model.R_SRC * ((n + 1) * i_out + i_clk)
     assert model.solve_v_sw(vout, i_out, vin_pin, n, alpha, f, c) == pytest.approx(v_sw, abs=1e-12)
     # known answer: 5 x 0.3 - 4 x 0.05 - 0.1 at no stray and no source resistance
     assert model.solve_v_sw(1.2, 1e-6, 0.3, 4, 0.0, 2e6, 10e-12) == pytest.approx(0.05, abs=1e-12)
     with pytest.raises(model.ModelError):
         model.solve_v_sw(1.2, 1e-6, 0.3, 4, 0.0, 0.0, 10e-12)
+
+
+def test_switch_drop_line_from_two_points_both_orders():
+    # 30 mV at 0.5 uA and 50 mV at 2.5 uA: 20 mV per 2 uA = 10 kohm, 25 mV at no current
+    for points in ([(0.5e-6, 0.030), (2.5e-6, 0.050)], [(2.5e-6, 0.050), (0.5e-6, 0.030)]):
+        v0, r = model.fit_switch_drop(points)
+        assert v0 == pytest.approx(0.025, abs=1e-12)
+        assert r == pytest.approx(10e3, rel=1e-9)
+    # a drop that falls with current gives a negative slope, not its magnitude
+    assert model.fit_switch_drop([(0.5e-6, 0.050), (2.5e-6, 0.030)])[1] == pytest.approx(-10e3, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.fit_switch_drop([(1.0e-6, 0.03), (1.1e-6, 0.04)])      # currents too close
+    with pytest.raises(model.ModelError):
+        model.fit_switch_drop([(1.0e-6, 0.03)])
 
 
 def test_err_pct_both_orders():
@@ -186,12 +202,12 @@ def test_parse_figures():
 
 def test_params_round_trip_through_the_sv_model(tmp_path):
     params = {"vin_v": 0.3, "r_src_ohm": 1000, "n_stages": 4, "parallel": 0, "alpha": 0.05,
-              "f_hz": 2e6, "c_f": 10e-12, "v_sw_v": 0.04, "i_clk_a": 2e-6, "v_lim_v": 1.3,
+              "f_hz": 2e6, "c_f": 10e-12, "v_sw0_v": 0.03, "r_sw_ohm": 10e3, "i_clk_a": 2e-6, "v_lim_v": 1.3,
               "i_out_a": 1e-6}
     path = str(tmp_path / "model.params")
     model.write_params(path, params)
     figures = model.run_model(str(tmp_path), ROOT, path)
-    expect = model.dickson(0.3, 4, 0.05, 2e6, 10e-12, 0.04, 2e-6, 1e-6)
+    expect = model.dickson(0.3, 4, 0.05, 2e6, 10e-12, 0.03, 2e-6, 1e-6, r_sw=10e3)
     assert figures["vout_v"] == pytest.approx(expect, abs=2e-6)
     assert figures["limited"] == 0.0
     params["v_lim_v"] = 0.9
@@ -220,7 +236,7 @@ def test_block_deck_carries_the_top_levels_vin_decoupling():
     with open(os.path.join(ROOT, "netlist", "velvet_pump.spice")) as handle:
         top = [line.split() for line in handle if line.startswith(("XCdec", "XCmos"))]
     assert len(top) == 8
-    deck = model.pump_deck("header.spice", "cells.spice", ROOT, 0.30, 27)
+    deck = model.pump_deck("header.spice", "cells.spice", ROOT, 0.30, 27, 0.80, "pump.dat")
     block = [line.split() for line in deck.splitlines() if line.startswith(("XCdec", "XCmos"))]
     rename = {"VIN": "vinp", "GND": "0"}
     assert sorted(block) == sorted([[rename.get(w, w) for w in words] for words in top])

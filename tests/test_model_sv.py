@@ -12,7 +12,7 @@ CASES = os.path.join(HERE, "cases")
 MODEL = os.path.join(ROOT, "model", "velvet_pump.sv")
 
 BASE = {"vin_v": 0.3, "r_src_ohm": 0, "n_stages": 4, "parallel": 0, "alpha": 0, "f_hz": 2e6,
-        "c_f": 10e-12, "v_sw_v": 0, "i_clk_a": 0, "v_lim_v": 5, "i_out_a": 0}
+        "c_f": 10e-12, "v_sw0_v": 0, "r_sw_ohm": 0, "i_clk_a": 0, "v_lim_v": 5, "i_out_a": 0}
 
 
 @pytest.fixture(scope="module")
@@ -82,9 +82,19 @@ def test_load_term_parallel_each_chain_half_the_current(vvp, tmp_path):
 
 def test_stray_and_switch_drop(vvp, tmp_path):
     assert vout(vvp, tmp_path, alpha=0.1) == pytest.approx(0.3 + 4 * 0.3 / 1.1, abs=1e-6)
-    assert vout(vvp, tmp_path, v_sw_v=0.05) == pytest.approx(1.5 - 0.2, abs=1e-6)
+    assert vout(vvp, tmp_path, v_sw0_v=0.05) == pytest.approx(1.5 - 0.2, abs=1e-6)
     # a negative drop (a sign slip) would raise VOUT: it must lower it
-    assert vout(vvp, tmp_path, v_sw_v=0.05) < vout(vvp, tmp_path)
+    assert vout(vvp, tmp_path, v_sw0_v=0.05) < vout(vvp, tmp_path)
+
+
+def test_switch_drop_grows_with_the_chain_current(vvp, tmp_path):
+    # series: V_sw = 10 mV + 20 kohm x 1 uA = 30 mV a stage, 4 stages: 120 mV, plus the load term 0.1 V
+    assert vout(vvp, tmp_path, v_sw0_v=0.01, r_sw_ohm=20e3, i_out_a=1e-6) == pytest.approx(1.5 - 0.12 - 0.1, abs=1e-6)
+    # no current, no growth
+    assert vout(vvp, tmp_path, v_sw0_v=0.01, r_sw_ohm=20e3) == pytest.approx(1.5 - 0.04, abs=1e-6)
+    # parallel: each chain carries half the load, so the growth is 20 kohm x 0.5 uA = 10 mV a stage
+    got = vout(vvp, tmp_path, parallel=1, v_sw0_v=0.01, r_sw_ohm=20e3, i_out_a=1e-6, vin_v=0.5)
+    assert got == pytest.approx(1.5 - 2 * 0.02 - 0.025, abs=1e-6)
 
 
 def test_source_resistance_series_and_parallel(vvp, tmp_path):

@@ -34,39 +34,57 @@ def test_pce_refuses_no_input_power():
 
 # ---------------------------------------------------------------- trim step means
 
-def search_table(path, level, stop=None):
-    """VOUT settles to level(code) 1 us into each step, with a 0.3 V spike at each step's start
-    (a window taken at a step's start, not its end, reads high)."""
-    stop = trim.step_start(trim.CODES) if stop is None else stop
-    steps = 120                                    # samples a step, the last at its end
-    dt = trim.STEP_S / steps
-    rows = [(k * trim.SETTLE_S / 40, level(0)) for k in range(41)]
-    for code in range(trim.CODES):
-        for k in range(1, steps + 1):
-            t = trim.step_start(code) + k * dt
+def search_table(path, codes, level, stop=None):
+    """A search through codes: VOUT settles to level(code) 1 us into each dwell, with a 0.3 V
+    spike at each dwell's start (a window taken at a dwell's start, not its end, reads high)."""
+    stop = trim.dwell_end(len(codes) - 1) if stop is None else stop
+    rows = []
+    for k, code in enumerate(codes):
+        t0, t1 = trim.dwell_start(k), trim.dwell_end(k)
+        samples = 120                               # samples a dwell, the last at its end
+        for j in range(0 if k == 0 else 1, samples + 1):
+            t = t0 + j * (t1 - t0) / samples
             if t <= stop * (1 + 1e-9):
-                rows.append((t, level(code) + (0.3 if k * dt < 1e-6 else 0.0)))
+                rows.append((t, level(code) + (0.3 if t - t0 < 1e-6 else 0.0)))
     return write_table(path, ("time", "vo"), rows)
 
 
 def test_trim_means_known_answer(tmp_path):
-    means = sweeps.trim_step_means(search_table(tmp_path / "s.dat", lambda c: 1.0 + 0.01 * c))
-    assert len(means) == 16
-    for code, m in enumerate(means):
+    means = sweeps.trim_step_means(search_table(tmp_path / "s.dat", trim.COARSE, lambda c: 1.0 + 0.01 * c),
+                                   trim.COARSE)
+    assert sorted(means) == list(trim.COARSE)
+    for code, m in means.items():
         assert m == pytest.approx(1.0 + 0.01 * code, abs=1e-6)
 
 
 def test_trim_means_falling_code_order(tmp_path):
-    means = sweeps.trim_step_means(search_table(tmp_path / "s.dat", lambda c: 1.2 - 0.02 * c))
+    means = sweeps.trim_step_means(search_table(tmp_path / "s.dat", trim.COARSE, lambda c: 1.2 - 0.02 * c),
+                                   trim.COARSE)
     assert means[0] == pytest.approx(1.2, abs=1e-6)
     assert means[15] == pytest.approx(0.9, abs=1e-6)
 
 
+def test_trim_search_means_coarse_then_fine(tmp_path):
+    level = lambda c: 1.02 + 0.0135 * c                # 1.10 V between codes 4 and 8
+    search_table(tmp_path / "coarse.dat", trim.COARSE, level)
+    (tmp_path / "fine").mkdir()
+    search_table(tmp_path / "fine" / "fine.dat", [5, 6, 7], level)
+    means = sweeps.trim_search_means(str(tmp_path))
+    assert sorted(means) == [0, 4, 5, 6, 7, 8, 12, 15]
+    assert means[6] == pytest.approx(level(6), abs=1e-6)
+    # the fine table missing where the coarse means call for it
+    os.remove(tmp_path / "fine" / "fine.dat")
+    with pytest.raises(sweeps.SweepError, match="no fine.dat"):
+        sweeps.trim_search_means(str(tmp_path))
+
+
 def test_trim_means_refuse_short_missing_garbled(tmp_path):
-    short = search_table(tmp_path / "short.dat", lambda c: 1.0, stop=trim.step_start(12))
+    short = search_table(tmp_path / "short.dat", trim.COARSE, lambda c: 1.0, stop=trim.dwell_end(2))
     for path in (short, tmp_path / "none.dat", os.path.join(CASES, "trim_search_garbled.dat")):
         with pytest.raises(sweeps.SweepError):
-            sweeps.trim_step_means(str(path))
+            sweeps.trim_step_means(str(path), trim.COARSE)
+    with pytest.raises(sweeps.SweepError, match="no coarse.dat"):
+        sweeps.trim_search_means(str(tmp_path))
 
 
 # ---------------------------------------------------------------- the model's parameters
@@ -103,7 +121,7 @@ class Equations:
         i_chain = p["i_out_a"] / n_par
         i_in = (n + 1) * i_chain * n_par + p["i_clk_a"]
         vpin = p["vin_v"] - p["r_src_ohm"] * i_in
-        d = vpin + n * (vpin / (1 + p["alpha"]) - p["v_sw_v"]) - n * i_chain / (2 * p["f_hz"] * p["c_f"])
+        d = vpin + n * (vpin / (1 + p["alpha"]) - p["v_sw0_v"] - p["r_sw_ohm"] * i_chain) - n * i_chain / (2 * p["f_hz"] * p["c_f"])
         return {"i_in_a": i_in, "vin_pin_v": vpin, "dickson_v": d, "v_lim_v": p["v_lim_v"],
                 "vout_v": min(d, p["v_lim_v"]), "limited": float(p["v_lim_v"] < d)}
 

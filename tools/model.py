@@ -6,6 +6,7 @@ The model (model/velvet_pump.sv, Icarus) is the Dickson form with a switch drop,
 fed through the rectifier's 1 kohm and bounded by the limiter:
 
     VIN_pin = VIN - R_src ((N + 1) I_out + I_clk)
+    V_sw    = V_sw0 + R_sw I_out
     Dickson = VIN_pin + N (VIN_pin / (1 + alpha) - V_sw) - N I_out / (2 f C)
     VOUT    = min(Dickson, V_lim)
 
@@ -25,17 +26,23 @@ whole-IP run it is compared with):
   the gates on it (W L at the kit's lv oxide). The clock phases' own stray (the
   bottom plates and the phase wiring to the substrate) loads the driver, not the
   pumped node: it is printed as alpha_bp and counted in I_clk by the block run.
-- f, I_clk, V_sw: one block run (deck "pump"): vp_osc, vp_clkdrv, vp_levelshift and
-  vp_pump_core wired as in the top level (its VIN decoupling and wire loads), in
-  series, from the row's VIN through 1 kohm, the core's output held at V_HOLD
-  (0.80 V, the low range's floor) by a source through 1 kohm, from the settled
-  ladder of benches/settled.spice. Over the late window: f from the oscillator's
-  output, the current that the core delivers there (I_out, through a 0 V source at
-  its VOUT pin: the known current), VIN_pin and VOUT. A held output settles in
-  about 20 us, where one on 100 pF still moves at 80 us (docs/design-notes.md).
-  I_clk is the input current in excess of the pump's own (N + 1) I_out: I_in - (N + 1) I_out, where
-  I_in = (VIN - VIN_pin) / R_src. V_sw is the Dickson form solved at that point:
-      V_sw = VIN_pin / (1 + alpha) - (VOUT - VIN_pin) / N - I_out / (2 f C)
+- f, I_clk, V_sw0, R_sw: two block runs (decks "pump_lo" and "pump_hi"): vp_osc,
+  vp_clkdrv, vp_levelshift and vp_pump_core wired as in the top level (its VIN
+  decoupling and wire loads), in series, from the row's VIN through 1 kohm, the
+  core's output held by a source through 1 kohm at V_HOLDS (0.65 and 0.90 V: a
+  larger and a smaller current than the row's 1 uA), from the settled ladder of
+  benches/settled.spice. Over each late window: f from the oscillator's output,
+  the current that the core delivers there (I_out, through a 0 V source at its
+  VOUT pin: the known current), VIN_pin and VOUT. A held output settles in about
+  20 us, where one on 100 pF still moves at 80 us (docs/design-notes.md). I_clk
+  is the input current in excess of the pump's own (N + 1) I_out: I_in - (N + 1)
+  I_out, where I_in = (VIN - VIN_pin) / R_src. At each hold the Dickson form is
+  solved for the switch drop,
+      V_sw = VIN_pin / (1 + alpha) - (VOUT - VIN_pin) / N - I_out / (2 f C),
+  and the line through the two points gives V_sw0 and R_sw (review E6: a drop
+  solved at the very point the model is compared at proves nothing). f and I_clk
+  are the two runs' means. The bench prints the fit points; the row's point (the
+  whole IP at 1 uA on 100 pF) is none of them.
 - V_lim: vp_monitor and vp_limiter alone at code 1000 (benches/iq_copy.spice, deck
   "trip"), their supply at 0.25 V from the operating point for 40 us, then ramped at
   2 mV/us: VOUT where DET crosses half of VOUT going up (the criterion of
@@ -65,8 +72,9 @@ from trim import bench_setup, run_ngspice  # noqa: E402
 
 R_SRC = 1e3            # the rectifier's source resistance (specification)
 I_LOAD = 1e-6          # the row's load
-V_SET = 0.80           # VOUT's settled start in the block and whole-IP runs
-V_HOLD = 0.80          # the block run's held output
+V_SET = 0.80           # VOUT's settled start in the whole-IP run
+V_HOLDS = (0.65, 0.90) # the block runs' held outputs: more and less current than the row's
+MIN_SPAN_A = 0.2e-6    # the fit's two currents at least this far apart
 STOP_S = 60e-6         # whole-IP run, from the settled start
 WIN_FROM_S = 50e-6     # its late window, averaged
 WIN_TO_S = 60e-6
@@ -304,9 +312,23 @@ def solve_v_sw(vout, i_out, vin_pin, n, alpha, f, c):
     return vin_pin / (1 + alpha) - (vout - vin_pin) / n - i_out / (2 * f * c)
 
 
-def dickson(vin, n, alpha, f, c, v_sw, i_clk, i_out, r_src=R_SRC):
+def fit_switch_drop(points):
+    """(V_sw0, R_sw) of the line through two (I_out, V_sw) points; the currents must lie
+    MIN_SPAN_A apart."""
+    if len(points) != 2:
+        raise ModelError(f"{len(points)} switch-drop points, two expected")
+    (i1, v1), (i2, v2) = points
+    if abs(i1 - i2) < MIN_SPAN_A:
+        raise ModelError(f"the block runs' currents {i1 * 1e6:.3g} and {i2 * 1e6:.3g} uA lie too close "
+                         "for a switch-drop line")
+    r_sw = (v1 - v2) / (i1 - i2)
+    return v1 - r_sw * i1, r_sw
+
+
+def dickson(vin, n, alpha, f, c, v_sw0, i_clk, i_out, r_src=R_SRC, r_sw=0.0):
     """The model's equations in Python (series), for the tests' cross-check of the SV model."""
     vin_pin = vin - r_src * ((n + 1) * i_out + i_clk)
+    v_sw = v_sw0 + r_sw * i_out
     return vin_pin + n * (vin_pin / (1 + alpha) - v_sw) - n * i_out / (2 * f * c)
 
 
@@ -410,9 +432,9 @@ def settled_ic(root, prefix):
     return text.replace("xvp.xcore.", prefix)
 
 
-def pump_deck(header, netlist, root, vdd, temp):
+def pump_deck(header, netlist, root, vdd, temp, v_hold, table):
     """vp_osc + vp_clkdrv + vp_levelshift + vp_pump_core as wired in netlist/velvet_pump.spice
-    (without the monitor and limiter), series, VIN through 1 kohm, VOUT held at V_HOLD
+    (without the monitor and limiter), series, VIN through 1 kohm, VOUT held at v_hold
     through 1 kohm; the core's output current through Vcout."""
     return _head("model: oscillator, driver, level shifter and core in series", header, netlist, temp) + f"""\
 Vsrc   vsrc 0 PWL(0 0 1u {vdd})
@@ -443,13 +465,13 @@ XwP1   p1   0 cparasitic c=60f
 XwP2   p2   0 cparasitic c=60f
 Rrange range 0 10k
 Rhold  vout hold 1k
-Vhold  hold 0 {V_HOLD}
-.param vset = {V_HOLD}
+Vhold  hold 0 {v_hold}
+.param vset = {v_hold}
 .param nch = 1
 {settled_ic(root, 'xcore.')}
 .save v(vinp) v(vout) v(osc) i(vosc) i(vdrv) i(vls) i(vcin) i(vcout)
 .tran 10n {BLOCK_STOP_S:.9g}
-""" + _control("pump.dat", ["v(vinp)", "v(vout)", "v(osc)", "i(vosc)", "i(vdrv)", "i(vls)", "i(vcin)",
+""" + _control(table, ["v(vinp)", "v(vout)", "v(osc)", "i(vosc)", "i(vdrv)", "i(vls)", "i(vcin)",
                              "i(vcout)"])
 
 
@@ -550,18 +572,26 @@ def main():
         bp = clock_stray(core)
         alpha_bp = sum(bp.values()) / (density * sum(a for _, a in nodes.values()))
 
-        # block run: f, I_clk, V_sw
-        data = read_table(run_ngspice(workdir, "pump", pump_deck(header, netlist, root, vdd, temp)))
-        t = column(data, "time")
-        win = (BLOCK_FROM_S, BLOCK_STOP_S)
-        vpin_b = mean_between(t, column(data, "v(vinp)"), *win)
-        vout_b = mean_between(t, column(data, "v(vout)"), *win)
-        iout_b = mean_between(t, column(data, "i(vcout)"), *win)
-        iout_b_early = mean_between(t, column(data, "i(vcout)"), BLOCK_EARLY_FROM_S, BLOCK_FROM_S)
-        f_clk = frequency(t, column(data, "v(osc)"), vpin_b / 2, *win)
-        block_i = {k: mean_between(t, column(data, f"i(v{k})"), *win) for k in ("osc", "drv", "ls", "cin")}
-        i_clk = clock_draw(vdd, vpin_b, n, iout_b)
-        v_sw = solve_v_sw(vout_b, iout_b, vpin_b, n, alpha, f_clk, c_pump)
+        # block runs at two held outputs: f, I_clk, and the switch drop's line
+        blocks = []
+        for v_hold in V_HOLDS:
+            name = f"pump_{round(v_hold * 100):03d}"
+            data = read_table(run_ngspice(workdir, name, pump_deck(header, netlist, root, vdd, temp, v_hold,
+                                                                   f"{name}.dat")))
+            t = column(data, "time")
+            win = (BLOCK_FROM_S, BLOCK_STOP_S)
+            b = {"vpin": mean_between(t, column(data, "v(vinp)"), *win),
+                 "vout": mean_between(t, column(data, "v(vout)"), *win),
+                 "iout": mean_between(t, column(data, "i(vcout)"), *win),
+                 "iout_early": mean_between(t, column(data, "i(vcout)"), BLOCK_EARLY_FROM_S, BLOCK_FROM_S),
+                 "i": {k: mean_between(t, column(data, f"i(v{k})"), *win) for k in ("osc", "drv", "ls", "cin")}}
+            b["f"] = frequency(t, column(data, "v(osc)"), b["vpin"] / 2, *win)
+            b["i_clk"] = clock_draw(vdd, b["vpin"], n, b["iout"])
+            b["v_sw"] = solve_v_sw(b["vout"], b["iout"], b["vpin"], n, alpha, b["f"], c_pump)
+            blocks.append(b)
+        v_sw0, r_sw = fit_switch_drop([(b["iout"], b["v_sw"]) for b in blocks])
+        f_clk = sum(b["f"] for b in blocks) / len(blocks)
+        i_clk = sum(b["i_clk"] for b in blocks) / len(blocks)
 
         # monitor and limiter: the trip at code 1000
         data = read_table(run_ngspice(workdir, "trip", trip_deck(header, netlist, root, temp)))
@@ -570,8 +600,8 @@ def main():
 
         # the model
         params = {"vin_v": vdd, "r_src_ohm": R_SRC, "n_stages": n, "parallel": 0, "alpha": alpha,
-                  "f_hz": f_clk, "c_f": c_pump, "v_sw_v": v_sw, "i_clk_a": i_clk, "v_lim_v": v_lim,
-                  "i_out_a": I_LOAD}
+                  "f_hz": f_clk, "c_f": c_pump, "v_sw0_v": v_sw0, "r_sw_ohm": r_sw, "i_clk_a": i_clk,
+                  "v_lim_v": v_lim, "i_out_a": I_LOAD}
         param_path = os.path.join(workdir, "model.params")
         write_params(param_path, params)
         model = run_model(workdir, root, param_path)
@@ -592,14 +622,20 @@ def main():
     print(f"alpha_bp = {alpha_bp:.5g}")
     print(f"c_pf = {c_pump * 1e12:.5g}")
     print(f"fclk_mhz = {f_clk / 1e6:.5g}")
-    print(f"v_sw_mv = {v_sw * 1e3:.5g}")
+    print(f"v_sw0_mv = {v_sw0 * 1e3:.5g}")
+    print(f"r_sw_kohm = {r_sw * 1e-3:.5g}")
+    print(f"v_sw_row_mv = {(v_sw0 + r_sw * I_LOAD) * 1e3:.5g}")
     print(f"i_clk_ua = {i_clk * 1e6:.5g}")
-    for k, v in block_i.items():
-        print(f"block_i{k}_ua = {v * 1e6:.5g}")
-    print(f"block_vout_v = {vout_b:.5g}")
-    print(f"block_iout_ua = {iout_b * 1e6:.5g}")
-    print(f"block_iout_early_ua = {iout_b_early * 1e6:.5g}")
-    print(f"block_vin_pin_v = {vpin_b:.5g}")
+    for b, v_hold in zip(blocks, V_HOLDS):
+        tag = f"fit{round(v_hold * 100):03d}"
+        print(f"{tag}_vout_v = {b['vout']:.5g}")
+        print(f"{tag}_iout_ua = {b['iout'] * 1e6:.5g}")
+        print(f"{tag}_iout_early_ua = {b['iout_early'] * 1e6:.5g}")
+        print(f"{tag}_vin_pin_v = {b['vpin']:.5g}")
+        print(f"{tag}_fclk_mhz = {b['f'] / 1e6:.5g}")
+        print(f"{tag}_v_sw_mv = {b['v_sw'] * 1e3:.5g}")
+        for k, v in b["i"].items():
+            print(f"{tag}_i{k}_ua = {v * 1e6:.5g}")
     print(f"v_lim_v = {v_lim:.5g}")
     print(f"vin_pin_model_v = {model['vin_pin_v']:.5g}")
     print(f"dickson_v = {model['dickson_v']:.5g}")

@@ -156,7 +156,8 @@ def plot_trim(out, plots):
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
     finish(fig, os.path.join(plots, "sweep_trim.png"),
-           "Mean VOUT over the last 2 us of each 6 us code step of tools/trim.py's search (search.dat), "
+           "Mean VOUT over the last 2 us of each 6 us code step of tools/trim.py's coarse and fine "
+           "searches (coarse.dat, fine.dat), "
            f"VIN 0.64 V, 0.2 uA, extracted core. {RUN}.")
 
 

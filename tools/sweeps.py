@@ -9,8 +9,9 @@ Three parts, each a sub-command:
   says otherwise, with the condition set by --at (vdd, temp, iload). Two runs at a time;
   each run's folder is build/sweeps/NAME and its printed figures build/sweeps/NAME.log.
 - collect: the figures of every point from its run's log into build/sweeps/points.csv
-  (name, curve, corner, condition, figure, value); the trim searches' 16 step means from
-  their search.dat into build/sweeps/trim_means.csv. A point whose run gave no figure is
+  (name, curve, corner, condition, figure, value); the trim searches' step means (the
+  coarse codes and the fine codes around 1.10 V) from their coarse.dat and fine.dat into
+  build/sweeps/trim_means.csv, 'none' for a code the search did not read. A point whose run gave no figure is
   written with the value 'none' and the run log's last error line, never left out.
 - model PARAMS: dense curves from the behavioural model (model/velvet_pump.sv, Icarus),
   its parameters read from PARAMS (a file written by tools/model.py, `name = value`
@@ -82,13 +83,34 @@ def pce_pct(vout, i_out, vin_pin, i_in):
     return 100.0 * vout * i_out / p_in
 
 
-def trim_step_means(path):
-    """The 16 step means (code 0000 .. 1111) of a trim search's table (column vo)."""
+def trim_step_means(path, codes):
+    """{code: mean} of a trim search's table (column vo) that stepped through codes."""
     try:
         data = read_table(path)
-        return trim.step_means(column(data, "time"), column(data, "vo"))
+        return trim.step_means(column(data, "time"), column(data, "vo"), codes)
     except WaveformError as err:
         raise SweepError(str(err)) from err
+
+
+def trim_search_means(folder):
+    """{code: mean} of the trim searches in a run folder: coarse.dat, then fine.dat where the
+    coarse means bracket 1.10 V between two coarse codes that are not neighbours."""
+    found = {}
+    for base, _, files in os.walk(folder):
+        for name in files:
+            if name in ("coarse.dat", "fine.dat"):
+                if name in found:
+                    raise SweepError(f"two {name} under {folder}")
+                found[name] = os.path.join(base, name)
+    if "coarse.dat" not in found:
+        raise SweepError(f"no coarse.dat under {folder}")
+    means = trim_step_means(found["coarse.dat"], trim.COARSE)
+    fine = trim.fine_codes(means)
+    if fine:
+        if "fine.dat" not in found:
+            raise SweepError(f"no fine.dat under {folder} (codes {fine} expected)")
+        means.update(trim_step_means(found["fine.dat"], fine))
+    return means
 
 
 def parse_figures(text):
@@ -140,8 +162,8 @@ def parse_sim_log(text, bench, corner):
 
 # ---------------------------------------------------------------- model
 
-PARAM_NAMES = ("vin_v", "r_src_ohm", "n_stages", "parallel", "alpha", "f_hz", "c_f", "v_sw_v",
-               "i_clk_a", "v_lim_v", "i_out_a")
+PARAM_NAMES = ("vin_v", "r_src_ohm", "n_stages", "parallel", "alpha", "f_hz", "c_f", "v_sw0_v",
+               "r_sw_ohm", "i_clk_a", "v_lim_v", "i_out_a")
 MODEL_FIGURES = ("i_in_a", "vin_pin_v", "dickson_v", "v_lim_v", "vout_v")
 
 
@@ -370,13 +392,11 @@ def collect(out=OUT):
         for name, curve, _, _, corner, _, _ in POINTS:
             if curve != "trim":
                 continue
-            tables = []
-            for base, _, files in os.walk(os.path.join(out, name)):
-                tables += [os.path.join(base, f) for f in files if f == "search.dat"]
-            if len(tables) != 1:
-                writer.writerow([corner] + ["none"] * trim.CODES)
-                continue
-            writer.writerow([corner] + [f"{m:.5g}" for m in trim_step_means(tables[0])])
+            try:
+                means = trim_search_means(os.path.join(out, name))
+            except SweepError:
+                means = {}
+            writer.writerow([corner] + [f"{means[c]:.5g}" if c in means else "none" for c in range(trim.CODES)])
     return rows
 
 

@@ -124,16 +124,20 @@ drawn blocks' extracted netlists with the other blocks' schematics. No figure he
 
 ## Trim procedure
 
-Production trim at 27 C, `tools/trim.py` (the row trimmed_vout runs it at each corner):
+Production trim at 27 C, `tools/trim.py` (the row trimmed_vout runs it once at each corner):
 
-1. Supply the part at VIN 0.64 V through 1 kohm with 0.2 uA on VOUT and RANGE high.
-2. Search: from a settled VOUT near the rail, step the code upward 0000 -> 1111 on the TRIM
-   pins (one code every 6 us after 20 us at 0000, real edges through 10 kohm) and take the
-   mean VOUT over the last 2 us of each code's step.
-3. Keep the code whose mean lies nearest 1.10 V (on a tie the lower code) and strap it.
-4. The script checks the strapped code in a second run: its settled mean at 27 C must lie
-   within 10 mV of the search's mean at that code, or the search did not read a settled
-   VOUT and the part is refused (review D5).
+1. Supply the part at VIN 0.64 V through 1 kohm with 0.2 uA on VOUT and RANGE high, at 27 C.
+2. Coarse search: from a settled VOUT near the rail, step the code upward through 0000,
+   0100, 1000, 1100 and 1111 on the TRIM pins (20 us at 0000, then one code every 6 us, real
+   edges through 10 kohm) and take the mean VOUT over the last 2 us of each code's dwell.
+3. Fine search: step upward in the same way through the codes between the two coarse codes
+   whose means bracket 1.10 V (none where 1.10 V lies outside the coarse means): about 8
+   codes read in all.
+4. Keep the code whose mean lies nearest 1.10 V (on a tie the lower code) and strap it.
+5. The script checks the strapped code in three more runs, at 0, 27 and 70 C: the trimmed
+   error is the worst |VOUT - 1.10 V| over the settled window of the three. The 27 C run's
+   settled mean must lie within 10 mV of the search's mean at that code, or the search did
+   not read a settled VOUT and the part is refused (review D5).
 
 The trim step is one code: about 12-15 mV of threshold at tt. The spread before trim
 (threshold_spread, code 1000, mismatch samples) is reported in the table above.
