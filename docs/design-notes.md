@@ -1134,3 +1134,36 @@ but above the 10 minutes aimed at.
   only `make signoff` made the GDS first: on a fresh clone every run of theirs would stop
   with "there is no file build/gds/vp_pump_core.gds" (seen with `signoff sim` in a
   checkout without build/). Fix: sim and sweeps depend on gds, as signoff does.
+
+## Trim bench once a corner, and the model's switch-drop line (this round)
+
+Runs named "sim BENCH C" are `signoff sim signoff/velvet_pump.toml BENCH --corner C` on the
+extracted core with the other blocks' schematics of commit d52c050 (the landed blocks),
+before the clock driver, core switches and monitor of this round.
+
+- **trimmed_vout once a corner.** The locked row now runs the trim bench once a corner (at
+  27 C) and wants the checks at 0, 27 and 70 C from that one run; tools/trim.py searched
+  and checked at the row's temperature only, so every run would have failed the lock.
+  Fix: the search runs at 27 C, coarse (0000, 0100, 1000, 1100, 1111) then fine (the codes
+  between the two coarse codes that bracket 1.10 V), 8 codes where 16 were stepped; then
+  one check transient a temperature, err_mv the worst of the three, and the 27 C check
+  against the chosen code's search mean within 10 mV or the script fails. sim trim tt:
+  coarse means 0.999 / 1.027 / 1.120 / 1.160 / 1.189 V, fine 0101-0111, code 0101 (search
+  1.0964 V, 27 C check 1.0928 V, 3.6 mV apart), errors 22.7 / 16.0 / 31.5 mV at 0 / 27 /
+  70 C, err_mv 31.5 mV (met). The run took 33.7 minutes on one thread (coarse 5, fine 4,
+  each check about 8): over the 20-minute bound for one run with the landed driver's
+  simulator options (reltol 1e-4, chgtol 1e-15), which the driver's bounded edges are to
+  lift (review E4). The step between codes 0100 and 1000 is 23 mV a code and between 1000
+  and 1100 10 mV a code: the leakage monitor's trim is not even (review D3, E3).
+- **The model's switch drop solved at the point it was compared at (review E6).** The model
+  bench solved V_sw from one block run with the core's output held at 0.80 V, about the
+  whole IP's 1 uA point, so its agreement said little. Fix: two block runs with the output
+  held at 0.65 and 0.90 V, V_sw solved at each, and the line V_sw = V_sw0 + R_sw I through
+  them (model/velvet_pump.sv takes v_sw0_v and r_sw_ohm); the whole IP at 1 uA is none of
+  the fit points. sim model tt: fit points 1.403 uA / 136.4 mV and 0.928 uA / 89.4 mV,
+  V_sw0 -2.5 mV, R_sw 99.0 kohm (each stage's drop grows 4x faster with current than the
+  ideal output resistance n / (2 f C) = 107 kohm for four stages would add), model 0.8636 V
+  against the transistors' 0.8260 V, err 4.55 % (met, the old single-point form gave
+  0.03 %). The transistor VOUT still rose 0.85 mV/us at 50-60 us, and the 0.90 V block
+  point's current still moved 12 % between 10-20 and 20-30 us: neither run is settled,
+  so part of the 4.55 % is the runs' length, not the model.
