@@ -1167,3 +1167,21 @@ before the clock driver, core switches and monitor of this round.
   0.03 %). The transistor VOUT still rose 0.85 mV/us at 50-60 us, and the 0.90 V block
   point's current still moved 12 % between 10-20 and 20-30 us: neither run is settled,
   so part of the 4.55 % is the runs' length, not the model.
+- **reltol 1e-3 and the stop at the VIN pin, again (review E4).** The boosted driver's
+  first cut (phase falls 11-18 ns) with the switched-body core, high_range at tt with
+  `method=gear reltol=1e-3` and no chgtol (sim high_range tt): "Timestep too small" at
+  0.773 us, node vinp, during the VIN ramp. Bisected on scratch copies of that deck, 4 us
+  each: the same stop at the same time with the MOS decoupling taken out (0.633 us), the
+  MIM decoupling taken out (0.683 us), both replaced by one ideal 180 pF (0.703 us), every
+  cap_cmim (55 mohm in series with the plate) replaced by an ideal capacitor (0.773 us),
+  every rppd/rhigh replaced by an ideal resistor (1.873 us), the monitor and limiter taken
+  out (0.773 us), the oscillator replaced by a pulse source (0.766 us), the level shifter
+  taken out (1.606 us), the core replaced by 45 pF on each phase (3.775 us); only the
+  driver replaced by pulse sources on the phases ran the 4 us. With chgtol 1e-15 kept
+  (0.768 us), rshunt 1e12 (2.847 us), gmin 1e-14 (1.595 us), itl4 40-100, maxord 2 or
+  abstol 1e-11 / vntol 1e-5 it stops too; the committed options ran the 4 us in 51 s.
+  At 0.773 us the nodes that move fastest are the level shifter's RANGE latch (its two
+  sides 45 and 40 mV in the last 3 ns): the stop comes at a regenerative event anywhere
+  in the IP (a latch flip, a driver edge), and the pin, the node of the largest
+  capacitance, is the one named. So bounded phase edges do not lift it; the options stay
+  `method=gear reltol=1e-4 chgtol=1e-15`.
