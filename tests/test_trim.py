@@ -126,6 +126,9 @@ class Part:
         levels = {c: v + self.drift[trim.SEARCH_TEMP_C] for c, v in self.levels.items()}
         return settling_vout(levels, codes)
 
+    def check_all(self, code, temps):
+        return {temp: self.check(code, temp) for temp in temps}
+
     def check(self, code, temp):
         self.checks.append((code, temp))
         if temp == self.fail_at:
@@ -141,7 +144,7 @@ LEVELS = {code: 1.02 + 0.0135 * code for code in range(trim.CODES)}   # code 011
 
 def test_known_part_is_trimmed_and_checked_at_three_temperatures():
     part = Part(LEVELS, {0: -0.012, 27: 0.0, 70: 0.020})
-    result = trim.trim_part(part.search, part.check)
+    result = trim.trim_part(part.search, part.check_all)
     assert part.searches == [list(trim.COARSE), [5, 6, 7]]
     assert result["search_steps"] == 8
     assert result["code"] == 6
@@ -157,22 +160,28 @@ def test_known_part_is_trimmed_and_checked_at_three_temperatures():
 
 def test_worst_check_is_the_cold_one_when_cold_drifts_more():
     part = Part(LEVELS, {0: -0.030, 27: 0.0, 70: 0.008})
-    result = trim.trim_part(part.search, part.check)
+    result = trim.trim_part(part.search, part.check_all)
     assert result["err_mv"] == pytest.approx(result["err_0c_mv"])
     assert result["err_0c_mv"] == pytest.approx(1e3 * abs(1.101 - 0.030 - 1.10) + 2.0, abs=0.05)
+
+
+def test_a_missing_check_run_fails_the_trim():
+    part = Part(LEVELS, {0: 0.0, 27: 0.0, 70: 0.0})
+    with pytest.raises(WaveformError, match="expected"):
+        trim.trim_part(part.search, lambda code, temps: {t: part.check(code, t) for t in temps if t != 0})
 
 
 def test_a_failed_check_run_fails_the_trim():
     part = Part(LEVELS, {0: 0.0, 27: 0.0, 70: 0.0}, fail_at=70)
     with pytest.raises(WaveformError, match="check_70c"):
-        trim.trim_part(part.search, part.check)
+        trim.trim_part(part.search, part.check_all)
 
 
 @pytest.mark.parametrize("offset", [0.020, -0.020])
 def test_a_27c_check_away_from_the_search_fails_the_trim(offset):
     part = Part(LEVELS, {0: 0.0, 27: 0.0, 70: 0.0}, check_offset=offset)
     with pytest.raises(WaveformError, match="did not read a settled VOUT"):
-        trim.trim_part(part.search, part.check)
+        trim.trim_part(part.search, part.check_all)
 
 
 def test_window_error_takes_the_worse_side_in_both_orders():

@@ -17,7 +17,8 @@ cold start; each runs the whole IP at the row's VIN with 0.2 uA load.
    means bracket TARGET_V, upward in the same way (none where TARGET_V lies
    below code 0000's mean or above code 1111's). Of all codes read in the two
    searches (about 8), the one whose mean lies nearest TARGET_V is kept.
-3. Checks, one transient each at 0, 27 and 70 C: the IP with that code strapped
+3. Checks, one transient each at 0, 27 and 70 C, run side by side (three ngspice
+   processes of one thread each): the IP with that code strapped
    (a 1 to VOUT, a 0 to GND, each through 10 kohm); a check's error is the
    worst |VOUT - TARGET_V| over its settled window CHECK_FROM_S..CHECK_TO_S,
    and err_mv is the worst of the three. The 27 C check's mean must lie within
@@ -37,6 +38,7 @@ the 27 C check disagrees with the search.
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import WaveformError, column, extreme_between, mean_between, read_table  # noqa: E402
@@ -129,10 +131,11 @@ def worst_check(errors):
     return max(errors.items(), key=lambda item: item[1])
 
 
-def trim_part(search, check):
+def trim_part(search, checks):
     """The procedure. search(codes) -> (time, vout) of a search transient at SEARCH_TEMP_C;
-    check(code, temp) -> (time, vout) of a check transient. Returns a dict of figures, or
-    raises WaveformError where a run fails or the 27 C check disagrees with the search."""
+    checks(code, temps) -> {temp: (time, vout)} of the check transients. Returns a dict of
+    figures, or raises WaveformError where a run fails or the 27 C check disagrees with the
+    search."""
     means = step_means(*search(COARSE), COARSE)
     coarse = dict(means)
     fine = fine_codes(coarse)
@@ -142,8 +145,11 @@ def trim_part(search, check):
     result = {"vout_code0000_v": coarse[0], "vout_code1000_v": coarse[8], "vout_code1111_v": coarse[15],
               "search_steps": len(COARSE) + len(fine), "code": code, "vout_search_v": means[code]}
     errors = {}
+    runs = checks(code, CHECK_TEMPS_C)
+    if sorted(runs) != sorted(CHECK_TEMPS_C):
+        raise WaveformError(f"check runs at {sorted(runs)} C, {list(CHECK_TEMPS_C)} C expected")
     for temp in CHECK_TEMPS_C:
-        time, vout = check(code, temp)
+        time, vout = runs[temp]
         errors[temp] = window_error_mv(time, vout, CHECK_FROM_S, CHECK_TO_S)
         result[f"vout_trimmed_{temp}c_v"] = mean_between(time, vout, CHECK_FROM_S, CHECK_TO_S)
         result[f"err_{temp}c_mv"] = errors[temp]
@@ -269,8 +275,14 @@ def main():
         return run_vout(workdir, name, deck(f"trimmed check at {temp} C, code {code:04b}", header, netlist,
                                             root, vdd, temp, strap, CHECK_TO_S, f"{name}.dat"))
 
+    def checks(code, temps):
+        # the three checks are independent runs (one ngspice thread each), made side by side
+        with ThreadPoolExecutor(max_workers=len(temps)) as pool:
+            futures = {temp: pool.submit(check, code, temp) for temp in temps}
+            return {temp: future.result() for temp, future in futures.items()}
+
     try:
-        result = trim_part(search, check)
+        result = trim_part(search, checks)
     except WaveformError as err:
         print(f"trim.py: {err}", file=sys.stderr)
         return 1
