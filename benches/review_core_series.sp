@@ -1,7 +1,8 @@
-review_core_series: the pump core alone in series, VIN 0.30 V, 0.5 uA (review D1, O1)
-* The core (schematic) driven as the architecture's block run: two-phase clocks of 0 to
-* VIN at 0.5 MHz (what the ss_cold oscillator gives at 0.30 V; 0.35 MHz is its floor
-* budget) with 10 ns edges and 20 ns dead time, each through 2 kohm (the bench's tester,
+review_core_series: the pump core alone in series, VIN 0.26-0.30 V, 0.5 uA (review D1, O1, E2)
+* The core driven as the architecture's block run: two-phase clocks of 0 to VIN at
+* fclk = 0.35 MHz (parameter fclk below; 0.35 MHz is the ss_cold clock budget's floor, the
+* review's test point; runs before the switched-body core used 0.5 MHz) with 10 ns edges
+* and 20 ns dead time, each through 2 kohm (the bench's tester,
 * outside the IP); VIN (at.vdd) through 1 kohm; SER_H and PAR_H to GND through 10 kohm
 * (series); VOUT on 100 pF and 0.5 uA. VOUT starts at 0.85 V and the pumped nodes near
 * their settled levels, so 200 us is enough to settle: vout_v is the mean over
@@ -12,8 +13,9 @@ review_core_series: the pump core alone in series, VIN 0.30 V, 0.5 uA (review D1
 * transfer PMOS and S2's secondary), drop3 X2A -> X3A (S2's PMOS, Sa, S3's secondary),
 * drop4 X3A -> X4A (S3's PMOS, S4's secondary), drop5 X4A -> VOUT (S4's PMOS and the
 * output switch). Not a row: the review table's figures.
-.param fclk = 0.5e6
+.param fclk = 0.35e6
 .param tper = {1/fclk}
+.csparam tpc = {1/fclk}
 Vsrc  vsrc 0 {vdd}
 Rsrc  vsrc vinp 1k
 Vp1   p1s 0 PULSE(0 {vdd} 20n 10n 10n {tper/2-40n} {tper})
@@ -42,7 +44,7 @@ let d2 = 0
 let d3 = 0
 let d4 = 0
 let d5 = 0
-let tp = 1 / 0.5e6
+let tp = tpc
 let k = 0
 * X1A, X3A charge in P2's half (P1 low), X2A, X4A and VOUT (from X4A) in P1's half
 while k < 20

@@ -52,13 +52,19 @@ XSBB S3IB PAR_H VIN GND sg13_lv_nmos w=10u l=0.3u ng=2
 
 * ---- chain S1-S2 output in parallel: S2 out -> MNc -> Sc -> VOUT ----
 * MNc is the dual-switch secondary of this chain end, gated by the aux node that is high
-* while the branch's S2 node is high; Vgs = VIN with its source at VOUT, so L = 1 um
-* (low threshold) and wide for the body effect (body at GND, about 1 V of source); the
-* same 80 um at L = 1 um as the S4-end MNo so the two parallel chains balance, and
-* isolated the same way (p-well and ring on VIN: gate on the aux line within 1.5 V of the
-* body; with MNo alone isolated the chains split and the core gave 3.5 uA at ff_hot)
-XNCA S2OA AUXB MCA VIN sg13_lv_nmos w=80u l=1u ng=16
-XNCB S2OB AUXA MCB VIN sg13_lv_nmos w=80u l=1u ng=16
+* while the branch's S2 node is high; Vgs = VIN (the aux swing) with its source at VOUT,
+* so L = 1 um (low threshold). Isolated p-well (ring on S2 out, never below the p-well),
+* its body switched to the lower of S2 out and MCA by MBc1/MBc2 (as the stages'
+* secondaries): the body is its source while it conducts, and the gate on the aux line
+* stays within VIN of the body. The same 40 um x 1 um as the S4-end MNo so the two
+* parallel chains balance (with MNo alone isolated the chains split and the core gave
+* 3.5 uA at ff_hot); body switches 2 um x 0.5 um
+XNCA S2OA AUXB MCA PWCA sg13_lv_nmos w=40u l=1u ng=8
+XBCA1 PWCA S2OA MCA PWCA sg13_lv_nmos w=2u l=0.5u
+XBCA2 PWCA MCA S2OA PWCA sg13_lv_nmos w=2u l=0.5u
+XNCB S2OB AUXA MCB PWCB sg13_lv_nmos w=40u l=1u ng=8
+XBCB1 PWCB S2OB MCB PWCB sg13_lv_nmos w=2u l=0.5u
+XBCB2 PWCB MCB S2OB PWCB sg13_lv_nmos w=2u l=0.5u
 * Sc: PMOS at Vsg = VOUT when closed (1 uA/um at 1 V is plenty); gate and n-well on the
 * rail max(S2 out, VOUT) when open, so it stays open while VOUT is still below S2 out
 XSCA VOUT GSCA MCA RCA sg13_lv_pmos w=4u l=0.13u

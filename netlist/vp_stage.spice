@@ -30,11 +30,19 @@
 *   VA VB    gate signals of MYA1/MYB1 (the complement of UA/UB)
 *   CKA CKB  clocks of the A and B pump capacitors (P1/P2 or P2/P1)
 *   GND
-*   BX       body of the gate-control NMOS MXA/MXB: GND, or VIN where the stage's upper tap
-*            is the aux line (S2 in parallel, S4): then MXA/MXB sit in an isolated p-well
-*            (the kit's isolbox: nBuLay under an n-well ring, ring and p-well on VIN), so
-*            their drain, which rises to the aux line (VOUT + VIN, up to 1.8 V at 0.64 V),
-*            stays within 1.5 V of the body
+*   BX       body of the gate-control NMOS MXA/MXB: GND in S1; VIN in S2-S4, whose transfer
+*            gates rise to 3-5 VIN (the aux line at S4 and at S2 in parallel): MXA/MXB then
+*            sit in an isolated p-well (the kit's isolbox: nBuLay under an n-well ring, ring
+*            and p-well on VIN), so their drain stays within 1.5 V of the body
+* Secondary NMOS body: switched to the lower of its source and drain (dynamic body bias, as in
+* Kim, Mok and Kim, IEEE JSSC 50(2), 2015). MNA sits in its own isolated p-well PWA (the
+* kit's isolbox, nBuLay under an n-well ring; the ring on INA, the drain, which never lies
+* below the p-well); MBA1 ties PWA to INA while XA is the higher side (XA high, the switch
+* blocking), MBA2 ties it to XA while INA is the higher (XA low, the switch conducting).
+* So the switch has its source as body while it conducts (no source-body bias; about 20x the
+* current of a GND body with its source at 1 V), and no junction of the p-well is ever
+* forward-biased. The p-well follows min(INA, XA), which moves only by the switch drop in
+* a period, so its capacitance adds little to the pumped node's stray.
 * Parameters: transfer PMOS wp/lp, secondary NMOS wsn/lsn, gate-control NMOS wx/lx and PMOS
 * wy/ly, pump capacitor side cs (um-valued) and count cm per branch.
 .subckt vp_stage INA INB XA XB OA OB LA LB UA UB VA VB CKA CKB GND BX
@@ -42,9 +50,13 @@
 
 * ---- branch A ----
 * secondary NMOS: in subthreshold at Vgs = VIN; the core sets L = 1 um (lower threshold
-* than 0.5 um, more current per gate area at ss 0 C with up to 1 V of source-body bias);
-* wsn per stage from the core (wider up the chain for the body effect)
-XMNA INA XB XA GND sg13_lv_nmos w={wsn} l={lsn} ng={ngs}
+* than 0.5 um, more current per gate area at ss 0 C); wsn per stage from the core; body
+* switched (PWA, above)
+XMNA INA XB XA PWA sg13_lv_nmos w={wsn} l={lsn} ng={ngs}
+* body switches: 2 um x 0.5 um each; at Vgs = VIN they move the p-well (about 0.1 pF with
+* the secondary's junctions) by the switch drop within a few percent of the half period
+XMBA1 PWA XA INA PWA sg13_lv_nmos w=2u l=0.5u
+XMBA2 PWA INA XA PWA sg13_lv_nmos w=2u l=0.5u
 * transfer PMOS: Vsg = 2 VIN while conducting (about 2 uA/um at 50 mV, 0.3 V in), so 12 um
 * keeps the drop near 20 mV at the series current; minimum L keeps its gate charge small
 XMPA OA GA XA OA sg13_lv_pmos w={wp} l={lp} ng={ngp}
@@ -61,7 +73,9 @@ XMYA2 GA XA NYA UA sg13_lv_pmos w={wy} l={ly}
 XCA XA CKA cap_cmim w={cs} l={cs} m={cm}
 
 * ---- branch B (mirror) ----
-XMNB INB XA XB GND sg13_lv_nmos w={wsn} l={lsn} ng={ngs}
+XMNB INB XA XB PWB sg13_lv_nmos w={wsn} l={lsn} ng={ngs}
+XMBB1 PWB XB INB PWB sg13_lv_nmos w=2u l=0.5u
+XMBB2 PWB INB XB PWB sg13_lv_nmos w=2u l=0.5u
 XMPB OB GB XB OB sg13_lv_pmos w={wp} l={lp} ng={ngp}
 XMXB GB XB LB BX sg13_lv_nmos w={wx} l={lx}
 XMYB1 NYB VB UB UB sg13_lv_pmos w={wy} l={ly}
