@@ -157,12 +157,15 @@ class Row:
         self.x += GAP + 1.05 + 1.2
         self.iso0 = (self.x, len(self.drops))
 
-    def iso_end(self, body):
+    def iso_end(self, ring):
+        """Close the isolated p-well opened by iso_begin; its n-well ring and nBuLay go to
+        the net ring (the devices' ptaps carry the p-well's own net)."""
         x1 = self.iso0[0] - 1.2 + GAP
         x2 = self.x + 1.2
         ytop = max(y for _, _, y in self.drops[self.iso0[1]:]) + 0.15 + 1.2
+        ring_net = ring
         ring = isolbox(self.cell, x1, -2.45, x2, ytop, xr=self.free(x1 + 0.5))
-        self.drops.append((body, ring[0], ring[1]))
+        self.drops.append((ring_net, ring[0], ring[1]))
         up12(self.cell, ring[0], ring[1])
         self.x = x2 + 1.05
         self.ytop = max(self.ytop, ytop + 1.05)
@@ -269,8 +272,8 @@ GAP = 1.2          # between devices: n-wells of different nets stay 1.8 um apar
 CS, CGAP = 57.7, 3.2   # pump capacitor side, gap between capacitors' MIM edges
 # tracks grouped by phase (nets that swing with XA, the steady ones, those with XB), so that
 # no two tracks in antiphase lie side by side
-STAGE_NETS = ["XA", "VA", "LB", "UB", "GB", "NYB", "INA", "OA", "GND", "BX", "INB", "OB",
-              "NYA", "GA", "UA", "LA", "VB", "XB"]
+STAGE_NETS = ["XA", "VA", "LB", "UB", "GB", "NYB", "PWA", "INA", "OA", "GND", "BX", "INB",
+              "OB", "PWB", "NYA", "GA", "UA", "LA", "VB", "XB"]
 STAGE_PORTS = ["INA", "INB", "XA", "XB", "OA", "OB", "LA", "LB", "UA", "UB", "VA", "VB",
                "CKA", "CKB", "GND", "BX"]
 
@@ -298,7 +301,9 @@ class Pair:
 
 def stage(name, wsn, ngs, lsn=1.0, iso=False, labels=False):
     """vp_stage (wp 12u/0.13u ng 4, wx 2u/0.5u, wy 4u/0.13u, cs 57.7u, cm 2 as the
-    netlist's defaults): branch A left of the axis x = 0, branch B its mirror image."""
+    netlist's defaults): branch A left of the axis x = 0, branch B its mirror image. Each
+    branch's secondary NMOS and its two body switches in their own isolated p-well (ring
+    on the drain INA/INB, p-well PWA/PWB)."""
     r = Row(name, STAGE_NETS)
     p = Pair(r)
     bx = "BX" if iso else "GND"
@@ -319,12 +324,29 @@ def stage(name, wsn, ngs, lsn=1.0, iso=False, labels=False):
     # transfer PMOS (n-well on the stage output)
     p.x += GAP
     p.add("p", 12, 0.13, 4, ("OA", "GA", "XA", "OA"), ("OB", "GB", "XB", "OB"))
-    # secondary NMOS (body on the substrate)
-    p.x += GAP
-    p.add("n", wsn, lsn, ngs, ("INA", "XB", "XA", "GND"), ("INB", "XA", "XB", "GND"))
+    # secondary NMOS and its body switches, one isolated p-well a branch (as Row.iso_begin
+    # and iso_end, mirrored)
+    p.x += GAP + 1.05 + 1.2
+    x1, n0 = p.x - 1.2 + GAP, len(r.drops)
+    for dev in ((wsn, lsn, ngs, ("INA", "XB", "XA", "PWA"), ("INB", "XA", "XB", "PWB")),
+                (2, 0.5, 1, ("PWA", "XA", "INA", "PWA"), ("PWB", "XB", "INB", "PWB")),
+                (2, 0.5, 1, ("PWA", "INA", "XA", "PWA"), ("PWB", "INB", "XB", "PWB"))):
+        p.x += GAP
+        p.add("n", *dev[:3], *dev[3:])
+    x2 = p.x + 1.2
+    ytop = max(y for _, _, y in r.drops[n0:]) + 0.15 + 1.2
+    xr = r.free(x1 + 0.5)
+    for net, (a, b), xc in (("INB", (x1, x2), xr), ("INA", (-x2, -x1), -xr)):
+        ring = isolbox(r.cell, a, -2.45, b, ytop, xr=xc)
+        r.drops.append((net, ring[0], ring[1]))
+        up12(r.cell, ring[0], ring[1])
+    p.x = x2 + 1.05
     # one Metal3 column for each port beyond the devices (A side mirrored), then the
     # capacitor columns
     xcol = p.x + 1.5
+    # the capacitors' inner edges: CGAP apart, or further out so that both capacitor
+    # columns (xcol, xcol + 1.8) land inside the bottom plate
+    xc0 = max(CGAP / 2, xcol + 3.3 - CS)
     xport = xcol + 2.6
     pairs = [("XA", "XB"), ("INA", "INB"), ("OA", "OB"), ("LA", "LB"), ("UA", "UB"), ("VA", "VB"),
              ("GND", "GND")] + ([("BX", "BX")] if iso else [])
@@ -333,12 +355,12 @@ def stage(name, wsn, ngs, lsn=1.0, iso=False, labels=False):
         r.port_x[na] = -(xport + 0.8 * i)
         r.port_x[nb] = xport + 0.8 * i
         r.cols += [xport + 0.8 * i, -(xport + 0.8 * i)]
-    xhalf = max(xport + 0.8 * len(pairs) + 0.5, CGAP / 2 + CS + 1.0)
+    xhalf = max(xport + 0.8 * len(pairs) + 0.5, xc0 + CS + 1.0)
     r.channel(-xhalf, xhalf)
     # pump capacitors: two per branch in a column above the row, plates joined
     yc = 16.0
     for sgn, xn, ck in ((-1, "XA", "CKA"), (1, "XB", "CKB")):
-        x0 = CGAP / 2 if sgn > 0 else -CGAP / 2 - CS
+        x0 = xc0 if sgn > 0 else -xc0 - CS
         c = pcell("cmim", w="%gu" % CS, l="%gu" % CS)
         r.cell.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(x0, yc + CS + CGAP))))
         box(r.cell, M5, x0 + 5, yc + CS, x0 + CS - 5, yc + CS + CGAP)
@@ -364,8 +386,8 @@ def write(cell):
 RS_PORTS = ["S2OA", "S2OB", "S3IA", "S3IB", "X2A", "X2B", "X3A", "X3B", "AUXA", "AUXB",
             "L3A", "L3B", "TA", "TB", "P1", "P2", "VIN", "VOUT", "GND", "SER_H", "PAR_H"]
 RS_TRACKS = ["P1", "X3A", "AUXA", "X2B", "TA", "L3B", "S2OA", "S3IA", "GSAA", "NSAA", "RCA",
-             "MCA", "GSCA", "VIN", "VOUT", "GND", "SER_H", "PAR_H", "AUXR", "GSP", "GSS",
-             "GMX", "GSCB", "MCB", "RCB", "NSAB", "GSAB", "S3IB", "S2OB", "L3A", "TB", "X2A",
+             "PWCA", "MCA", "GSCA", "VIN", "VOUT", "GND", "SER_H", "PAR_H", "AUXR", "GSP", "GSS",
+             "GMX", "GSCB", "MCB", "PWCB", "RCB", "NSAB", "GSAB", "S3IB", "S2OB", "L3A", "TB", "X2A",
              "AUXB", "X3B", "P2"]
 
 
@@ -401,12 +423,21 @@ def rangesw():
     r.add(N, 2, 0.5, 1, "GSP", "VOUT", "GMX", "GND")
     r.add(N, 2, 0.5, 1, "GMX", "PAR_H", "VIN", "GND")
     r.add(P, 1, 0.13, 1, "GSS", "GSP", "AUXR", "AUXR")
-    # MNc pair and the GSS pull-down NMOS in one isolated p-well on VIN
+    # MNc of each branch with its body switches in an isolated p-well (ring on S2 out), and
+    # the GSS pull-down NMOS in one on VIN between them
     r.iso_begin()
-    r.add(N, 80, 1, 16, "S2OA", "AUXB", "MCA", "VIN")
+    r.add(N, MNC[0], 1, MNC[1], "S2OA", "AUXB", "MCA", "PWCA")
+    r.add(N, 2, 0.5, 1, "PWCA", "S2OA", "MCA", "PWCA")
+    r.add(N, 2, 0.5, 1, "PWCA", "MCA", "S2OA", "PWCA")
+    r.iso_end("S2OA")
+    r.iso_begin()
     r.add(N, 1, 0.5, 1, "GSS", "GSP", "VIN", "VIN")
-    r.add(N, 80, 1, 16, "S2OB", "AUXA", "MCB", "VIN", mirror=True)
     r.iso_end("VIN")
+    r.iso_begin()
+    r.add(N, 2, 0.5, 1, "PWCB", "MCB", "S2OB", "PWCB", mirror=True)
+    r.add(N, 2, 0.5, 1, "PWCB", "S2OB", "MCB", "PWCB", mirror=True)
+    r.add(N, MNC[0], 1, MNC[1], "S2OB", "AUXA", "MCB", "PWCB", mirror=True)
+    r.iso_end("S2OB")
     r.ports(RS_PORTS)
     r.channel(-1.0, r.x + 14.0)
     # AUXR hold capacitor (top plate AUXR, bottom plate VOUT) above the row's right end
@@ -415,20 +446,26 @@ def rangesw():
     return r
 
 
-AUX_NETS = ["AUXA", "O4A", "VOUT", "VIN", "GND", "O4B", "AUXB"]
+AUX_NETS = ["AUXA", "PWOA", "O4A", "PWXA", "VOUT", "PWXB", "O4B", "PWOB", "AUXB"]
+AUX_PORTS = ["AUXA", "O4A", "VOUT", "O4B", "AUXB"]
+MNO = MNC = (40, 8)   # output NMOS MNo and MNc: width (um), fingers
 
 
 def aux():
-    """Output NMOS MNo and the aux stage (NMOS and 3 pF per branch), all four NMOS in one
-    isolated p-well on VIN; A left, B mirrored to the right."""
+    """Output NMOS MNo and the aux stage (NMOS and 3 pF per branch): each NMOS with its two
+    body switches in its own isolated p-well, ring on VOUT; A left, B mirrored to the right."""
     r = Row("vp_aux", AUX_NETS)
-    r.iso_begin()
-    r.add("n", 80, 1, 16, "O4A", "AUXB", "VOUT", "VIN")
-    r.add("n", 8, 0.5, 2, "VOUT", "AUXB", "AUXA", "VIN")
-    r.add("n", 8, 0.5, 2, "VOUT", "AUXA", "AUXB", "VIN", mirror=True)
-    r.add("n", 80, 1, 16, "O4B", "AUXA", "VOUT", "VIN", mirror=True)
-    r.iso_end("VIN")
-    r.ports(AUX_NETS)
+    for main, mir in (((MNO[0], 1, MNO[1], "O4A", "AUXB", "VOUT", "PWOA"), False),
+                      ((8, 0.5, 2, "VOUT", "AUXB", "AUXA", "PWXA"), False),
+                      ((8, 0.5, 2, "VOUT", "AUXA", "AUXB", "PWXB"), True),
+                      ((MNO[0], 1, MNO[1], "O4B", "AUXA", "VOUT", "PWOB"), True)):
+        d, s, b = main[3], main[5], main[6]
+        devs = [main, (2, 0.5, 1, b, d, s, b), (2, 0.5, 1, b, s, d, b)]
+        r.iso_begin()
+        for dev in (devs[::-1] if mir else devs):
+            r.add("n", *dev, mirror=mir)
+        r.iso_end("VOUT")
+    r.ports(AUX_PORTS)
     xc = 46.5
     r.channel(-1.0, max(r.x, 2 * xc) + 2.0)
     r.cap(0.6, 14.0, 44.7, "AUXA", "P1", xt=3.0)
@@ -447,11 +484,12 @@ CORE_TRACKS = ["P1", "X1A", "X3A", "AUXA", "X2B", "X4B", "TA", "L3B", "VIN", "O1
 def core():
     top = ly.create_cell("vp_pump_core")
     blocks = []
-    sizes = [("S1", 30, 6, False), ("S2", 40, 8, True), ("S3", 60, 12, False), ("S4", 80, 16, True)]
+    # (stage, secondary NMOS width and fingers, gate-control pair isolated on VIN)
+    sizes = [("S1", 20, 4, False), ("S2", 20, 4, True), ("S3", 30, 6, True), ("S4", 40, 8, True)]
     maps = {
         "S1": "VIN VIN X1A X1B O1A O1B P2 P1 X2A X2B X2B X2A P1 P2 GND GND",
         "S2": "O1A O1B X2A X2B S2OA S2OB X1A X1B TA TB TB TA P2 P1 GND VIN",
-        "S3": "S3IA S3IB X3A X3B O3A O3B L3A L3B X4A X4B X4B X4A P1 P2 GND GND",
+        "S3": "S3IA S3IB X3A X3B O3A O3B L3A L3B X4A X4B X4B X4A P1 P2 GND VIN",
         "S4": "O3A O3B X4A X4B O4A O4B X3A X3B AUXA AUXB AUXB AUXA P2 P1 GND VIN"}
     # the four stages in a row above the core's tracks
     x = 0.0
@@ -469,7 +507,11 @@ def core():
     # their tracks face the core's
     rs, ax = rangesw(), aux()
     blocks.append((rs, {}, pya.DTrans(pya.DTrans.M0, pya.DVector(g(40.0), g(ylow + rs.ybot)))))
+    # the aux stage's columns to the core's tracks keep 0.8 um from every other block's
+    taken = [(tr * pya.DPoint(xe, ye)).x for r, m, tr in blocks for _, xe, ye, _ in r.ext]
     xa0 = 40.0 + rs.cell.dbbox().right + 4.0
+    while any(abs(xa0 + xe - t) < 0.8 for _, xe, _, _ in ax.ext for t in taken):
+        xa0 += 0.1
     blocks.append((ax, {}, pya.DTrans(pya.DTrans.M0, pya.DVector(g(xa0), g(ylow + ax.ybot)))))
     use = {n: [] for n in nets}
     for r, m, tr in blocks:
