@@ -163,10 +163,9 @@ class Row:
         x1 = self.iso0[0] - 1.2 + GAP
         x2 = self.x + 1.2
         ytop = max(y for _, _, y in self.drops[self.iso0[1]:]) + 0.15 + 1.2
-        ring_net = ring
-        ring = isolbox(self.cell, x1, -2.45, x2, ytop, xr=self.free(x1 + 0.5))
-        self.drops.append((ring_net, ring[0], ring[1]))
-        up12(self.cell, ring[0], ring[1])
+        pt = isolbox(self.cell, x1, -2.45, x2, ytop, xr=self.free(x1 + 0.5))
+        self.drops.append((ring, pt[0], pt[1]))
+        up12(self.cell, pt[0], pt[1])
         self.x = x2 + 1.05
         self.ytop = max(self.ytop, ytop + 1.05)
 
@@ -270,6 +269,7 @@ def isolbox(cell, x1, y1, x2, y2, xr=None):
 
 GAP = 1.2          # between devices: n-wells of different nets stay 1.8 um apart
 CS, CGAP = 57.7, 3.2   # pump capacitor side, gap between capacitors' MIM edges
+MNO = MNC = (40, 8)    # output NMOS MNo and MNc: width (um), fingers
 # tracks grouped by phase (nets that swing with XA, the steady ones, those with XB), so that
 # no two tracks in antiphase lie side by side
 STAGE_NETS = ["XA", "VA", "LB", "UB", "GB", "NYB", "PWA", "INA", "OA", "GND", "BX", "INB",
@@ -448,7 +448,6 @@ def rangesw():
 
 AUX_NETS = ["AUXA", "PWOA", "O4A", "PWXA", "VOUT", "PWXB", "O4B", "PWOB", "AUXB"]
 AUX_PORTS = ["AUXA", "O4A", "VOUT", "O4B", "AUXB"]
-MNO = MNC = (40, 8)   # output NMOS MNo and MNc: width (um), fingers
 
 
 def aux():
