@@ -84,10 +84,11 @@ XBXB1 PWXB VOUT AUXB PWXB sg13_lv_nmos w=2u l=0.5u
 XBXB2 PWXB AUXB VOUT PWXB sg13_lv_nmos w=2u l=0.5u
 XCXA AUXA P1 cap_cmim w=44.7u l=44.7u
 XCXB AUXB P2 cap_cmim w=44.7u l=44.7u
-* Wire loads, the bottom-plate stray of every cap_cmim and the isolated regions'
-* capacitance to the substrate are not in this schematic: the core is drawn
-* (layout/vp_pump_core.py) and every bench simulates its extracted netlist, where they
-* are. The schematic is the LVS reference only.
+* Wire loads and the bottom-plate stray of every cap_cmim are not in this schematic: the
+* core is drawn (layout/vp_pump_core.py) and every bench simulates its extracted netlist,
+* where they are. The isolated p-wells' junctions to their nBuLay and ring are in neither
+* (Magic gives the p-well nets only their wires' capacitance; docs/design-notes.md). The
+* schematic is the LVS reference only.
 
 * range switches, chain-1 output, tap selects
 XRS S2OA S2OB S3IA S3IB X2A X2B X3A X3B AUXA AUXB L3A L3B TA TB P1 P2 VIN VOUT GND SER_H

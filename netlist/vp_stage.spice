@@ -34,15 +34,17 @@
 *            gates rise to 3-5 VIN (the aux line at S4 and at S2 in parallel): MXA/MXB then
 *            sit in an isolated p-well (the kit's isolbox: nBuLay under an n-well ring, ring
 *            and p-well on VIN), so their drain stays within 1.5 V of the body
-* Secondary NMOS body: switched to the lower of its source and drain (dynamic body bias, as in
-* Kim, Mok and Kim, IEEE JSSC 50(2), 2015). MNA sits in its own isolated p-well PWA (the
-* kit's isolbox, nBuLay under an n-well ring; the ring on INA, the drain, which never lies
-* below the p-well); MBA1 ties PWA to INA while XA is the higher side (XA high, the switch
+* Secondary NMOS body: switched to the lower of its source and drain (dynamic body bias, as
+* in Kim, Mok and Kim, IEEE JSSC 50(2), 2015). MNA sits in its own isolated p-well PWA (the
+* kit's isolbox, nBuLay under an n-well ring; the ring on INA, the drain, which is never
+* below the p-well's switched level); MBA1 ties PWA to INA while XA is the higher side (XA high, the switch
 * blocking), MBA2 ties it to XA while INA is the higher (XA low, the switch conducting).
 * So the switch has its source as body while it conducts (no source-body bias; about 20x the
-* current of a GND body with its source at 1 V), and no junction of the p-well is ever
-* forward-biased. The p-well follows min(INA, XA), which moves only by the switch drop in
-* a period, so its capacitance adds little to the pumped node's stray.
+* current of a GND body with its source at 0.8 V), and no junction of the p-well is
+* forward-biased by more than about 0.1 V (while the switch conducts both body switches
+* are off and the gate's rise lifts the well a little: docs/design-notes.md). The p-well
+* follows min(INA, XA), which moves by about the node's ripple and the switch drop in a
+* period, so its capacitance adds little to the pumped node's stray.
 * Parameters: transfer PMOS wp/lp, secondary NMOS wsn/lsn, gate-control NMOS wx/lx and PMOS
 * wy/ly, pump capacitor side cs (um-valued) and count cm per branch.
 .subckt vp_stage INA INB XA XB OA OB LA LB UA UB VA VB CKA CKB GND BX

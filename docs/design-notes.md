@@ -1134,3 +1134,77 @@ but above the 10 minutes aimed at.
   only `make signoff` made the GDS first: on a fresh clone every run of theirs would stop
   with "there is no file build/gds/vp_pump_core.gds" (seen with `signoff sim` in a
   checkout without build/). Fix: sim and sweeps depend on gds, as signoff does.
+
+## Switched-body NMOS switches
+
+Review O1, D1, E2, E7. The secondaries of S1-S4, the output switches MNo and MNc and the
+aux NMOS each sit in their own isolated p-well (the kit's isolbox, nBuLay under an n-well
+ring), its body switched to the lower of its source and drain by two 2 um x 0.5 um NMOS
+cross-coupled in the same p-well (dynamic body bias, as in Kim, Mok and Kim, IEEE JSSC
+50(2), 2015). The ring goes to a net that does not lie below the p-well: a secondary's drain
+(its stage input; VIN for S1; see the p-well bullet below for the 0.1 V by which the well
+rises above it), VOUT for MNo and the aux NMOS, S2 out for MNc. The GSS pull-down keeps an
+isolated p-well of its own on VIN; S3's gate-control pair is isolated on VIN as S2's and
+S4's. Runs ("core series": `signoff sim review/review.toml review_core_series --corner C
+--at vdd=V`, now at fclk = 0.35 MHz; "core parallel": `signoff sim
+signoff/vp_pump_core.toml core --corner C`; schematic unless said; variants were scratch
+copies of the netlists run with the same decks):
+
+- **First cut: the switched body at the old widths** (secondaries 30 / 40 / 60 / 80 um,
+  MNo and MNc 80 um): core series ss_cold 0.30 V 1.104 V (0.763 V before at 0.35 MHz),
+  still rising 1.04 mV/us at 200 us; drops 1.9 / 0.8 / 4.4 / 9.5 / 26.9 mV (before at
+  0.5 MHz: 10 / 37 / 92 / 107 / 166 mV).
+- **Secondaries and MNo/MNc halved (taken)**: 20 / 20 / 30 / 40 um, MNo and MNc 40 um:
+  core series ss_cold 0.30 V 1.106 V, rising 1.0 mV/us; drops 4.7 / 4.7 / 9.5 / 10.9 /
+  19.2 mV; tt 0.30 V 1.114 V, drops at most 1.2 mV. Core parallel 10.80 uA at tt, 7.06 uA
+  at ff_hot (6.66 uA landed): the body fixed on VOUT had given 3.5 uA there through the
+  p-well's junction to O4A; with the body switched neither that junction nor the channel at
+  zero body bias passes VOUT back.
+- **A scratch variant read as a cold start.** Secondaries 10 / 20 / 20 / 20 um with MNo
+  and MNc 40 um gave 0.326 V at ss_cold 0.30 V. Cause: the operating point failed (gmin and
+  source stepping) and the transient operating point put every node near 0 V, so the
+  bench's settled start (.ic) was lost and the run was a cold start. Not a sizing result;
+  not rerun. The bench does not say when this happens: check run.log for "Transient op".
+- **Open: 0.26 V at ss_cold, 0.5 uA, 0.35 MHz.** Core series (taken sizes): 0.657 V and
+  falling 0.56 mV/us; drops 7.9 / 12.1 / 29.2 / 70.5 / 268 mV, against 60 mV. A run with
+  the waveforms saved (scratch copy of the deck) shows that it is S4's transfer PMOS, not
+  MNo: X4A 0.93-0.97 V, O4A 0.654 V, VOUT 0.652 V. Its gate sits on X3A's low level, so its
+  drive is 2 VIN less the previous drop and the two nodes' ripple (I / (2 f C), about
+  70 mV each at 0.5 uA, 0.35 MHz, 10 pF): 0.39 V at the start of the half period and
+  0.32 V at its end, where the 12 um PMOS passes about 0.25 uA (X4A falls only 35 mV).
+  Attempts: MNo and MNc 80 um with 6 pF aux caps: the same 268 mV. S3 and S4 transfer PMOS
+  24 and 36 um: 179 mV at the output, 81 mV at S4, 0.703 V falling (1.123 V at 0.30 V) but
+  core parallel ff_hot 6.76 uA; S4 alone 24 um: 237 mV, 0.668 V, ff_hot 7.03 uA. Not taken:
+  none meets 60 mV and each costs ff_hot current and gate charge. Left to the clock (more
+  than 0.35 MHz at 0.26 V) or the chain end's caps.
+- **The p-well rises above both sides while the switch conducts.** With Vds near 10 mV
+  both body switches are off, and the gate's rise (the complementary node, VIN) lifts the
+  well through the channel's capacitance: S4's p-well at 0.80 V against X4A and O3A at
+  0.70-0.74 V (ss_cold 0.26 V, scratch run above), about 0.1 V forward to the device's
+  junctions and to the ring (on O3A), well under the 0.4 V bound, and a forward body bias
+  for the switch. Not measured at ff_hot 0.64 V.
+- **Layout: X4A and X4B shorted to P1 in the first LVS** of the new core. Cause: the aux
+  stage, wider with four isolated p-wells, put its P1 column's landing pad on the core's
+  P1 track 0.16 um from S3's X4B column. Fix: the aux stage is placed where each of its
+  columns keeps 0.8 um from every other block's. S4's capacitor columns came within 0.2 um
+  of the bottom plate's edge: the stage's capacitors now move out where the device row is
+  wider.
+- **Layout result**: `signoff run signoff/vp_pump_core.toml -j 2`: SIGNOFF PASS, DRC clean,
+  LVS match, the planted fault caught (S4's secondaries W 30 um against 40 um), area
+  132,648 um2 (125,873 before), wiring 2.94 pF (2.76 pF); core_parallel_iout on the
+  extracted core 10.52 / 11.74 / 6.72 uA at tt / ss_cold / ff_hot (9.76 / 9.81 / 6.43 uA
+  before). The switched-body p-wells are 185-303 um2 of nBuLay each (4,180 um2 with the
+  VIN wells). Magic puts only the wires' capacitance (about 1 fF) on the p-well nets: the
+  p-well's junctions to the devices are in the MOS model, its junction to nBuLay and the
+  ring is not in the extracted netlist. That junction sits between the p-well and a steady
+  net (the ring), and the p-well moves by about the node's ripple and the switch drop in a
+  period, so its charge a cycle is small; it is not counted in alpha here.
+- **Extracted core, series and whole IP.** Core series on the extracted core (`--out`
+  folder of its own, no --schematic), ss_cold 0.30 V: 1.089 V, rising 1.02 mV/us; drops
+  5.7 / 7.7 / 12.5 / 13.4 / 22.7 mV. Whole IP `signoff sim signoff/velvet_pump.toml
+  high_range --corner tt` (extracted core): 10.68 uA, PCE 55.8 %, 19.21 uW (10.26 uA,
+  55.5 %, 18.5 uW before), clock 1.60 MHz, VIN ripple 28.4 mV. The input power rose with
+  the output current. Halving the secondaries and MNo/MNc barely moved PCE: their gates
+  are not the stray that review E7 named (in subthreshold a gate is far below W L Cox).
+  The VIN pin still draws 3.94x the output current where the chains need 3x: not yet
+  found where the rest goes.
