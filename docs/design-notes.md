@@ -1258,3 +1258,80 @@ copies of the netlists run with the same decks):
   are not the stray that review E7 named (in subthreshold a gate is far below W L Cox).
   The VIN pin still draws 3.94x the output current where the chains need 3x: not yet
   found where the rest goes.
+
+## Clock driver with boosted gates (first attempt, not taken)
+
+The driver of review D2/C1/E1/E4: final NMOS gates on a boosted rail VPP from an all-NMOS
+cross-coupled doubler pumped from OSC and its complement (never from the phases), final
+PMOS gates bootstrapped below GND through 1.8 pF from a VPP-level kick node, non-overlap
+sensed in the VPP domain, gate edges slewed by rhigh resistors (netlist/vp_clkdrv.spice
+header). Scratch runs are block decks (vp_osc + vp_clkdrv + the schematic pump core, VOUT
+held, the review_clkdrv set-up) under build/; bench runs are `signoff sim review/review.toml
+review_clkdrv --corner C [--at vdd=V]` on the extracted core.
+
+- **Relaxation oscillation of the phase that rises second** (scratch, ff 70 C, 0.64 V):
+  the other phase, kicked 0.1-0.15 V up through the core as this one rose, switched the
+  sensor NMOS back on, so E1 toggled every 20-40 ns and VPP sagged to 0.5 V. Fix: the
+  sensor node is a set-only latch (keeper PMOS, sensor cut by EB once set), cleared by the
+  clock.
+- **A series output resistor lengthened the rise to 120-340 ns** (scratch, ff 0.64 V: 1.5
+  kohm rppd between the devices and the phase, meant to bound the edge into the phase's
+  3 pF of fast load): the pump's charge transfer flows through it. Removed; the gates are
+  slewed instead (GN rises through about 800 kohm, KP falls through about 100 kohm), the
+  turn-off edges stay fast.
+- **A long final NMOS (4 um / 2 um) could not hold its phase low** (scratch, ff 0.64 V:
+  2.5 kohm; the phase sat 0.1-0.3 V up for 100 ns after the other rose). Fix: 8 um /
+  0.5 um with the slewed gate.
+- **NMOS pull-ups for the flying caps (gate at VPP) cannot lift them at low VIN**: the
+  gate needs VIN + 0.3 V above the source, more than 2 VIN at 0.26 V (scratch, ss 0 C,
+  0.26 V, VPP set to 0.45 V: KA rose to 0.06 V and VPP decayed to 0.30 V). Fix: the flying
+  caps are driven by the same bootstrapped PMOS stage as the phases.
+- **Open: the driver does not start at 0.30 V and below.** review_clkdrv ss_cold 0.26 V:
+  VPP 0.16 V, both phases near 0.165 V, no edge; ss_cold 0.30 V: VPP 0.18 V, phases near
+  0.20 V, no edge (scratch: the same at tt 0.30 V, VPP 0.25 V). From VIN alone VPP only
+  precharges to about VIN - 0.05 V (tt) or - 0.1 V (ss 0 C) through NMOS diodes; the VPP
+  logic then runs as VIN-level logic without forward bias (six stages, 0.1-1 us each) and
+  falls out of step with OSC, and its switching load (about 0.85 pF a period: kick nodes,
+  final gates) is more than the doubler's 3 pF caps can be restored to in a half period.
+  Attempts (all scratch, tt and ss 0 C at 0.30 V): a start-up doubler of 50 fF on OSC
+  (3 nA at 0.26 V ss 0 C, VPP still below VIN after 40 us); a ratioed entry gate (SB
+  never rose: 0.6 nA); an input-gated cross-coupled level shifter (the one kept; it
+  toggles once VPP exceeds VIN); the boosted pull-downs of the flying caps in series
+  with OSC-gated NMOS so that a logic out of step cannot hold them (kept); VIN-level
+  start-up inverters on the flying caps (kept; the caps then swing 0..VIN but VPP stays
+  below VIN); self-timed PMOS output switches (kept, no change); forward-biased VPP
+  wells (the logic toggled at tt 0.30 V, VPP still 0.25 V, and the bias passed 0.4 V at
+  ff 70 C; removed). Next: hold the kick and final-gate drivers idle until VPP passes
+  about 1.5 VIN, so that the start-up path only charges the rail, and a start-up path
+  whose current does not hang on a VIN-level PMOS.
+- **Open: E4's trial does not finish.** review_clkdrv with `method=gear reltol=1e-3` (no
+  chgtol) stops with "timestep too small ... node vinp" at 1.63 us (ff_hot 0.64 V) and
+  2.32 us (tt 0.50 V), extracted core. Scratch, schematic core, tt 0.50 V: the same stop
+  at 2.95 us, at a rising OSC edge while both phases stand still; with 45 pF capacitors in
+  place of the core, and with the previous driver on the core, 6 us run to the end.
+  Neither removing the logic-timed output switches nor slewing the flying caps' fall
+  (20 kohm) moved it. So bounded phase edges (falls 11-18 ns here) are not enough; the
+  trigger lies in the driver and core together at an OSC edge, not located.
+- **Figures, this driver** (review_clkdrv, extracted core, committed options):
+
+| corner, VIN | fclk MHz | P1 / P2 high (VIN pin) | ron P / N kohm | rise / fall ns (% period) | gate uW | VPP mean / min V | GP1 min V | stress V | time points / us |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 0.50 V | 1.59 | 0.444 / 0.432 (0.462) | 0.80 / n.a. (P1 low -6 mV) | 30 / 18 (4.8 / 2.9) | 2.18 | 0.75 / 0.44 | -0.25 | 1.08 | 1050 |
+| ff_hot 0.64 V | 1.73 | 0.546 / 0.524 (0.562) | 0.44 / 0.50 | 314 / 11 (54 / 2.0) | 4.55 | 0.88 / 0.53 | -0.24 | 1.26 | 1144 |
+| ss_cold 0.30 V | 0.51 | no swing (0.20 V both) | - | - | 0.07 | 0.18 / 0.18 | 0.13 | 0.23 | - |
+| ss_cold 0.26 V | 0.29 | no swing (0.165 V both) | - | - | 0.04 | 0.16 / 0.16 | 0.10 | 0.18 | - |
+
+  The ff_hot rise is measured to 90 % of the VIN pin's mean: the pin sags to about 0.51 V
+  while the pump draws each phase's charge through 1 kohm, and the phase follows it (the
+  driver's own rise, scratch, is about 40 ns). The gate power at tt 0.50 V is over the 2 uW
+  budget (the first driver: 1.03 uW). Time points per microsecond are accepted points over
+  the 40 us run; the first driver's figure (review E4) was about 1,100.
+- **Whole IP with this driver** (`signoff sim signoff/velvet_pump.toml high_range --corner
+  tt`, extracted core): iout 7.63 uA, PCE 43.7 %, pin 17.5 uW, clock 1.59 MHz, VIN-pin
+  ripple 17 mV pp: the rows are met, but below the first driver's 10.26 uA and 55.5 % (its
+  final PMOS was 0.19 kohm at 0.50 V tt, this one 0.80 kohm, and the gates take 2.2 uW
+  against 1.0 uW). low_range at ss_cold was not run: the driver does not start there.
+- **Not taken.** The driver above is kept on record only: it does not start at 0.30 V and
+  below, where the landed driver (netlist/vp_clkdrv.spice) swings both phases at 0.30 V
+  ss_cold, and it delivers less at tt. The landed driver stays; the second attempt
+  follows.
