@@ -53,6 +53,9 @@ code 1000, from the settled ladder (as benches/low_range.sp), VOUT averaged over
 50-60 us (60 us: an 80 us run takes 21.6 minutes at ff_hot, whose clock is 6 MHz).
 err_pct = 100 |VOUT_model - VOUT_t| / VOUT_t.
 
+The block runs, the trip run and the whole-IP run are independent: they run side by
+side, one ngspice thread each (the pump capacitor's short run first).
+
 Run by signoff as a command bench: it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
 $SIGNOFF_DIR, $SIGNOFF_VDD and $SIGNOFF_TEMP, writes its own .spiceinit, runs
 ngspice -b and Icarus, prints "name = value" lines and exits non-zero when any
@@ -64,6 +67,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import (WaveformError, column, mean_between, read_table,  # noqa: E402
@@ -572,12 +576,21 @@ def main():
         bp = clock_stray(core)
         alpha_bp = sum(bp.values()) / (density * sum(a for _, a in nodes.values()))
 
+        # the simulations that remain are independent: the two block runs, the monitor's trip
+        # and the whole IP run side by side, one ngspice thread each
+        decks = {f"pump_{round(v_hold * 100):03d}": pump_deck(header, netlist, root, vdd, temp, v_hold,
+                                                              f"pump_{round(v_hold * 100):03d}.dat")
+                 for v_hold in V_HOLDS}
+        decks["trip"] = trip_deck(header, netlist, root, temp)
+        decks["ip"] = ip_deck(header, netlist, root, vdd, temp)
+        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            futures = {name: pool.submit(run_ngspice, workdir, name, text) for name, text in decks.items()}
+            tables = {name: future.result() for name, future in futures.items()}
+
         # block runs at two held outputs: f, I_clk, and the switch drop's line
         blocks = []
         for v_hold in V_HOLDS:
-            name = f"pump_{round(v_hold * 100):03d}"
-            data = read_table(run_ngspice(workdir, name, pump_deck(header, netlist, root, vdd, temp, v_hold,
-                                                                   f"{name}.dat")))
+            data = read_table(tables[f"pump_{round(v_hold * 100):03d}"])
             t = column(data, "time")
             win = (BLOCK_FROM_S, BLOCK_STOP_S)
             b = {"vpin": mean_between(t, column(data, "v(vinp)"), *win),
@@ -594,7 +607,7 @@ def main():
         i_clk = sum(b["i_clk"] for b in blocks) / len(blocks)
 
         # monitor and limiter: the trip at code 1000
-        data = read_table(run_ngspice(workdir, "trip", trip_deck(header, netlist, root, temp)))
+        data = read_table(tables["trip"])
         v_lim = trip_voltage(column(data, "time"), column(data, "v(xc.vo)"), column(data, "v(det)"),
                              TRIP_HOLD_S)
 
@@ -607,7 +620,7 @@ def main():
         model = run_model(workdir, root, param_path)
 
         # the transistors
-        data = read_table(run_ngspice(workdir, "ip", ip_deck(header, netlist, root, vdd, temp)))
+        data = read_table(tables["ip"])
         t = column(data, "time")
         vout_t = mean_between(t, column(data, "v(vout)"), WIN_FROM_S, WIN_TO_S)
         vout_t_early = mean_between(t, column(data, "v(vout)"), EARLY_FROM_S, EARLY_TO_S)
