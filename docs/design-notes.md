@@ -1208,3 +1208,11 @@ copies of the netlists run with the same decks):
   are not the stray that review E7 named (in subthreshold a gate is far below W L Cox).
   The VIN pin still draws 3.94x the output current where the chains need 3x: not yet
   found where the rest goes.
+- **Device stress and start-up with the switched bodies** (whole IP, extracted core, one
+  corner each): `sim stress_series --corner ff_hot` 1.382 V (run S4: 1.557 V, S3's
+  gate-control NMOS source to body, now on VIN), worst the Sc gate inverter's PMOS, drain
+  to gate, VOUT peak 1.383 V; `sim stress --corner ff_hot` 1.441 V (S1's gate-control NMOS,
+  source to its GND body); `sim function_modes --corner tt` vout_min 1.084 V, stress
+  1.359 V (run S4: 1.568 V, S4's secondary drain to its GND body), VOUT peak 1.358 V;
+  `sim startup --corner tt` 55.6 us at 0.30 V (69.8 us before), none at 0.22 V as before.
+  stress_series at tt and ss_cold and stress at tt and ss_cold were not rerun.
