@@ -1343,3 +1343,8 @@ review_clkdrv --corner C [--at vdd=V]` on the extracted core.
   below, where the landed driver (netlist/vp_clkdrv.spice) swings both phases at 0.30 V
   ss_cold, and it delivers less at tt. The landed driver stays; the second attempt
   follows.
+- **The fit points too close with the switched-body core.** sim model tt with the new core
+  (landed driver): the block runs held at 0.65 and 0.90 V delivered 1.75 and 1.63 uA, too
+  close for a line (the bench refuses currents less than 0.2 uA apart): at 0.30 V tt the
+  landed driver's final PMOS, not the switches, sets the current, and the pump behaves
+  nearly as a current source over that range. Fix: the upper hold at 1.00 V.
