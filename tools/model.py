@@ -29,7 +29,7 @@ whole-IP run it is compared with):
 - f, I_clk, V_sw0, R_sw: two block runs (decks "pump_lo" and "pump_hi"): vp_osc,
   vp_clkdrv, vp_levelshift and vp_pump_core wired as in the top level (its VIN
   decoupling and wire loads), in series, from the row's VIN through 1 kohm, the
-  core's output held by a source through 1 kohm at V_HOLDS (0.65 and 1.00 V: a
+  core's output held by a source through 1 kohm at V_HOLDS (0.70 and 1.10 V: a
   larger and a smaller current than the row's 1 uA), from the settled ladder of
   benches/settled.spice. Over each late window: f from the oscillator's output,
   the current that the core delivers there (I_out, through a 0 V source at its
@@ -76,8 +76,10 @@ from trim import bench_setup, run_ngspice  # noqa: E402
 
 R_SRC = 1e3            # the rectifier's source resistance (specification)
 I_LOAD = 1e-6          # the row's load
-V_SET = 0.80           # VOUT's settled start in the whole-IP run
-V_HOLDS = (0.65, 1.00) # the block runs' held outputs: more and less current than the row's
+V_SET = 1.00           # VOUT's settled start in the whole-IP run: between the pump's level and the
+                       # limiter's at tt, so the run settles within its 60 us (from 0.80 V it still
+                       # rose 3.6 mV/us at 50-60 us with the switched-body core)
+V_HOLDS = (0.70, 1.10) # the block runs' held outputs: more and less current than the row's
 MIN_SPAN_A = 0.2e-6    # the fit's two currents at least this far apart
 STOP_S = 60e-6         # whole-IP run, from the settled start
 WIN_FROM_S = 50e-6     # its late window, averaged

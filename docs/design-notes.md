@@ -1348,3 +1348,11 @@ review_clkdrv --corner C [--at vdd=V]` on the extracted core.
   close for a line (the bench refuses currents less than 0.2 uA apart): at 0.30 V tt the
   landed driver's final PMOS, not the switches, sets the current, and the pump behaves
   nearly as a current source over that range. Fix: the upper hold at 1.00 V.
+- **The whole-IP run of the model bench no longer settled.** sim model tt (switched-body
+  core, landed driver, holds 0.65 / 1.00 V): the transistors read 1.031 V at 50-60 us and
+  still rose 3.6 mV/us from the settled start at 0.80 V, where the model's Dickson term
+  (1.498 V) put VOUT on the limiter's 1.175 V: 13.9 %. And both block currents (1.75 and
+  1.44 uA) lay above the row's 1 uA, so the line extrapolated (V_sw0 -301 mV, R_sw
+  248 kohm: the pump behaves as a current source, which a drop in series with a Dickson
+  chain describes poorly). Fix: the whole-IP run starts at 1.00 V, and the holds move to
+  0.70 and 1.10 V so that the row's current lies between the fit points.
