@@ -1356,3 +1356,80 @@ review_clkdrv --corner C [--at vdd=V]` on the extracted core.
   248 kohm: the pump behaves as a current source, which a drop in series with a Dickson
   chain describes poorly). Fix: the whole-IP run starts at 1.00 V, and the holds move to
   0.70 and 1.10 V so that the row's current lies between the fit points.
+
+## Clock driver: bootstrapped final gates (second attempt, not taken)
+
+The driver of review E1 without a boosted rail: the landed VIN-level NAND pair and taper
+(forward-biased well NWD) kept as the start-up path and predriver; each final PMOS gate G
+bootstrapped below GND (netlist/vp_clkdrv.spice header). A capacitor CB (0.86 pF) sits
+charged to VIN while the phase is low (its plate K, the predriver node that also drives
+the final NMOS, at VIN; its other plate M at GND through an NMOS gated by K); as the
+phase turns on an NMOS joins M to G, then K falls and kicks G and M below GND. Scratch
+runs are block decks under build/ (vp_osc, this driver and the schematic pump core, VOUT
+held, the review_clkdrv set-up, 40 us); bench runs are `signoff sim review/review.toml
+review_clkdrv --corner C --at vdd=V` on the extracted core.
+
+- **The suggested bootstrap cannot go below GND.** CB from the predriver node to G with
+  G clamped at VIN while the phase is low moves G from VIN to (1 - k) VIN when the
+  predriver falls, never below GND; the first cut (CB on G, a series NMOS pair pulling G
+  to GND between B rising and K falling) reached +0.04 V at 0.30 V ss 0 C (scratch): K
+  fell before the pull-down had moved G. Fix: the separate plate M, held at GND while
+  the phase is low and joined to G as it turns on: G reaches -0.18 V at 0.30 V ss 0 C
+  (-0.6 VIN). An NMOS on M leaks from GND once M is a threshold below it, which clips G
+  at -0.19..-0.21 V at 0.50-0.64 V (stress 0.77 V at ff_hot).
+- **At 0.26 V ss 0 C the VIN-level logic is too slow for the half period.** Scratch,
+  0.26 V ss_cold, clock 0.29 MHz: from OSC's rise to P1's kick there are nine gate delays
+  (OSCB, A2, B2, K2, P2's fall, F2, A1, B1, K1) of 0.15-0.4 us each, four of them weak PMOS
+  rises at about 5 nA/um; P2's fall alone takes 0.4 us because G2 returns from -0.15 V
+  only to about GND with K2's rise and the VIN-level clamp does the rest. The chain
+  outlasts OSC's high time (about 1.4 us), so P1 never rises. Attempts (all scratch
+  0.26 V ss_cold): NAND and sensor PMOS 6 -> 12 um (no change); an inverter pair on OSC
+  (OSC's rise went from 1 us to 0.5 us: the NAND's 12 um PMOS had loaded the oscillator's
+  4 um output PMOS) with P1's NAND on the second inverter OSCD, whose fall a 1 um / 4 um
+  NMOS delays by about 0.7 us (kept: both phases then swing, 94 / 91 % of VIN, but P1 and
+  P2 each skip cycles); a 1 um / 6 um NMOS there (P2 stopped instead); CB 0.43 pF and
+  NMOS pull-downs of B from OSC directly (P2 stopped; P1 settled into OSC's low half). On
+  the extracted core (bench, below) P1 does not rise at all. Open; next: a logic path
+  from OSC to each phase's turn-off with no more than two VIN-level PMOS rises, or the
+  oscillator's own edges (its 4 um output PMOS) faster at 0.26 V.
+- **Figures, this driver** (review_clkdrv, extracted core, committed options):
+
+| corner, VIN | fclk MHz | P1 / P2 high (VIN pin) | ron P / N kohm | rise / fall ns (% period) | gate uW | G1 min V | stress V | NWD fb V |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold 0.26 V | 0.29 | P1 no rise (swing 13 %), P2 0.247 (0.260) | - / 5.8 | - | 0.07 | +0.23 (no kick) | 0.41 | 0.22 |
+| ss_cold 0.30 V | 0.49 | 0.288 / 0.276 (0.297) | 5.5 / 12.9 | 809 / 123 (40 / 6.1) | 0.18 | -0.18 | 0.48 | 0.26 |
+| tt 0.50 V | 1.60 | 0.451 / 0.445 (0.453) | 0.15 / 0.24 | 307 / 1.8 (49 / 0.3) | 1.71 | -0.21 | 0.67 | 0.35 |
+| ff_hot 0.64 V | 1.79 | 0.554 / 0.536 (0.552) | 0.10 / 0.12 | no figure / 1.0 (0.2) | 5.83 | -0.19 | 0.77 | 0.41 |
+
+  The rise times are to 90 % of the VIN pin's mean: the phase climbs its last tenth while
+  the pump draws its charge (landed driver at tt 0.50 V: 293 ns); the ss_cold 0.30 V rise
+  of 809 ns is the first rise after 25 us and not read further (scratch, schematic core:
+  about 20 ns). At ss_cold 0.30 V P2 sits above the middle only 21 % of the time against
+  45 % for P1 (the bench's m_h2, m_h1): it skips cycles on the extracted core. The ff_hot
+  rise measure triggered out of order (negative); scratch, schematic core, an earlier
+  sizing: 57 ns, 10 % of the period. Landed driver for comparison (schematic core, before
+  the switched-body core): ss_cold 0.30 V final PMOS 35 kohm, NMOS 11 kohm, edges 6.3 /
+  5.4 %; tt 0.50 V 0.19 / 0.27 kohm, gate 1.03 uW; ff_hot 0.41 V well bias, 4.44 uW.
+- **Whole IP with this driver** (extracted core): `signoff sim signoff/velvet_pump.toml
+  low_range --corner ss_cold`: VOUT 0.673 V at 0.30 V, 0.5 uA, falling 0.54 mV/us at the
+  end (row: 0.80 V; landed driver 6 mV: its phases did not pump); clock count none (fewer
+  than ten periods in the window, as before).
+  `high_range --corner tt`: 10.52 uA, PCE 53.1 %, 19.90 uW, clock 1.60 MHz, VIN-pin ripple
+  31.3 mV pp (landed driver on the same core: 10.68 uA, 55.8 %, 19.21 uW, 28.4 mV): the
+  rows are met, 0.1 uW under the input-power limit; the gates take 1.71 uW against 1.03 uW
+  (CB's VIN of swing twice a period, the joined M). function_window at ss_cold (0.26 V
+  from cold) was not run: the block bench at 0.26 V shows P1 does not rise.
+- **Verdict.** Better than the landed driver at ss_cold 0.30 V (final PMOS 5.5 against
+  35 kohm, both phases above 90 % of VIN, low_range 0.673 V against 6 mV), not yet the
+  row (0.80 V; the core alone with ideal clocks gives 1.089 V there): P2 skips cycles and
+  the final NMOS is 12.9 kohm. No better at 0.26 V (P1 does not rise). Slightly worse at
+  tt 0.50 V (PCE 53.1 against 55.8 %, ripple over the 30 mV budget).
+- **Landed driver on the switched-body core, for the record.** `signoff sim
+  signoff/velvet_pump.toml low_range --corner ss_cold` on main with the landed driver and
+  the switched-body core (extracted): 0.526 V at 70-80 us (0.585 V at 50-60 us), falling
+  2.9 mV/us; the 6 mV quoted above came from a run in another work tree that was not
+  looked into (a settled start lost to the transient operating point would read so).
+- **Not taken.** It misses low_range at ss_cold as the landed driver does, does not start
+  at 0.26 V, and costs PCE and input-power margin at tt (19.90 against 19.21 uW, limit
+  20 uW). The landed driver stays; the bootstrapped gate (plate M joined to G) is the part
+  to keep for a third attempt, with a faster OSC-to-turn-off path at 0.26 V.
