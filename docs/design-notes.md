@@ -1433,3 +1433,138 @@ review_clkdrv --corner C --at vdd=V` on the extracted core.
   at 0.26 V, and costs PCE and input-power margin at tt (19.90 against 19.21 uW, limit
   20 uW). The landed driver stays; the bootstrapped gate (plate M joined to G) is the part
   to keep for a third attempt, with a faster OSC-to-turn-off path at 0.26 V.
+
+## Ratio monitor on a self-biased reference (vp_monitor candidate; review D3, D4, E3, E5, L1, L2; not taken)
+
+The leakage-referenced monitor is replaced by a trip built from ratios,
+VOUT_trip = Vbe + dV1 + dV2 + dV3 + dV4: a diode-connected pnpMPA (collector and base on
+GND) on a current source, and four PMOS cells (a narrow diode against a wide follower, same
+L, bodies on their sources) whose Vsg differences are n Vt ln(density ratio). The bias is a
+weak-inversion beta multiplier (P1 : P2 = 1 : 8, a 20 Mohm rhigh) of about 3 nA at tt 27 C;
+every branch is a copy of it. The trim switches ratios (follower widths and the decision
+current), so the steps are PTAT like the sum. No 50 Mohm string, the PNP in no loop. Block
+runs are schematic, monitor + limiter alone (`signoff sim review/review.toml BENCH`);
+scratch decks under build/ are named as such.
+
+- **PMOS wider than about 16 um in one finger conduct less than narrower ones** in this
+  kit's model (scratch DC deck, tt 27 C, |Vgs| 0.14 V: 1.25 nA at W = 16 um, 0.25 nA at
+  32 um, L 2 um). The first core (P2 32 um) had no running state. Fix: every wide PMOS
+  split into fingers of at most 8.5 um (`ng`); 32 um in four fingers then gave 2.67 nA.
+- **NMOS copies at nA do not copy.** Stacked L 0.13 um pairs copied about 4x through DIBL
+  (the core settled at I R1 = 16 mV, not Vt ln 8); long devices sit at 30-60 mV Vgs at
+  ff 70 C, below 4 Vt. Fix: self-cascode units, an L 0.13 um device setting the current
+  under an L 1 um device that takes the drain voltage.
+- **A follower's current is a PMOS copy less an NMOS copy**, so each cell's dV moves with
+  the NMOS-to-PMOS copy ratio; a narrow diode (0.3 um) against a wide follower also put a
+  narrow-width term in dV (117 / 108 / 92 mV at ss / tt / ff, 27 C, scratch DC deck).
+  Fix: diodes and followers of one length and no narrow devices; the remaining process
+  spread at code 1000, 27 C, is 1.110 / 1.097 / 1.071 V at ss_cold / tt / ff_hot
+  (review_mon_trip, final netlist), within two codes of 1.10 V everywhere.
+- **The nA chain could not follow a VOUT step**: after a 0.95 -> 1.30 V step the trip read
+  8-25 us late (scratch ramp decks). Causes, in order: R1's film capacitance to the
+  substrate held RS (the core current collapsed for tens of us); PG behind the copies'
+  gates; the follower sources A1..A3 slewed by 1.5u into their n-well capacitance. Fixes:
+  R1's body on an n-well at VOUT, 100 fF from VOUT to PG, 216 fF to each A node and 20 fF
+  to each diode node. 60 fF on the diode nodes made DET rise to 0.38 V during the ss 0 C
+  power-up and was dropped.
+- **DET rose during power-up** (0.65 V at VOUT 0.5 V, ss 0 C, 25 mV/us, scratch deck):
+  while the core's start-up overshoots, the decision pull-up at Z2 acts before the PNP
+  branch. A clamp released by GSU came too early. Fix: RDYB clamps Z2 and DET until the
+  PNP's emitter first comes up, then latches. review_mon_powerup ss_cold: DET at most
+  0.13 V while VOUT < 0.95 V, the limiter at most 0.2 nA.
+- **Mismatch**: with 0.3/0.13 um NMOS current-setting devices, threshold (10 samples, tt)
+  spread 1.08-1.27 V and 2 samples gave no trip. The NMOS units 4x wider (the mirror 2x)
+  and the cells re-centred: threshold tt sigma 44 mV, 1.018-1.198 V (`signoff sim
+  signoff/velvet_pump.toml threshold --corner tt`); on the final netlist, with the bench
+  now holding 0.90 V before its ramp (a sample can trip below 1.00 V): sigma 42.1 mV,
+  1.024-1.196 V. The top sample lies about 5 mV beyond the lowest code's reach.
+- Results, final netlist (review_mon_trip: code 1000 at 0 / 27 / 70 C; codes 0000 and
+  1111 and the mean step at 27 C): tt 1.102 / 1.097 / 1.100 V, 0.990-1.188 V, 13.2 mV;
+  ss_cold corner 1.117 / 1.110 / 1.109 V, 1.003-1.202 V, 13.3 mV; ff_hot corner 1.073 /
+  1.071 / 1.082 V, 0.964-1.161 V, 13.1 mV. Drift from 27 C at most 11 mV; code 1000 at
+  70 C at least 1.082 V. (The tt run predates the ready latch and the 15 fF slope path;
+  review_mon_step tt's 2 mV/us copy on the final netlist read 1.098 V.) monitor_iq (70 C,
+  worst of codes 1000 and 1111): ff_hot 49.5 nA on the final netlist (shunt 0.21 nA); tt
+  30.4 nA and ss_cold 24.0 nA on the first cut, before the NMOS units were widened and the
+  latch added.
+- **Open: the loop is slow and limit-cycles.** review_mon_step tt (final netlist): DET
+  rises 3.9 us (5 uA surplus) and 1.9 us (20 uA) after VOUT passes the trip, VOUT peaks
+  at 1.248 / 1.351 V and then cycles 313 / 280 mV peak to peak; a one-LSB code step cannot
+  be read in that ripple (lsb 19 mV, still moving 90 us after the step). Without the ready
+  latch and with a 5 fF slope path it cycled 443 / 393 mV. Cause: each decision node
+  (NM, Z2, Y) moves by about 1 nA into several fF, so DET answers in microseconds while
+  the pump slews 50-200 mV/us, and DET then drives the shunt fully on; the ramp at
+  25 mV/us reads 0.15-0.22 V late at ss_cold (review_mon_powerup: 1.296 V). What is left
+  to try: a decision stage that draws current only near the trip (class AB), a shunt
+  driven proportionally from Z2 rather than through two inverters, and fewer cells.
+  Whole IP: `signoff sim signoff/velvet_pump.toml limiter_step --corner tt` (VIN 0.64 V,
+  extracted core, final monitor): ring 251 mV peak to peak over 60-80 us against 120 mV
+  (the leakage monitor: 16.7 mV), mean VOUT 1.060 V. limiter_stability fails with this
+  monitor; ss_cold and ff_hot were not run.
+
+### The monitor's loop made proportional-integral (review E5)
+
+Runs are schematic, monitor + limiter alone, unless named as the whole IP; scratch decks
+under build/ are named as such.
+
+- **The output was bang-bang**: Z2 -> two inverters -> DET turned the shunt fully on, and
+  Z2 moved by 1 nA into about 20 fF, so DET answered 2-4 us late and VOUT cycled about
+  0.3 V. Fix: INV1 with a Miller capacitor (XCM, 4.7 fF) from Y to Z2 and the slope
+  capacitor XCF (now 44 fF) from VOUT to Z2 form a PI stage: Y = -(XCF/XCM) VOUT plus the
+  integral of the comparison current; Y drives a stacked PMOS (XMO) into a diode stack
+  (XMD) that the limiter pair mirrors about 2x, so the shunt current is continuous in
+  VOUT and the settled VOUT is where F4's copy equals I_p. First cut (scratch step deck,
+  tt, 5 / 20 / 65 uA surplus): settled ripple 1-2 mV, but peaks 1.29 / 1.40 / 1.49 V.
+- **Windup**: below the trip Z2 fell to GND and Y rose to VOUT; both had to come back
+  (0.3 V and 0.5 V) before the shunt conducted, and VOUT overshot by 0.2-0.4 V. Fixes:
+  XCL clamps Z2 from below (two replicas of INV1's NMOS on a u/4 copy), INV1's pull-up
+  is a 4u copy (a low switching level, so Z2's working level is about 60 mV above the
+  clamp at tt), XCM cut from 15 to 4.7 fF (Y's swing costs less VOUT). Scratch step
+  deck, tt: peaks 1.144 / 1.168 / 1.206 V. Long (L 0.5-2 um) NMOS in the clamp made the
+  clamp sit above INV1's threshold at ff 70 C (monitor 265 nA at VOUT 1.00 V); all its
+  NMOS are L 0.13 um now.
+- **The settled level moved 40 mV low** (1.058 V at tt: the old trip read DET after Z2's
+  slow climb; the clamp's sub-threshold current also adds to I_p). Attempts: I_p / 3
+  (XZa L 6 um) re-centred it but the clamp's current then diluted TRIM0's step to
+  5.1 mV; F4 and F4x 3x wider re-centred it (review_mon_step tt: settled 1.093 V, TRIM0
+  step 9.7 mV) but F4's larger gate capacitance coupled E's power-up jump into G4.
+  Fix kept: F3 and F3x 3x wider (dV3 up by n Vt ln 3, TRIM2's ratio kept).
+- Results, final netlist: review_mon_step tt: VOUT peak 1.190 / 1.179 V (5 / 20 uA),
+  DET at 0.3 V 1.35 / 0.24 us after VOUT passes the ramp copy's trip, settled ripple
+  0.09 mV peak to peak, settled VOUT 1.095 / 1.096 V; TRIM0 step (code 1000 -> 1001,
+  20 uA surplus) 10.1 mV, within 5 mV of its final mean 1.4 us after the step and within
+  2 mV 4.6 us after. review_mon_step ss_cold (0 C): peaks 1.132 / 1.189 V, ripple 1.0 /
+  1.4 mV, settled 1.094 / 1.095 V; its code step is not readable: copy C still drifts
+  down 20 mV from 100 to 180 us (the nA chain re-settling after the 60 us surplus step),
+  so lsb_mv reads -15 mV. review_mon_trip tt (loop open, DET at half VOUT): code 1000 at
+  1.113 / 1.114 / 1.122 V at 27 / 0 / 70 C, 0000 1.008 V, 1111 1.203 V, 13.0 mV a code.
+  monitor_iq ff_hot (70 C): 71.3 nA (monitor 67.2, shunt 4.1), within the 100 nA row but
+  over the 60 nA budget (the clamp's current, INV1's 4u when Z2 is near its clamp, and
+  XMO's leakage into the diode that the shunt mirrors).
+- **Open: a fast power-up ramp trips the loop.** Scratch power-up deck (copy of
+  review_mon_powerup, ss 0 C, 25 mV/us, final netlist): Z2 leaves its clamp near VOUT
+  0.93 V and Y falls, so the shunt conducts before VOUT reaches 0.95 V (on the F4-wide
+  netlist review_mon_powerup ss_cold read DET 0.87 V and 47 uA). During the ramp G4
+  reads high (F4's current falls to a few tenths of I_p at VOUT 0.94 V), and Z2 now rests
+  60 mV below its working level instead of at GND. Not fixed: the clamp (anti-windup)
+  and the margin against a ramp ask for opposite things; a clamp released only once
+  VOUT has been above the trip, or a slower-tracking clamp reference, are left to try.
+- Whole IP: `signoff sim signoff/velvet_pump.toml limiter_step --corner tt` (VIN 0.64 V,
+  code 1000; schematic monitor, limiter and small blocks with the drawn core, as signoff
+  reports it), final netlist: ring 41.3 mV peak to peak over 60-80 us (at most 120 mV:
+  limiter_stability met; the bang-bang monitor gave 251 mV), mean VOUT 1.094 V. An earlier
+  cut (I_p / 3) gave 41.0 mV, mean 1.085 V. The block alone settles to 0.1 mV, so the
+  41 mV is not a limit cycle of the monitor; its source (the pump's clocked delivery
+  against the loop's gain, as the leakage monitor's 16.7 mV suggests) was not looked at,
+  and it is above the trimmed window's 20 mV. ss_cold and ff_hot were not run.
+- **Not taken in this landing, kept as a candidate.** Its last netlist is
+  netlist/candidates/vp_monitor_ratio.spice (subcircuit vp_monitor_ratio; its limiter
+  mirrors the diode XMD, which the product's vp_limiter does not), used by no
+  configuration. Its loop was met at tt only (limiter_step 41.3 mV) after the whole
+  sign-off run of this landing had to start; at ss 0 C it turns the shunt on during a
+  25 mV/us power-up, its idle current at ff 70 C is 71.3 nA (budget 60 nA), and the rows
+  that hang on the monitor (trimmed_vout, monitor_iq, limiter_stability, the stress
+  start-ups, startup, function_modes) were not run with it at every corner. The landed
+  leakage monitor stays in netlist/vp_monitor.spice, and its planted fault
+  (monitor_feedforward_on_n1) with it; the candidate's fault (the reference resistor at
+  l = 0.61 mm, caught by monitor_iq on the first cut) goes in with it.

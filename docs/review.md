@@ -1,8 +1,9 @@
 # Review table
 
 Each finding of the plan's design review (O1-O5, L1-L5, B1-B5, C1-C2, held on the plan
-before any circuit existed), the case of the second review of the plan (R2-1) and each
-finding of the review of the first circuit (D1-D10), with the test or run that answers it
+before any circuit existed), the case of the second review of the plan (R2-1) each
+finding of the review of the first circuit (D1-D10) and of the corners and the drawn core
+(E1-E7), with the test or run that answers it
 and its figure. Where a figure comes from the drawn core's extracted netlist it says
 "extracted"; every other figure is from the transistor schematics (with estimated wire
 loads where the block is not drawn). Only row O5 holds figures of the model, each named.
@@ -53,6 +54,13 @@ item whose row fails is in `signoff/pending`.
 | D9 cold start with RANGE still 0 at 0.64 V | stress_series (0.64 V from cold, RANGE at GND through 10 kohm, code 1111, prints VOUT's peak and the VIN-pin current) at every corner (run S3); review review_cold064 ff_hot 0.64; oscillator wells | the oscillator's wells moved from RANGE to a VIN-limited node: forward bias 0.28 V (tt) and 0.20 V (ff_hot) at a 0.64 V series cold start, the driver's 0.38 / 0.36 V (scratch whole-IP runs, design notes); first circuit's sim stress tt: VOUT peak 1.222 V, 162 uA peak and 127 uA settled from VIN in series at 0.64 V; run S3: see the README | open: stress (pending: device_stress_series); the substrate current of the forward-biased wells (pnpMPA) is not estimated yet |
 | D10 the whole sign-off run takes 50 minutes | the README's clean-clone time (run S3) | settled starts (trim 11 instead of 17-20 minutes an instance at tt; low_range 80 us, limiter_step 80 us instead of 200 and 160 us), startup ends at 220 us; the drawn core's extracted netlist costs about 1.5x per whole-IP run (low_range tt 7.3 minutes); run S4: 76.6 minutes for the whole clean-clone .ci/run (the IP's spec runs 66 minutes, its two circuit faults 10 minutes, the core's configuration beside it); trying to drop chgtol (about 1.5x) failed on the VIN-pin time step (design notes); this round (scratch decks and signoff sim, design notes, "Sign-off run time: where the time goes"): 60 of 68 s of a whole-IP run in evaluating the PSP model, KLU 8 % faster, reltol 5e-4 or 1e-3 and the drawn core's fingers merged (1.3-1.6x) each stopped runs on the VIN-pin time step (2 of 28 with the merged core), a deck that reruns itself is failed by signoff on the first error; none taken; run S5: 88.2 minutes and run S6 104.4 minutes, each with `make sweeps` running on two workers beside it (for 99 minutes in S6), every figure as run S4's; run S7 (commit 9a4d9dd) alone on the machine: 102.2 minutes, the same figures | open (pending: ci_time) |
 | R2-1 tap-select drivers over 1.5 V, no row fails | the project row device_stress (above), at code 1111 and every corner, PMOS included; the tap drivers' low side is on VIN and their input devices are cascoded | see L3: the worst pair is not on a tap driver but the output NMOS MNo's gate to body | open (pending: device_stress) |
+| E1 every pull-up of the driver a PMOS driven 0..VIN | review_clkdrv (vp_osc + vp_clkdrv on the extracted core, VOUT held) at ss_cold 0.26 / 0.30, tt 0.50, ff_hot 0.64 for two boosted drivers built this round (docs/design-notes.md: "Clock driver with boosted gates", "Clock driver: bootstrapped final gates"); sim low_range ss_cold and high_range tt with the second | OSC-pumped doubler rail: no swing at 0.30 V and 0.26 V ss_cold (VPP 0.18 / 0.16 V), tt 0.50 V final PMOS 0.80 kohm, gate 2.18 uW, high_range tt 7.63 uA / 43.7 %; bootstrapped gate: G1 -0.18 V at 0.30 V ss_cold, final PMOS 5.5 kohm / NMOS 12.9 kohm (budget 10), P1 no rise at 0.26 V, low_range ss_cold 0.673 V (landed driver on the same core 0.526 V), high_range tt 10.52 uA / 53.1 % / 19.90 uW (landed 10.68 / 55.8 / 19.21); neither taken | open (pending: clkdrv_boosted_final_stage, low_range_vout, startup_time, function_window) |
+| E2 the pump's NMOS switches with VIN of drive and 0.3-1 V of source-body bias | review_core_series (core alone, ideal-edge clocks through 2 kohm, 0.35 MHz, 0.5 uA) at ss_cold 0.30 / 0.26 V and tt 0.30 V; core at every corner (signoff/vp_pump_core.toml, extracted); sim stress_series ff_hot, stress ff_hot, function_modes tt | secondaries, MNo, MNc and the aux NMOS in isolated p-wells with the body switched to the lower of source and drain, S3's BX on VIN: ss_cold 0.30 V 1.106 V schematic, 1.089 V extracted (0.763 V before), stage drops 5.7 / 7.7 / 12.5 / 13.4 / 22.7 mV (extracted, budget 60 mV); ss_cold 0.26 V 0.657 V, output stage 268 mV (S4's transfer PMOS); core_parallel_iout 10.52 / 11.74 / 6.72 uA tt / ss_cold / ff_hot (6.66 uA landed at ff_hot), SIGNOFF PASS with DRC, LVS and the layout fault; no p-well junction forward by more than about 0.1 V (ss_cold 0.26 V scratch run; ff_hot not measured); the p-well's junction to nBuLay is not in Magic's extraction, so it is not in alpha | answered at 0.30 V; open at 0.26 V (pending: core_chain_end_0p26) |
+| E3 the monitor compares pA currents at ss | review_mon_trip (monitor + limiter alone, codes 0000 / 1000 / 1111, 0 / 27 / 70 C) at tt, ss_cold, ff_hot; monitor_iq at every corner; review_mon_powerup ss_cold, all on a ratio monitor built this round (docs/design-notes.md: "Ratio monitor on a self-biased reference") | beta multiplier of about 3 nA on a 20 Mohm rhigh, trip = pnpMPA Vbe + four PMOS delta-Vgs cells: code 1000 1.102 / 1.097 / 1.100 V tt, 1.117 / 1.110 / 1.109 V ss_cold, 1.073 / 1.071 / 1.082 V ff_hot (0 / 27 / 70 C), 13.1-13.3 mV a code, monitor_iq at most 49.5 nA; its loop limit-cycles (E5), so it is not taken: the landed leakage monitor stays | open (pending: monitor_ratio_loop, trimmed_vout, monitor_iq) |
+| E4 the sign-off run's cost set by the driver's sub-ns edges | review_clkdrv tt 0.50 / ff_hot 0.64 with `method=gear reltol=1e-3`, no chgtol; sim high_range tt with those options; bisection on scratch copies (docs/design-notes.md) | the boosted driver's bounded falls (11-18 ns) still stop at 1.6-2.3 us ("timestep too small", vinp); 1,050 / 1,144 time points a microsecond with the committed options (about 1,100 before); the stop follows regenerative events anywhere in the IP (the level shifter's latch at 0.77 us), not the phase edges; the trim bench once a corner (coarse then fine, 8 codes, checks side by side: 14.4 minutes at ff_hot) and the model bench's runs side by side | open (pending: sim_options_reltol, ci_time) |
+| E5 a slow detector lets VOUT overshoot | review_mon_step (monitor + limiter on 100 pF, 5 and 20 uA surplus) tt; sim limiter_step tt with the ratio monitor; sim stress_series ff_hot and function_modes tt with the switched-body core and the landed monitor | ratio monitor: DET 3.9 / 1.9 us after the trip, VOUT peak 1.248 / 1.351 V, 313 / 280 mV pp cycles, limiter_step tt 251 mV (limit 120 mV); with the landed monitor and the switched-body core: stress_series ff_hot 1.382 V (1.557 V before), VOUT peak 1.383 V; function_modes tt stress 1.359 V (1.568 V before), VOUT peak 1.358 V | stress answered by the switched bodies; the overshoot itself open (pending: monitor_ratio_loop) |
+| E6 the model compared at the point it was fitted at | the model bench (tools/model.py): V_sw = V_sw0 + R_sw I through two block runs held at 0.70 and 1.10 V, the whole IP at 1 uA from 1.00 V; tests/test_model.py (the line from two points in both orders, refused close points) | sim model tt (switched-body core): fit points 1.739 uA / 121.8 mV and 1.063 uA / 42.9 mV, V_sw0 -81 mV, R_sw 117 kohm; model 1.142 V against 1.090 V (still rising 1.0 mV/us), 4.76 %; ss_cold: the pump delivers nothing (block currents -0.007 / -0.32 uA) | answered at tt; open at ss_cold (pending: model_agreement, model_sweep_params) |
+| E7 PCE lost from schematic to extracted | review_pce_split tt 0.50 (benches/review_pce_split.sp: each block's supply and each phase through meters, the high_range condition) on the landed core | iout 10.20 uA, iin 40.40 uA (3.96x, ideal 3x), core VIN pin 10.30 uA, phases 28.0 uA against 2 iout = 20.4 uA (7.6 uA of stray and reverse charge), driver gates and crowbar 0.95 uA, oscillator 0.74 uA, level shifter and monitor 0.01 uA, PCE 55.1 %, 1.59 MHz; the switched-body core: high_range tt 55.8 % | the split answered; the loss not won back (pending: pce_layout_loss) |
 
 R2-1 held for the plan: as planned, nothing bounded the voltage across a tap-select PMOS
 or its driver, and ngspice reports no over-voltage by itself. The project's row
