@@ -9,9 +9,11 @@ as its only supply. A pin selects the range: series (four stages in one chain) f
 The pump is a dual-branch cross-coupled charge pump with dynamic gate biasing: in each
 stage the transfer PMOS has separate NMOS and PMOS gate-control switches to a lower and an
 upper tap, and an NMOS secondary switch in series with it (the NMOS-PMOS dual switch), so
-one auxiliary stage pumped from VOUT gives the chain ends their upper tap. A
-current-starved ring oscillator and a non-overlapping inverter driver make the clock from
-VIN; a current-comparison monitor with a 4-bit trim drives a stacked shunt limiter on VOUT.
+one auxiliary stage pumped from VOUT gives the chain ends their upper tap. Every NMOS
+switch of the chain sits in its own isolated p-well with its body switched to the lower of
+its source and drain (dynamic body bias). A current-starved ring oscillator and a
+non-overlapping inverter driver make the clock from VIN; a current-comparison monitor with
+a 4-bit trim drives a stacked shunt limiter on VOUT.
 
 ```
  VIN ─┬─[Cdec]─GND                                       VOUT ──┬── 100 pF + load
@@ -86,48 +88,15 @@ for what was simulated: 'schematic' where every block simulated was a schematic,
 drawn blocks' extracted netlists with the other blocks' schematics. No figure here is from the model.
 <!-- results:end -->
 
-signoff's values.csv writes 'schematic' for these runs, yet every one of them simulated the
-drawn core's extracted netlist (its run folders' cells.spice hold the extracted
-vp_pump_core, its devices and capacitances extracted from the layout) with the other
-blocks' schematics. The model_agreement row compares the model (model/velvet_pump.sv) with
-those transistors.
-
-signoff leaves a row out of `values.csv` when any of its runs gave no value, so the table
-above says "not measured" for such rows; the runs of run S7 that gave no value, read from
-their run folders' logs (the same as in runs S4 to S6):
-
-| row | where | what the run gave |
-|---|---|---|
-| startup_time | ss_cold vdd=0.3 | VOUT never reaches 0.70 V in 220 us (tt 68.1 us and ff_hot 21.7 us meet 200 us) |
-| startup_low_stretch (stretch) | tt, ss_cold, ff_hot vdd=0.22 | VOUT never reaches 0.70 V in 220 us at any corner |
-
-Run S7 ended SIGNOFF OPEN for velvet_pump: every failure is on the pending list, and both
-planted circuit faults were caught (faults: 2 of 2, 868 s). Its figures are those of runs
-S4 to S6 to the last digit (fixed seeds, one thread a run). The drawn core alone
-(`signoff run signoff/vp_pump_core.toml` in run S7): DRC clean, LVS match,
-core_parallel_iout met at every corner on the extracted netlist, the planted layout fault
-caught, SIGNOFF PASS. The whole .ci/run took 102.2 minutes alone on the machine in run S7
-(76.6 in run S4; 88.2 and 104.4 with `make sweeps` beside it in runs S5 and S6), over the
-30-minute aim and under the 120-minute bound (pending: ci_time). signoff notes that
-limiter_step's operating point converged only by ngspice's transient fallback, and the logs
-show the same in the trim at ff_hot and at ss_cold: those runs begin away from the held
-settled state (pending: settled_start_op).
-What is open, and why, is in `signoff/pending`; the design review's figures are in
-`docs/review.md`; the datasheet is `docs/datasheet.md`. After run S7 only the README, the
-datasheet, the design notes, the review table and signoff/pending's text changed (run
-S7's own record).
-
-![function_modes at tt](docs/plots/function_modes_tt.png)
-
-The whole IP from cold at tt (bench function_modes, run S4, extracted core): start-up at
-0.30 V in series, the step to 0.50 V with RANGE to parallel at 155 us, and 0.64 V from
-200 us. VOUT reaches 0.80 V at 115.7 us, stays at or above 0.925 V from 150 us, peaks at
-1.327 V after the step and ends at 1.112 V.
+RUN_PARAGRAPH
 
 ![the pump core's layout](docs/plots/vp_pump_core.png)
 
-The pump core drawn by `layout/vp_pump_core.py` (494 um x 255 um): the four stages and their
-cap_cmim pump capacitors in a row, the range switches and the aux stage below them.
+The pump core drawn by `layout/vp_pump_core.py` (515 um x 258 um, 132,648 um2): the four
+stages and their cap_cmim pump capacitors in a row, each NMOS switch in its own isolated
+p-well, the range switches and the aux stage below them. The datasheet is
+`docs/datasheet.md`, the design review's figures `docs/review.md`, the history of each
+design failure `docs/design-notes.md`.
 
 ## Use
 
