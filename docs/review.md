@@ -58,7 +58,7 @@ item whose row fails is in `signoff/pending`.
 | E2 the pump's NMOS switches with VIN of drive and 0.3-1 V of source-body bias | review_core_series (core alone, ideal-edge clocks through 2 kohm, 0.35 MHz, 0.5 uA) at ss_cold 0.30 / 0.26 V and tt 0.30 V; core at every corner (signoff/vp_pump_core.toml, extracted); sim stress_series ff_hot, stress ff_hot, function_modes tt | secondaries, MNo, MNc and the aux NMOS in isolated p-wells with the body switched to the lower of source and drain, S3's BX on VIN: ss_cold 0.30 V 1.106 V schematic, 1.089 V extracted (0.763 V before), stage drops 5.7 / 7.7 / 12.5 / 13.4 / 22.7 mV (extracted, budget 60 mV); ss_cold 0.26 V 0.657 V, output stage 268 mV (S4's transfer PMOS); core_parallel_iout 10.52 / 11.74 / 6.72 uA tt / ss_cold / ff_hot (6.66 uA landed at ff_hot), SIGNOFF PASS with DRC, LVS and the layout fault; no p-well junction forward by more than about 0.1 V (ss_cold 0.26 V scratch run; ff_hot not measured); the p-well's junction to nBuLay is not in Magic's extraction, so it is not in alpha | answered at 0.30 V; open at 0.26 V (pending: core_chain_end_0p26) |
 | E3 the monitor compares pA currents at ss | review_mon_trip (monitor + limiter alone, codes 0000 / 1000 / 1111, 0 / 27 / 70 C) at tt, ss_cold, ff_hot; monitor_iq at every corner; review_mon_powerup ss_cold, all on a ratio monitor built this round (docs/design-notes.md: "Ratio monitor on a self-biased reference") | beta multiplier of about 3 nA on a 20 Mohm rhigh, trip = pnpMPA Vbe + four PMOS delta-Vgs cells: code 1000 1.102 / 1.097 / 1.100 V tt, 1.117 / 1.110 / 1.109 V ss_cold, 1.073 / 1.071 / 1.082 V ff_hot (0 / 27 / 70 C), 13.1-13.3 mV a code, monitor_iq at most 49.5 nA; its loop limit-cycles (E5), so it is not taken: the landed leakage monitor stays | open (pending: monitor_ratio_loop, trimmed_vout, monitor_iq) |
 | E4 the sign-off run's cost set by the driver's sub-ns edges | review_clkdrv tt 0.50 / ff_hot 0.64 with `method=gear reltol=1e-3`, no chgtol; sim high_range tt with those options; bisection on scratch copies (docs/design-notes.md) | the boosted driver's bounded falls (11-18 ns) still stop at 1.6-2.3 us ("timestep too small", vinp); 1,050 / 1,144 time points a microsecond with the committed options (about 1,100 before); the stop follows regenerative events anywhere in the IP (the level shifter's latch at 0.77 us), not the phase edges; the trim bench once a corner (coarse then fine, 8 codes, checks side by side: 14.4 minutes at ff_hot) and the model bench's runs side by side | open (pending: sim_options_reltol, ci_time) |
-| E5 a slow detector lets VOUT overshoot | review_mon_step (monitor + limiter on 100 pF, 5 and 20 uA surplus) tt; sim limiter_step tt with the ratio monitor; sim stress_series ff_hot and function_modes tt with the switched-body core and the landed monitor | ratio monitor: DET 3.9 / 1.9 us after the trip, VOUT peak 1.248 / 1.351 V, 313 / 280 mV pp cycles, limiter_step tt 251 mV (limit 120 mV); with the landed monitor and the switched-body core: stress_series ff_hot 1.382 V (1.557 V before), VOUT peak 1.383 V; function_modes tt stress 1.359 V (1.568 V before), VOUT peak 1.358 V | stress answered by the switched bodies; the overshoot itself open (pending: monitor_ratio_loop) |
+| E5 a slow detector lets VOUT overshoot | review_mon_step (monitor + limiter on 100 pF, 5 and 20 uA surplus) tt; sim limiter_step tt with the ratio monitor; sim stress_series ff_hot and function_modes tt with the switched-body core and the landed monitor | ratio monitor with two inverters on the shunt: DET 3.9 / 1.9 us after the trip, VOUT peak 1.248 / 1.351 V, 313 / 280 mV pp cycles, limiter_step tt 251 mV (limit 120 mV); with a proportional-integral stage (5 / 20 uA, review_mon_step): DET 1.35 / 0.24 us tt, 0.81 / 0.12 us ff_hot, VOUT peak 1.190 / 1.179 V tt, 1.132 / 1.189 V ss_cold, 1.145 / 1.154 V ff_hot, settled ripple at most 1.4 mV, limiter_step tt 41.3 mV, but the shunt on during the ss 0 C power-up (not taken); with the landed monitor and the switched-body core: stress_series ff_hot 1.382 V (1.557 V before), VOUT peak 1.383 V; function_modes tt stress 1.359 V (1.568 V before), VOUT peak 1.358 V | stress answered by the switched bodies; the overshoot itself open (pending: monitor_ratio_loop) |
 | E6 the model compared at the point it was fitted at | the model bench (tools/model.py): V_sw = V_sw0 + R_sw I through two block runs held at 0.70 and 1.10 V, the whole IP at 1 uA from 1.00 V; tests/test_model.py (the line from two points in both orders, refused close points) | sim model tt (switched-body core): fit points 1.739 uA / 121.8 mV and 1.063 uA / 42.9 mV, V_sw0 -81 mV, R_sw 117 kohm; model 1.142 V against 1.090 V (still rising 1.0 mV/us), 4.76 %; ss_cold: the pump delivers nothing (block currents -0.007 / -0.32 uA) | answered at tt; open at ss_cold (pending: model_agreement, model_sweep_params) |
 | E7 PCE lost from schematic to extracted | review_pce_split tt 0.50 (benches/review_pce_split.sp: each block's supply and each phase through meters, the high_range condition) on the landed core | iout 10.20 uA, iin 40.40 uA (3.96x, ideal 3x), core VIN pin 10.30 uA, phases 28.0 uA against 2 iout = 20.4 uA (7.6 uA of stray and reverse charge), driver gates and crowbar 0.95 uA, oscillator 0.74 uA, level shifter and monitor 0.01 uA, PCE 55.1 %, 1.59 MHz; the switched-body core: high_range tt 55.8 % | the split answered; the loss not won back (pending: pce_layout_loss) |
 
