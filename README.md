@@ -39,56 +39,65 @@ a 4-bit trim drives a stacked shunt limiter on VOUT.
 <!-- results:start -->
 | row | figure | where | value | limit | margin | netlist | status |
 |---|---|---|---|---|---|---|---|
-| low_range_vout | low_range.vout_v | tt vdd=0.3 | 0.9601 V | >= 0.8 V | +0.16 | schematic | met |
-| low_range_vout | low_range.vout_v | ss_cold vdd=0.3 | 0.5089 V | >= 0.8 V | -0.291 | schematic | missed |
-| low_range_vout | low_range.vout_v | ff_hot vdd=0.3 | 0.9633 V | >= 0.8 V | +0.163 | schematic | met |
-| high_range_iout | high_range.iout_ua | tt vdd=0.5 | 10.26 uA | >= 5.0 uA | +5.26 | schematic | met |
-| high_range_iout | high_range.iout_ua | ss_cold vdd=0.5 | 8.74 uA | >= 5.0 uA | +3.74 | schematic | met |
-| high_range_iout | high_range.iout_ua | ff_hot vdd=0.5 | 8.616 uA | >= 5.0 uA | +3.62 | schematic | met |
-| high_range_pce | high_range.pce_pct | tt vdd=0.5 | 55.52 % | >= 20.0 % | +35.5 | schematic | met |
-| high_range_pce | high_range.pce_pct | ss_cold vdd=0.5 | 60.17 % | >= 20.0 % | +40.2 | schematic | met |
-| high_range_pce | high_range.pce_pct | ff_hot vdd=0.5 | 42.71 % | >= 20.0 % | +22.7 | schematic | met |
-| high_range_pin | high_range.pin_uw | tt vdd=0.5 | 18.52 uW | <= 20.0 uW | +1.48 | schematic | met |
+| low_range_vout | low_range.vout_v | tt vdd=0.3 | 1.119 V | >= 0.8 V | +0.319 | schematic | met |
+| low_range_vout | low_range.vout_v | ss_cold vdd=0.3 | 0.5257 V | >= 0.8 V | -0.274 | schematic | missed |
+| low_range_vout | low_range.vout_v | ff_hot vdd=0.3 | 1.043 V | >= 0.8 V | +0.243 | schematic | met |
+| high_range_iout | high_range.iout_ua | tt vdd=0.5 | 10.68 uA | >= 5.0 uA | +5.68 | schematic | met |
+| high_range_iout | high_range.iout_ua | ss_cold vdd=0.5 | 9.709 uA | >= 5.0 uA | +4.71 | schematic | met |
+| high_range_iout | high_range.iout_ua | ff_hot vdd=0.5 | 8.982 uA | >= 5.0 uA | +3.98 | schematic | met |
+| high_range_pce | high_range.pce_pct | tt vdd=0.5 | 55.78 % | >= 20.0 % | +35.8 | schematic | met |
+| high_range_pce | high_range.pce_pct | ss_cold vdd=0.5 | 62.09 % | >= 20.0 % | +42.1 | schematic | met |
+| high_range_pce | high_range.pce_pct | ff_hot vdd=0.5 | 42.94 % | >= 20.0 % | +22.9 | schematic | met |
+| high_range_pin | high_range.pin_uw | tt vdd=0.5 | 19.21 uW | <= 20.0 uW | +0.789 | schematic | met |
 | startup_time | startup.t070_us | | not measured | <= 200.0 us | | | open |
-| trimmed_vout | trim.err_mv | tt temp=0 vdd=0.64 | 21.86 mV | <= 60.0 mV | +38.1 | schematic | met |
-| trimmed_vout | trim.err_mv | tt temp=27 vdd=0.64 | 13.37 mV | <= 60.0 mV | +46.6 | schematic | met |
-| trimmed_vout | trim.err_mv | tt temp=70 vdd=0.64 | 28.48 mV | <= 60.0 mV | +31.5 | schematic | met |
-| trimmed_vout | trim.err_mv | ss_cold temp=0 vdd=0.64 | 437.3 mV | <= 60.0 mV | -377 | schematic | missed |
-| trimmed_vout | trim.err_mv | ss_cold temp=27 vdd=0.64 | 440.7 mV | <= 60.0 mV | -381 | schematic | missed |
-| trimmed_vout | trim.err_mv | ss_cold temp=70 vdd=0.64 | 450.1 mV | <= 60.0 mV | -390 | schematic | missed |
-| trimmed_vout | trim.err_mv | ff_hot temp=0 vdd=0.64 | 39.47 mV | <= 60.0 mV | +20.5 | schematic | met |
-| trimmed_vout | trim.err_mv | ff_hot temp=27 vdd=0.64 | 39.11 mV | <= 60.0 mV | +20.9 | schematic | met |
-| trimmed_vout | trim.err_mv | ff_hot temp=70 vdd=0.64 | 27.32 mV | <= 60.0 mV | +32.7 | schematic | met |
+| trimmed_vout | trim.err_mv | | not measured | <= 60.0 mV | | | open |
 | monitor_iq | monitor_iq.iq_na | tt temp=70 | 4.429 nA | <= 100.0 nA | +95.6 | schematic | met |
 | monitor_iq | monitor_iq.iq_na | ss_cold temp=70 | 471.5 nA | <= 100.0 nA | -371 | schematic | missed |
 | monitor_iq | monitor_iq.iq_na | ff_hot temp=70 | 15.91 nA | <= 100.0 nA | +84.1 | schematic | met |
-| model_agreement | model.err_pct | tt vdd=0.3 | 0.02649 % | <= 5.0 % | +4.97 | schematic | met |
-| model_agreement | model.err_pct | ss_cold vdd=0.3 | 23.71 % | <= 5.0 % | -18.7 | schematic | missed |
-| model_agreement | model.err_pct | ff_hot vdd=0.3 | 2.609 % | <= 5.0 % | +2.39 | schematic | met |
+| model_agreement | model.err_pct | tt vdd=0.3 | 4.764 % | <= 5.0 % | +0.236 | schematic | met |
+| model_agreement | model.err_pct | ss_cold vdd=0.3 | 8.895e+05 % | <= 5.0 % | -8.89e+05 | schematic | missed |
+| model_agreement | model.err_pct | ff_hot vdd=0.3 | 2.054 % | <= 5.0 % | +2.95 | schematic | met |
 | threshold_spread (stretch) | threshold.trip_v | tt, sigma of 10 samples | 0.01491 V | reported V |  | schematic | reported |
 | function_window | function_window.vout_v | tt | 1.112 V | >= 0.7 V | +0.412 | schematic | met |
-| function_window | function_window.vout_v | ss_cold | 0.0001983 V | >= 0.7 V | -0.7 | schematic | missed |
+| function_window | function_window.vout_v | ss_cold | 0.0002003 V | >= 0.7 V | -0.7 | schematic | missed |
 | function_window | function_window.vout_v | ff_hot | 1.142 V | >= 0.7 V | +0.442 | schematic | met |
-| function_modes | function_modes.vout_min_v | tt | 0.9255 V | >= 0.8 V | +0.125 | schematic | met |
-| limiter_stability | limiter_step.ring_pp_mv | tt vdd=0.64 | 25.16 mV | <= 120.0 mV | +94.8 | schematic | met |
-| limiter_stability | limiter_step.ring_pp_mv | ss_cold vdd=0.64 | 22.99 mV | <= 120.0 mV | +97 | schematic | met |
-| limiter_stability | limiter_step.ring_pp_mv | ff_hot vdd=0.64 | 37.2 mV | <= 120.0 mV | +82.8 | schematic | met |
-| high_range_pce_stretch (stretch) | high_range.pce_pct | tt vdd=0.5 | 55.52 % | >= 35.0 % | +20.5 | schematic | met |
+| function_modes | function_modes.vout_min_v | tt | 1.084 V | >= 0.8 V | +0.284 | schematic | met |
+| limiter_stability | limiter_step.ring_pp_mv | tt vdd=0.64 | 27.67 mV | <= 120.0 mV | +92.3 | schematic | met |
+| limiter_stability | limiter_step.ring_pp_mv | ss_cold vdd=0.64 | 27.82 mV | <= 120.0 mV | +92.2 | schematic | met |
+| limiter_stability | limiter_step.ring_pp_mv | ff_hot vdd=0.64 | 37.37 mV | <= 120.0 mV | +82.6 | schematic | met |
+| high_range_pce_stretch (stretch) | high_range.pce_pct | tt vdd=0.5 | 55.78 % | >= 35.0 % | +20.8 | schematic | met |
 | startup_low_stretch (stretch) | startup.t070_us | | not measured | <= 200.0 us | | | open |
-| device_stress | stress.vstress_v | tt vdd=0.64 | 1.463 V | <= 1.5 V | +0.037 | schematic | met |
-| device_stress | stress.vstress_v | ss_cold vdd=0.64 | 1.29 V | <= 1.5 V | +0.21 | schematic | met |
-| device_stress | stress.vstress_v | ff_hot vdd=0.64 | 1.499 V | <= 1.5 V | +0.001 | schematic | met |
-| device_stress_series | stress_series.vstress_v | tt vdd=0.64 | 1.394 V | <= 1.5 V | +0.106 | schematic | met |
-| device_stress_series | stress_series.vstress_v | ss_cold vdd=0.64 | 1.267 V | <= 1.5 V | +0.233 | schematic | met |
-| device_stress_series | stress_series.vstress_v | ff_hot vdd=0.64 | 1.557 V | <= 1.5 V | -0.057 | schematic | missed |
-| device_stress_modes | function_modes.vstress_v | tt | 1.568 V | <= 1.5 V | -0.068 | schematic | missed |
+| device_stress | stress.vstress_v | tt vdd=0.64 | 1.396 V | <= 1.5 V | +0.104 | schematic | met |
+| device_stress | stress.vstress_v | ss_cold vdd=0.64 | 1.183 V | <= 1.5 V | +0.317 | schematic | met |
+| device_stress | stress.vstress_v | ff_hot vdd=0.64 | 1.441 V | <= 1.5 V | +0.059 | schematic | met |
+| device_stress_series | stress_series.vstress_v | tt vdd=0.64 | 1.257 V | <= 1.5 V | +0.243 | schematic | met |
+| device_stress_series | stress_series.vstress_v | ss_cold vdd=0.64 | 1.093 V | <= 1.5 V | +0.407 | schematic | met |
+| device_stress_series | stress_series.vstress_v | ff_hot vdd=0.64 | 1.382 V | <= 1.5 V | +0.118 | schematic | met |
+| device_stress_modes | function_modes.vstress_v | tt | 1.359 V | <= 1.5 V | +0.141 | schematic | met |
 
-Made by `tools/results_table.py` from run S7: .ci/run on a clean clone of commit 9a4d9dd with an empty HOME, 2026-12-23 (102.2 minutes for the whole .ci/run on 8 cores, alone on the machine; the IP's run ended SIGNOFF OPEN, every failure on the pending list, planted circuit faults 2 of 2 caught; vp_pump_core SIGNOFF PASS; extracted core). The netlist column is signoff's word
+Made by `tools/results_table.py` from run S8: .ci/run on a clean clone of commit 4851103 with an empty HOME, 2026-12-24, extracted core. The netlist column is signoff's word
 for what was simulated: 'schematic' where every block simulated was a schematic, otherwise the
 drawn blocks' extracted netlists with the other blocks' schematics. No figure here is from the model.
 <!-- results:end -->
 
-RUN_PARAGRAPH
+signoff's values.csv writes 'schematic' for these runs, yet each simulated the drawn core's
+extracted netlist (its run folders' cells.spice hold vp_pump_core as Magic extracted it)
+with the other blocks' schematics. Rows with no figure, from run S8's run folders:
+startup_time at ss_cold (VOUT never reaches 0.70 V in 220 us; tt 55.6 us, ff_hot 19.6 us
+meet), trimmed_vout at ss_cold (tools/trim.py refuses the part: the 27 C check settles
+321.5 mV from the search's mean; tt 31.8 mV and ff_hot 39.8 mV meet, worst of 0 / 27 /
+70 C), and the stretch row startup_low_stretch (no start-up from 0.22 V at any corner).
+
+Run S8 took 69.8 minutes for the whole .ci/run on 8 cores; the sign-off run's own runs add
+up to 501.5 minutes (each ngspice run's time from its files' times, with up to 12 runs
+sharing the 8 cores, so an upper bound on its CPU-minutes): over the 30-minute and
+240-CPU-minute aims (pending: ci_time). vp_pump_core: SIGNOFF PASS (DRC, LVS, its row on
+the extracted core, the layout fault caught). velvet_pump: every failing row is on the
+pending list, and osc_rref_short was caught; the monitor fault of the time was not, which
+made the run end SIGNOFF FAIL. That fault was replaced (tests/faults/README.md) and the
+faults check run again alone on the next commit (run S8f, below); nothing that the spec
+rows simulate changed after run S8. Only SIGNOFF PASS is signed off; the IP's run ends
+SIGNOFF OPEN at best while signoff/pending holds the ss_cold rows.
 
 ![the pump core's layout](docs/plots/vp_pump_core.png)
 

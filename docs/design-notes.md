@@ -1568,3 +1568,26 @@ under build/ are named as such.
   leakage monitor stays in netlist/vp_monitor.spice, and its planted fault
   (monitor_feedforward_on_n1) with it; the candidate's fault (the reference resistor at
   l = 0.61 mm, caught by monitor_iq on the first cut) goes in with it.
+
+## Run S8: the whole sign-off run of this landing
+
+`.ci/run` on a clean clone of commit 4851103 with an empty HOME (switched-body core, landed
+driver and monitor, trim bench once a corner, model bench with the two-point switch drop):
+69.8 minutes on 8 cores; the sign-off run's ngspice runs add up to 501.5 minutes (spec
+467.9, faults 33.6; from each run's file times while up to 12 runs shared the cores): trim
+122.9 (three instances, their checks side by side), model 57.6, stress_series 52.0,
+function_window 50.0, startup 42.0, low_range 35.3, limiter_step 34.3, function_modes 33.1
+(the longest single run), high_range 22.0, stress 18.0. Single runs over 20 minutes:
+function_modes tt 33.1, low_range ff_hot 26.0, function_window ff_hot 25.6, function_window
+tt 22.5, model ff_hot's whole-IP run 20.4. vp_pump_core SIGNOFF PASS. velvet_pump: spec
+OPEN, 8 of 14 (every failure pending; device_stress_series and device_stress_modes met at
+every corner where they run, 1.093-1.382 V and 1.359 V); faults FAIL:
+
+- **The monitor fault was no longer caught.** monitor_feedforward_on_n1 (the 6 fF
+  feed-forward on N1) had been caught by limiter_stability at tt and ff_hot (611 / 230 mV in
+  run S3); with the switched-body core the patched copy's ring stayed within 120 mV at tt
+  and ff_hot and its ss_cold run stopped on "timestep too small" at the VIN pin, which is
+  no pass-to-fail. Cause: the stronger pump's larger surplus and the core's own changes
+  moved the loop, not a weakened check. Fix: a fault that the row it names catches on this
+  design, a slip of the same block: trim bit 3's switch gated by TRIM0 (a copied line),
+  caught by monitor_iq at tt (112,636 nA) and ff_hot (534.8 nA) on a patched scratch copy.

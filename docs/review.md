@@ -52,7 +52,7 @@ item whose row fails is in `signoff/pending`.
 | D7 function_modes measured a ripple trough | the locked window from the first VIN step (150 us), function_modes at tt (run S3) | sim function_modes tt (first circuit's blocks): VOUT first 0.80 V at 137.1 us, lowest from 150 us 0.835 V, met; run S3: see the README | answered |
 | D8 monitor_iq could not run | monitor_iq at every corner (run S3) | the row runs; sim monitor_iq ss_cold (leakage monitor): 471 nA at code 1000, 1.29 nA at 1111 | open at ss_cold (pending: monitor_iq; D3) |
 | D9 cold start with RANGE still 0 at 0.64 V | stress_series (0.64 V from cold, RANGE at GND through 10 kohm, code 1111, prints VOUT's peak and the VIN-pin current) at every corner (run S3); review review_cold064 ff_hot 0.64; oscillator wells | the oscillator's wells moved from RANGE to a VIN-limited node: forward bias 0.28 V (tt) and 0.20 V (ff_hot) at a 0.64 V series cold start, the driver's 0.38 / 0.36 V (scratch whole-IP runs, design notes); first circuit's sim stress tt: VOUT peak 1.222 V, 162 uA peak and 127 uA settled from VIN in series at 0.64 V; run S3: see the README | open: stress (pending: device_stress_series); the substrate current of the forward-biased wells (pnpMPA) is not estimated yet |
-| D10 the whole sign-off run takes 50 minutes | the README's clean-clone time (run S3) | settled starts (trim 11 instead of 17-20 minutes an instance at tt; low_range 80 us, limiter_step 80 us instead of 200 and 160 us), startup ends at 220 us; the drawn core's extracted netlist costs about 1.5x per whole-IP run (low_range tt 7.3 minutes); run S4: 76.6 minutes for the whole clean-clone .ci/run (the IP's spec runs 66 minutes, its two circuit faults 10 minutes, the core's configuration beside it); trying to drop chgtol (about 1.5x) failed on the VIN-pin time step (design notes); this round (scratch decks and signoff sim, design notes, "Sign-off run time: where the time goes"): 60 of 68 s of a whole-IP run in evaluating the PSP model, KLU 8 % faster, reltol 5e-4 or 1e-3 and the drawn core's fingers merged (1.3-1.6x) each stopped runs on the VIN-pin time step (2 of 28 with the merged core), a deck that reruns itself is failed by signoff on the first error; none taken; run S5: 88.2 minutes and run S6 104.4 minutes, each with `make sweeps` running on two workers beside it (for 99 minutes in S6), every figure as run S4's; run S7 (commit 9a4d9dd) alone on the machine: 102.2 minutes, the same figures | open (pending: ci_time) |
+| D10 the whole sign-off run takes 50 minutes | the README's clean-clone time (run S3) | settled starts (trim 11 instead of 17-20 minutes an instance at tt; low_range 80 us, limiter_step 80 us instead of 200 and 160 us), startup ends at 220 us; the drawn core's extracted netlist costs about 1.5x per whole-IP run (low_range tt 7.3 minutes); run S4: 76.6 minutes for the whole clean-clone .ci/run (the IP's spec runs 66 minutes, its two circuit faults 10 minutes, the core's configuration beside it); trying to drop chgtol (about 1.5x) failed on the VIN-pin time step (design notes); this round (scratch decks and signoff sim, design notes, "Sign-off run time: where the time goes"): 60 of 68 s of a whole-IP run in evaluating the PSP model, KLU 8 % faster, reltol 5e-4 or 1e-3 and the drawn core's fingers merged (1.3-1.6x) each stopped runs on the VIN-pin time step (2 of 28 with the merged core), a deck that reruns itself is failed by signoff on the first error; none taken; run S5: 88.2 minutes and run S6 104.4 minutes, each with `make sweeps` running on two workers beside it (for 99 minutes in S6), every figure as run S4's; run S7 (commit 9a4d9dd) alone on the machine: 102.2 minutes, the same figures; run S8 (this landing's clean-clone .ci/run): 69.8 minutes, the trim bench once a corner (its three checks side by side: 14.0 / 14.4 minutes wall at tt / ff_hot in sim trim), the model bench's runs side by side, the sign-off run's runs 501.5 minutes in all | open (pending: ci_time) |
 | R2-1 tap-select drivers over 1.5 V, no row fails | the project row device_stress (above), at code 1111 and every corner, PMOS included; the tap drivers' low side is on VIN and their input devices are cascoded | see L3: the worst pair is not on a tap driver but the output NMOS MNo's gate to body | open (pending: device_stress) |
 | E1 every pull-up of the driver a PMOS driven 0..VIN | review_clkdrv (vp_osc + vp_clkdrv on the extracted core, VOUT held) at ss_cold 0.26 / 0.30, tt 0.50, ff_hot 0.64 for two boosted drivers built this round (docs/design-notes.md: "Clock driver with boosted gates", "Clock driver: bootstrapped final gates"); sim low_range ss_cold and high_range tt with the second | OSC-pumped doubler rail: no swing at 0.30 V and 0.26 V ss_cold (VPP 0.18 / 0.16 V), tt 0.50 V final PMOS 0.80 kohm, gate 2.18 uW, high_range tt 7.63 uA / 43.7 %; bootstrapped gate: G1 -0.18 V at 0.30 V ss_cold, final PMOS 5.5 kohm / NMOS 12.9 kohm (budget 10), P1 no rise at 0.26 V, low_range ss_cold 0.673 V (landed driver on the same core 0.526 V), high_range tt 10.52 uA / 53.1 % / 19.90 uW (landed 10.68 / 55.8 / 19.21); neither taken | open (pending: clkdrv_boosted_final_stage, low_range_vout, startup_time, function_window) |
 | E2 the pump's NMOS switches with VIN of drive and 0.3-1 V of source-body bias | review_core_series (core alone, ideal-edge clocks through 2 kohm, 0.35 MHz, 0.5 uA) at ss_cold 0.30 / 0.26 V and tt 0.30 V; core at every corner (signoff/vp_pump_core.toml, extracted); sim stress_series ff_hot, stress ff_hot, function_modes tt | secondaries, MNo, MNc and the aux NMOS in isolated p-wells with the body switched to the lower of source and drain, S3's BX on VIN: ss_cold 0.30 V 1.106 V schematic, 1.089 V extracted (0.763 V before), stage drops 5.7 / 7.7 / 12.5 / 13.4 / 22.7 mV (extracted, budget 60 mV); ss_cold 0.26 V 0.657 V, output stage 268 mV (S4's transfer PMOS); core_parallel_iout 10.52 / 11.74 / 6.72 uA tt / ss_cold / ff_hot (6.66 uA landed at ff_hot), SIGNOFF PASS with DRC, LVS and the layout fault; no p-well junction forward by more than about 0.1 V (ss_cold 0.26 V scratch run; ff_hot not measured); the p-well's junction to nBuLay is not in Magic's extraction, so it is not in alpha | answered at 0.30 V; open at 0.26 V (pending: core_chain_end_0p26) |
