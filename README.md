@@ -94,9 +94,11 @@ sharing the 8 cores, so an upper bound on its CPU-minutes): over the 30-minute a
 240-CPU-minute aims (pending: ci_time). vp_pump_core: SIGNOFF PASS (DRC, LVS, its row on
 the extracted core, the layout fault caught). velvet_pump: every failing row is on the
 pending list, and osc_rref_short was caught; the monitor fault of the time was not, which
-made the run end SIGNOFF FAIL. That fault was replaced (tests/faults/README.md) and the
-faults check run again alone on the next commit (run S8f, below); nothing that the spec
-rows simulate changed after run S8. Only SIGNOFF PASS is signed off; the IP's run ends
+made the run end SIGNOFF FAIL. That fault was replaced (tests/faults/README.md): its row,
+monitor_iq, fails at every corner on a patched copy (`signoff run ... --only =spec
+--items=monitor_iq`: 112,636 nA at tt) and meets at tt and ff_hot on the clean tree (run
+S8). The whole faults check was not run again after run S8, and nothing that the spec rows
+simulate changed after it. Only SIGNOFF PASS is signed off; the IP's run ends
 SIGNOFF OPEN at best while signoff/pending holds the ss_cold rows.
 
 ![the pump core's layout](docs/plots/vp_pump_core.png)

@@ -1590,4 +1590,7 @@ every corner where they run, 1.093-1.382 V and 1.359 V); faults FAIL:
   no pass-to-fail. Cause: the stronger pump's larger surplus and the core's own changes
   moved the loop, not a weakened check. Fix: a fault that the row it names catches on this
   design, a slip of the same block: trim bit 3's switch gated by TRIM0 (a copied line),
-  caught by monitor_iq at tt (112,636 nA) and ff_hot (534.8 nA) on a patched scratch copy.
+  caught by monitor_iq at tt (112,636 nA) and ff_hot (534.8 nA) on a patched scratch copy
+  (`signoff sim` and `signoff run --only =spec --items=monitor_iq`, which fails the row at
+  every corner); the whole faults check with it was not run (a faults check alone reruns
+  the clean spec first, about an hour).

@@ -37,8 +37,11 @@ figure of the behavioural model.
 
 The whole `faults` check of signoff/velvet_pump.toml reruns these two rows in copies
 during a whole sign-off run. In run S8 (the clean-clone .ci/run of this landing) it caught
-osc_rref_short and not the earlier monitor fault (above); with the replacement the faults
-check was run again alone (`signoff run signoff/velvet_pump.toml --only faults`, run S8f).
+osc_rref_short and not the earlier monitor fault (above); the replacement was shown on a
+patched copy with `signoff run signoff/velvet_pump.toml --only =spec --items=monitor_iq
+-j 3` (the row fails at every corner: 112,636 nA at tt); a faults check run alone
+(`--only faults`) reruns the whole spec on the clean tree first and was stopped for time,
+so the whole faults check with this patch has not been run yet.
 
 A first cut of the oscillator fault drew RREF at l = 130 um (a dropped digit): an
 oscillator block run gave 10.8 MHz at 0.50 V tt, and the high_range run on the patched
