@@ -39,7 +39,7 @@ item whose row fails is in `signoff/pending`.
 | B1 margin on 5 uA at 0.50 V | high_range at every corner with the clock printed (run S2) | tt 12.3 uA at 1.62 MHz; ff_hot 12.7 uA at 2.07 MHz; ss_cold -78.3 uA at 1.02 MHz (the limiter shunts the holding source: L1) | open at ss_cold (pending: high_range_iout, high_range_pce) |
 | B2 clock at 0.26 V ss_cold | review review_clkdrv ss_cold 0.26 (clock loaded by the driver and core); oscillator block runs (design notes); function_window ss_cold (run S3) | 0.29 MHz at 0.26 V ss_cold (budget 0.35 MHz), 0.50 MHz at 0.30 V ss_cold; attempts in the design notes (series switches at L 0.2-0.5 um reach 0.34-0.44 MHz but stall the ring at 0.64 V in series) | open (pending: function_window) |
 | B3 trimmed window | trim at three temperatures per corner (run S2) | codes chosen at 27 C: tt 0100, ff_hot 0100, ss_cold 1110; worst error tt 31.6 / 40.2 / 60.9 mV at 0 / 27 / 70 C, ff_hot 33.6 / 33.9 / 23.2 mV, ss_cold 369 / 30.1 / 40.6 mV (VOUT 0.750 V at 0 C); spread before trim (search mean at code 1000, 27 C): 1.128 V tt, 1.150 V ff_hot, 0.762 V ss_cold; step about 13.7 mV a code at tt (1.004 V at 0000 to 1.210 V at 1111) | open (pending: trimmed_vout) |
-| B4 trim bench run time | trim script tests (`tests/test_trim.py`: known-answer code pattern, nearest code both ways, window error both ways, failed simulation and missing input fail); trim bench run time | two transients an instance (140 us search, 120 us check); one instance took 17-20 minutes on one thread in run S2 (the search 10-11 minutes), nine instances in parallel | answered |
+| B4 trim bench run time | trim script tests (`tests/test_trim.py`: known-answer code pattern, nearest code both ways, window error both ways, failed simulation and missing input fail); trim bench run time | two transients an instance (140 us search, 120 us check); one instance took 17-20 minutes on one thread in run S2 (the search 10-11 minutes), nine instances in parallel; this landing: one bench a corner (the lock's trimmed_vout), coarse then fine (8 codes in two search runs) and three checks side by side; tests/test_trim.py adds the three checks, the worst of three in both orders, a failed and a missing check run; sim trim tt 14.0 and ff_hot 14.4 minutes wall | answered |
 | B5 long-L shunt leakage | monitor_iq's shunt share (sim monitor_iq ff_hot, 70 C) | shunt 0.21 nA at both codes (limit 30 nA) | answered at ff_hot 70 C |
 | C1 clock driver strength at the bottom of the window | review review_clkdrv (vp_osc + vp_clkdrv on the pump core, VOUT held) at ss_cold 0.26 / 0.30, tt 0.30 / 0.50, ss_cold 0.50, ff_hot 0.64 | final PMOS / NMOS of P1: ss_cold 0.30 V 35 / 11 kohm (budget 10 kohm), edges 125 / 108 ns (6.3 / 5.4 % of the period, budget 5 %); ss_cold 0.26 V P1 does not rise; ss_cold 0.50 V 0.28 / 0.39 kohm (budget 2 kohm); tt 0.30 V 3.2 / 1.8 kohm | open at 0.26-0.30 V ss_cold (boosted drive: D2) |
 | C2 the 1 kohm source and the clock edges | high_range prints the VIN-pin ripple | with PMOS accumulation capacitors under the four MIM plates (4 x 15,000 um2, netlist/velvet_pump.spice): 25.3 / 24.5 / 25.8 mV pp at tt / ss_cold / ff_hot (sim high_range, extracted core); 54.5 mV tt and 48.7 mV ss_cold with the MIM plates alone, 30.9 mV tt with 4 x 10,000 um2 (design notes) (budget 30 mV pp); run S4: 25.3 / 24.2 / 25.8 mV pp at tt / ss_cold / ff_hot | answered |
@@ -47,7 +47,7 @@ item whose row fails is in `signoff/pending`.
 | D2 clock driver at 0.26-0.30 V ss 0 C | review review_clkdrv (see C1); oscillator frequency (see B2) | the driver's well pull-down 1 -> 16 um made both phases swing at 0.30 V ss_cold (P1 0.262 / 0.007 V; P1 never rose before); at 0.26 V P1 still does not rise; boosted gate drive: four attempts, none starts by itself (design notes) | open |
 | D3 the monitor's reference is a leakage | threshold, monitor_iq, trim at every corner (run S3); review review_mon_trip C 1.0 at 0 / 27 / 70 C; review review_ls_good | a ratio monitor (PNP core, Vt ln 4 across rhigh, tap string, trip 1.128 / 1.121 / 1.115 V at tt 0 / 27 / 70 C, 1.126 / 1.117 / 1.104 V ss_cold, 1.135 / 1.133 / 1.152 V ff_hot; monitor_iq 31.8 / 24.3 / 47.7 nA) was built and not kept: it stopped sim high_range tt on its PNP at the first microsecond with the extracted core, and settles in about 300 us from cold (high_range ss_cold -77 uA with it); the ratio VOUT-good detector (trip 0.756 / 0.725 / 0.710 V ss_cold / tt / ff_hot) stopped a whole-IP run the same way. The landed monitor is the first circuit's. The level shifter's VOUT-good detector is now MOS-only on a kit resistor (beta multiplier on 20 Mohm rhigh, two-PMOS stack at Ib/2; review review_ls_good, schematic): trip 0.745 / 0.721 / 0.705 V at tt 0 / 27 / 70 C, 0.885 V ss_cold, 0.595 V ff_hot (0.816 V ss 70 C, 0.581 V ff 0 C, review/crossings.toml); the reference starts within 10 us of VOUT reaching 0.40 V at ss_cold; level shifter idle from VOUT at 1.00 V 10.5 / 4.3 / 45.8 nA at tt / ss_cold / ff_hot (the first circuit's detector, same deck: GD high already at 0.40 V, 129 / 19.5 / 520 nA); sim high_range tt runs through with it (10.71 uA, 56.9 %); run S4: high_range at ss_cold 8.74 uA, PCE 60.2 % (met, -77 uA in run S3 with the first circuit's level shifter: the sink was not the monitor's shunt alone, not analysed further); trimmed_vout ss_cold 437-450 mV, monitor_iq ss_cold 471.5 nA (missed) | open (pending: high_range_iout, high_range_pce, trimmed_vout, monitor_iq; the detector's process spread 0.58-0.89 V and the level shifter's 45.8 nA at ff_hot) |
 | D4 the temperature junction is a vertical PNP | trimmed_vout at 0 / 27 / 70 C (run S3) | the ratio monitor used the kit's pnpMPA whole (collector on the substrate) and drifted +7 / -6 mV (tt 0 / 70 C against 27 C); not kept (D3): the landed monitor still has the shorted-PMOS junction | open (pending: trimmed_vout) |
-| D5 the trim search reads VOUT before the loop settles | tools/trim.py: settled start, agreement of the 27 C check with the search within 10 mV or the script fails (tests/test_trim.py, test_check_agreement_both_signs); trim at every corner (run S3) | sim trim tt 27 C from the settled state: code 0110, check 1.0957 V against the search's 1.0993 V (3.6 mV), err 12.6 mV; but every code step drops VOUT 100-150 mV and overshoots up to 1.33 V (the leakage monitor's loop), so the step means still drift 5-10 mV/us at 6 us a step (design notes); run S5's logs: the settled start's operating point failed in trim ff_hot (VOUT began at 0.709 V, not 1.00 V) and in trim ss_cold's 0 C check (0.002 V), and ngspice's transient operating point started those runs away from the held state; a scratch survey of 42 starts (design notes) found no simulator option that holds every one | open: the loop (D3); the settled start (pending: settled_start_op) |
+| D5 the trim search reads VOUT before the loop settles | tools/trim.py: settled start, agreement of the 27 C check with the search within 10 mV or the script fails (tests/test_trim.py, test_check_agreement_both_signs); trim at every corner (run S3) | sim trim tt 27 C from the settled state: code 0110, check 1.0957 V against the search's 1.0993 V (3.6 mV), err 12.6 mV; but every code step drops VOUT 100-150 mV and overshoots up to 1.33 V (the leakage monitor's loop), so the step means still drift 5-10 mV/us at 6 us a step (design notes); run S5's logs: the settled start's operating point failed in trim ff_hot (VOUT began at 0.709 V, not 1.00 V) and in trim ss_cold's 0 C check (0.002 V), and ngspice's transient operating point started those runs away from the held state; a scratch survey of 42 starts (design notes) found no simulator option that holds every one; this landing (run S8): tt code 0101, search 1.0954 V, 27 C check 1.0927 V (2.7 mV), ff_hot code 0100, 1.118 / 1.1215 V (3.5 mV); ss_cold refused by the script (the check 321.5 mV from the search, the leakage monitor) | open: the loop (D3); the settled start (pending: settled_start_op) |
 | D6 overshoot and stress only in steady state | device_stress over the whole 0.64 V start-ups (stress, stress_series) and device_stress_modes over the whole function_modes run, every node resampled every 10 ns (run S3); Sa and S3's lower-tap select off level from max(S2 out, VOUT) (review review_change tt 0.50, schematic core) | Sa's and the select's off level now follow the rail; review_change: Sa peak 83.0 uA during the change against 83.0 uA in series before it (no overlap), VOUT >= 1.073 V; VOUT peak after the 0.30 -> 0.50 V step 1.302 V (sim function_modes tt, first circuit's blocks, limit 1.25 V); stress figures: see L3; the level shifter's inner nodes no longer leave the rails (sim function_modes tt: SER_H up at 155.08 us, PAR_H at 155.67 us, 0.59 us apart; VOUT 1.329 V peak after the step); the overshoot's cause (scratch block deck: monitor and limiter on 100 pF, a 5 or 20 uA source for the pump, design notes): DET rises 2.3-2.5 us after VOUT passes the trip, set by the sensing stack's nA nodes; a 4x or 8x comparison node left the peaks within 20 mV | open (pending: device_stress_modes, now in the core; the step's overshoot is the limiter's) |
 | D7 function_modes measured a ripple trough | the locked window from the first VIN step (150 us), function_modes at tt (run S3) | sim function_modes tt (first circuit's blocks): VOUT first 0.80 V at 137.1 us, lowest from 150 us 0.835 V, met; run S3: see the README | answered |
 | D8 monitor_iq could not run | monitor_iq at every corner (run S3) | the row runs; sim monitor_iq ss_cold (leakage monitor): 471 nA at code 1000, 1.29 nA at 1111 | open at ss_cold (pending: monitor_iq; D3) |
