@@ -26,7 +26,7 @@ whole-IP run it is compared with):
   the gates on it (W L at the kit's lv oxide). The clock phases' own stray (the
   bottom plates and the phase wiring to the substrate) loads the driver, not the
   pumped node: it is printed as alpha_bp and counted in I_clk by the block run.
-- f, I_clk, V_sw0, R_sw: two block runs (decks "pump_lo" and "pump_hi"): vp_osc,
+- f, I_clk, V_sw0, R_sw: two block runs (decks "pump_070" and "pump_110"): vp_osc,
   vp_clkdrv, vp_levelshift and vp_pump_core wired as in the top level (its VIN
   decoupling and wire loads), in series, from the row's VIN through 1 kohm, the
   core's output held by a source through 1 kohm at V_HOLDS (0.70 and 1.10 V: a
