@@ -67,12 +67,11 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import (WaveformError, column, mean_between, read_table,  # noqa: E402
                       rising_edges)
-from trim import bench_setup, run_ngspice  # noqa: E402
+from trim import bench_setup, run_ngspice, side_by_side  # noqa: E402
 
 R_SRC = 1e3            # the rectifier's source resistance (specification)
 I_LOAD = 1e-6          # the row's load
@@ -481,6 +480,11 @@ Vhold  hold 0 {v_hold}
                              "i(vcout)"])
 
 
+def block_name(v_hold):
+    """Name of the block run held at v_hold: pump_070 for 0.70 V."""
+    return f"pump_{round(v_hold * 100):03d}"
+
+
 def trip_deck(header, netlist, root, temp):
     """vp_monitor + vp_limiter alone at code 1000 (benches/iq_copy.spice), supply at the hold
     level from the operating point (no power-up edge: at ss 0 C a 25 mV/us power-up through
@@ -580,19 +584,17 @@ def main():
 
         # the simulations that remain are independent: the two block runs, the monitor's trip
         # and the whole IP run side by side, one ngspice thread each
-        decks = {f"pump_{round(v_hold * 100):03d}": pump_deck(header, netlist, root, vdd, temp, v_hold,
-                                                              f"pump_{round(v_hold * 100):03d}.dat")
-                 for v_hold in V_HOLDS}
+        decks = {block_name(v): pump_deck(header, netlist, root, vdd, temp, v, f"{block_name(v)}.dat")
+                 for v in V_HOLDS}
         decks["trip"] = trip_deck(header, netlist, root, temp)
         decks["ip"] = ip_deck(header, netlist, root, vdd, temp)
-        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-            futures = {name: pool.submit(run_ngspice, workdir, name, text) for name, text in decks.items()}
-            tables = {name: future.result() for name, future in futures.items()}
+        tables = side_by_side({name: (lambda name=name, text=text: run_ngspice(workdir, name, text))
+                               for name, text in decks.items()})
 
         # block runs at two held outputs: f, I_clk, and the switch drop's line
         blocks = []
         for v_hold in V_HOLDS:
-            data = read_table(tables[f"pump_{round(v_hold * 100):03d}"])
+            data = read_table(tables[block_name(v_hold)])
             t = column(data, "time")
             win = (BLOCK_FROM_S, BLOCK_STOP_S)
             b = {"vpin": mean_between(t, column(data, "v(vinp)"), *win),
@@ -642,7 +644,7 @@ def main():
     print(f"v_sw_row_mv = {(v_sw0 + r_sw * I_LOAD) * 1e3:.5g}")
     print(f"i_clk_ua = {i_clk * 1e6:.5g}")
     for b, v_hold in zip(blocks, V_HOLDS):
-        tag = f"fit{round(v_hold * 100):03d}"
+        tag = block_name(v_hold).replace("pump_", "fit")
         print(f"{tag}_vout_v = {b['vout']:.5g}")
         print(f"{tag}_iout_ua = {b['iout'] * 1e6:.5g}")
         print(f"{tag}_iout_early_ua = {b['iout_early'] * 1e6:.5g}")

@@ -213,6 +213,14 @@ def run_ngspice(workdir, name, text):
     return os.path.join(workdir, name + ".dat")
 
 
+def side_by_side(calls):
+    """{key: result} of independent calls {key: callable} (each one ngspice run of one
+    thread) made at once; the first failure is raised."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = {key: pool.submit(call) for key, call in calls.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
 def run_vout(workdir, name, text):
     """(time, vout) of one deck's run."""
     data = read_table(run_ngspice(workdir, name, text))
@@ -276,10 +284,8 @@ def main():
                                             root, vdd, temp, strap, CHECK_TO_S, f"{name}.dat"))
 
     def checks(code, temps):
-        # the three checks are independent runs (one ngspice thread each), made side by side
-        with ThreadPoolExecutor(max_workers=len(temps)) as pool:
-            futures = {temp: pool.submit(check, code, temp) for temp in temps}
-            return {temp: future.result() for temp, future in futures.items()}
+        # the three checks are independent runs, made side by side
+        return side_by_side({temp: (lambda temp=temp: check(code, temp)) for temp in temps})
 
     try:
         result = trim_part(search, checks)
