@@ -192,3 +192,36 @@ def test_collect_records_a_missing_figure(tmp_path):
     assert "found nothing" in rows[("start_0p22", "t070_us")][7]
     assert rows[("low_1", "-")][7] == "not run"
     assert os.path.isfile(os.path.join(out, "points.csv"))
+
+
+SHORT = "model tt vdd=0.3: n_stages=4, alpha=0.058, v_lim_v=1.1747 and 3 more\n"
+
+
+def test_sim_log_shortened_line():
+    got, note = sweeps.parse_sim_log(SHORT, "model", "tt")
+    assert got == {"n_stages": 4.0, "alpha": 0.058, "v_lim_v": 1.1747}
+    assert note.startswith(sweeps.SHORTENED) and "3 more" in note
+
+
+def test_collect_reads_a_shortened_line_from_the_run_log(tmp_path):
+    out = str(tmp_path)
+    with open(os.path.join(out, "model_tt.log"), "w") as handle:
+        handle.write(SHORT)
+    run = os.path.join(out, "model_tt", "spec", "model", "tt_vdd_0.3")
+    os.makedirs(run)
+    with open(os.path.join(run, "command.log"), "w") as handle:
+        handle.write("alpha = 0.9\nvout_model_v = 1.1422\nvout_t_v = 1.0902\nerr_pct = 4.764\n")
+    rows = {(r[0], r[5]): r for r in sweeps.collect(out)}
+    assert rows[("model_tt", "vout_model_v")][6] == "1.1422"
+    assert rows[("model_tt", "vout_t_v")][6] == "1.0902"
+    assert rows[("model_tt", "err_pct")][6] == "4.764"
+
+
+def test_collect_shortened_line_without_run_log(tmp_path):
+    out = str(tmp_path)
+    with open(os.path.join(out, "model_tt.log"), "w") as handle:
+        handle.write(SHORT)
+    rows = {(r[0], r[5]): r for r in sweeps.collect(out)}
+    assert rows[("model_tt", "err_pct")][6] == "none"
+    assert sweeps.SHORTENED in rows[("model_tt", "err_pct")][7]
+    assert "0 run logs" in rows[("model_tt", "err_pct")][7]

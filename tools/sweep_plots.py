@@ -14,6 +14,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 RUN = "make sweeps (tools/sweeps.py), signoff sim at tt unless named"
+# The sign-off run's own tt points beside the sweeps (README, run S8, extracted core)
+README_RUN = "run S8"
+LOW_RANGE_TT = (0.5, 1.1187)       # low_range tt: 0.5 uA, VOUT (V)
+HIGH_RANGE_TT = (0.50, 55.78)      # high_range tt: VIN (V), PCE (%)
+WINDOW_TT = (0.50, 1.112)          # function_window tt: VIN (V), VOUT (V)
+STARTUP_TT = (0.30, 55.6)          # startup tt: VIN (V), t(0.70 V) (us)
 
 
 def dress(ax, title, xlabel, ylabel):
@@ -64,12 +70,13 @@ def plot_load(out, rows, plots):
                                 (axes[1], "parallel", "vout_load_parallel", 0.50)):
         model = read_csv(os.path.join(out, f"model_load_{key}.csv"))
         if model:
+            model = [r for r in model if float(r["vout_v"]) > 0]     # no output past the pump's reach
             ax.plot([1e6 * float(r["i_out_a"]) for r in model], [float(r["vout_v"]) for r in model],
                     "-", label="model")
         got = points(rows, curve, "vout_v")
         ok = [(1e6 * si(a["iload"]), v) for a, v, _, _ in got if v is not None]
         if key == "series":
-            ok.append((0.5, 0.948))    # low_range's own point (README: signoff sim low_range tt)
+            ok.append(LOW_RANGE_TT)    # low_range's own point (README)
         if ok:
             ax.plot(*zip(*ok), "o", label="transistors (extracted core)")
         bad = [1e6 * si(a["iload"]) for a, v, _, _ in got if v is None]
@@ -79,7 +86,7 @@ def plot_load(out, rows, plots):
     finish(fig, os.path.join(plots, "sweep_vout_load.png"),
            f"VOUT against load. Lines: model (model bench tt parameters, 0.30 V series). Markers: low_range and "
            f"parallel_load, settled start, mean 70-80 us, extracted core, {RUN}; 0.5 uA series: "
-           f"signoff sim low_range tt (README).")
+           f"low_range tt, {README_RUN} (README).")
 
 
 def plot_pce(out, rows, plots):
@@ -91,7 +98,7 @@ def plot_pce(out, rows, plots):
         if ok:
             ax.plot(*zip(*ok), "-", label="model, VOUT held 1.00 V")
     got = points(rows, "pce_vin", "pce_pct")
-    readme = [(0.50, 56.3)]      # run S3, high_range tt vdd=0.5 (README), extracted core
+    readme = [HIGH_RANGE_TT]     # high_range tt vdd=0.5 (README), extracted core
     ok = [(float(a["vdd"]), v) for a, v, _, _ in got if v is not None] + readme
     ax.plot(*zip(*sorted(ok)), "o", label="high_range (extracted core)")
     bad = [float(a["vdd"]) for a, v, _, _ in got if v is None]
@@ -105,7 +112,7 @@ def plot_pce(out, rows, plots):
         if model:
             # where the limiter sets VOUT the model's input current leaves out the shunt's
             # sink, so its PCE there means nothing: drawn only where the Dickson term sets VOUT
-            free = [r for r in model if float(r["limited"]) < 0.5]
+            free = [r for r in model if float(r["limited"]) < 0.5 and float(r["vout_v"]) > 0]
             ax.plot([1e6 * float(r["i_out_a"]) for r in free], [float(r["pce_pct"]) for r in free],
                     "-", label=f"model, {key} {vin:.2f} V")
     vout = {p[0]["iload"]: p[1] for p in points(rows, "vout_load_parallel", "vout_v")}
@@ -120,7 +127,7 @@ def plot_pce(out, rows, plots):
     dress(ax, "PCE against load, tt", "load current (uA)", "PCE (%)")
     finish(fig, os.path.join(plots, "sweep_pce.png"),
            "PCE = P_out / P_in at the VIN pin. Left: high_range (VOUT held at 1.00 V) at 0.40 and 0.64 V "
-           "(make sweeps), 0.50 V from run S3 (README). Right: along the load curves (parallel_load: mean "
+           "(make sweeps), 0.50 V from " + README_RUN + " (README). Right: along the load curves (parallel_load: mean "
            f"70-80 us). Lines: model (tt parameters, 0.30 V series), drawn only where the pump, not the "
            f"limiter, sets VOUT. {RUN}.")
 
@@ -132,12 +139,12 @@ def plot_vin(out, plots):
         if model:
             ax.plot([float(r["vin_v"]) for r in model], [float(r["vout_v"]) for r in model], "-",
                     label=f"model, {key}")
-    ax.plot([0.50], [1.112], "o", label="function_window tt (run S3)")
+    ax.plot([WINDOW_TT[0]], [WINDOW_TT[1]], "o", label=f"function_window tt ({README_RUN})")
     ax.axvline(0.40, color="grey", ls=":", lw=0.8)
     dress(ax, "VOUT against VIN, 0.2 uA, tt", "VIN open-circuit (V)", "VOUT (V)")
     finish(fig, os.path.join(plots, "sweep_vout_vin.png"),
            "Lines: model (build/sweeps/model_vin_*.csv), parameters from model bench tt (0.30 V, series). "
-           "Marker: function_window tt, run S3, extracted core.")
+           f"Marker: function_window tt, {README_RUN}, extracted core.")
 
 
 def plot_trim(out, plots):
@@ -164,7 +171,7 @@ def plot_trim(out, plots):
 def plot_startup(out, rows, plots):
     fig, ax = plt.subplots(figsize=(4.2, 3.0))
     got = points(rows, "startup_vin", "t070_us")
-    ok = [(float(a["vdd"]), v) for a, v, _, _ in got if v is not None] + [(0.30, 67.9)]
+    ok = [(float(a["vdd"]), v) for a, v, _, _ in got if v is not None] + [STARTUP_TT]
     ax.plot(*zip(*sorted(ok)), "o-", label="startup (extracted core)")
     bad = [float(a["vdd"]) for a, v, _, _ in got if v is None]
     if bad:
@@ -172,7 +179,7 @@ def plot_startup(out, rows, plots):
     ax.axhline(200.0, color="grey", ls="--", lw=0.8)
     dress(ax, "start-up time to 0.70 V, series, no load, tt", "VIN open-circuit (V)", "t(VOUT = 0.70 V) (us)")
     finish(fig, os.path.join(plots, "sweep_startup.png"),
-           f"startup bench from all nodes at 0 V; 0.30 V from run S3 (README), the rest {RUN}.")
+           f"startup bench from all nodes at 0 V; 0.30 V from {README_RUN} (README), the rest {RUN}.")
 
 
 def main(out, plots):

@@ -67,6 +67,8 @@ POINTS = [
 JUDGED = (0, 1)        # signoff sim's exits for a run it judged: all rows met / a row missed or not measured
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+MORE = re.compile(r"^(.*\S)\s+and\s+(\d+)\s+more$")
+SHORTENED = "summary line shortened"
 
 
 class SweepError(Exception):
@@ -135,6 +137,7 @@ def parse_sim_log(text, bench, corner):
     the note. A line that mixes figures with garbled items, or two summary lines in one
     log, is an error."""
     found, note, lines = {}, "", 0
+    shortened = 0
     for line in text.splitlines():
         head, sep, tail = line.partition(": ")
         words = head.split()
@@ -147,6 +150,9 @@ def parse_sim_log(text, bench, corner):
         if not any("=" in item for item in items):
             note = tail.strip()
             continue
+        more = MORE.match(items[-1])
+        if more:                # signoff shortens a long line: 'name=value and 8 more'
+            items[-1], shortened = more.group(1), int(more.group(2))
         for item in items:
             name, eq, value = item.partition("=")
             if not eq or not re.match(r"^[A-Za-z_][A-Za-z0-9_]*$", name):
@@ -157,7 +163,22 @@ def parse_sim_log(text, bench, corner):
                 raise SweepError(f"{name} is not a number: {value!r}") from err
     if lines > 1:
         raise SweepError(f"{lines} summary lines of {bench} {corner}, one expected")
+    if shortened:
+        note = f"{SHORTENED}: {shortened} more figures in the run's own log"
     return found, note
+
+
+def run_log_figures(folder, bench):
+    """{name: float} from the 'name = value' lines of the one run of BENCH under FOLDER
+    (signoff's spec/BENCH/*/: command.log of a command bench, run.log of a deck), for the
+    figures that a shortened summary line leaves out; no such log is an error."""
+    logs = []
+    for dirpath, _, files in os.walk(os.path.join(folder, "spec", bench)):
+        logs += [os.path.join(dirpath, f) for f in files if f in ("command.log", "run.log")]
+    if len(logs) != 1:
+        raise SweepError(f"{len(logs)} run logs of {bench} under {folder}, one expected")
+    with open(logs[0], errors="replace") as handle:
+        return parse_figures(handle.read())
 
 
 # ---------------------------------------------------------------- model
@@ -376,6 +397,12 @@ def collect(out=OUT):
             continue
         with open(log, errors="replace") as handle:
             figures, note = parse_sim_log(handle.read(), bench, corner)
+        if note.startswith(SHORTENED):
+            try:
+                figures = {**run_log_figures(os.path.join(out, name), bench), **figures}
+                note = ""
+            except SweepError as err:
+                note = f"{note}; {err}"
         for fig in wanted:
             if fig in figures:
                 rows.append([name, curve, bench, corner, " ".join(at), fig, f"{figures[fig]:.6g}", ""])
