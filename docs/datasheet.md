@@ -158,34 +158,32 @@ ss_cold (run S4); from 0.22 V at no corner (stretch row).
 
 ### Sweeps (`make sweeps`): the records too long for CI
 
-Made by `make sweeps` (tools/sweeps.py): each transistor point is one `signoff sim` run of a
-sign-off bench (low_range, high_range, startup, trim) or of the load deck
-benches/parallel_load.sp (sweeps/sweeps.toml), set by `--at` (vdd, temp, iload), in its own
-folder build/sweeps/NAME; tools/sweeps.py collects the figures of each run's summary line into
-build/sweeps/points.csv and the trim searches' step means into build/sweeps/trim_means.csv.
-These runs are called **run W2** below (2026-12-23, on the committed blocks: the level shifter
-as revised, the MOS decoupling; all 15 points of tools/sweeps.py, two ngspice runs at a time,
-one thread each, beside a sign-off run). `make sweeps` ran the 15 points and then stopped on
-its runs' exit status (a point whose row is missed exits 1); that exit was mended (such a point
-is a result, which collect records) and the plots were made by `make sweeps-plots` from the
-same runs. **Run W3**, `make sweeps` on a clean clone of commit e5f810c (2026-12-23, 99
-minutes, two runs at a time beside sign-off run S6), ran through all 15 points, the curves
-and the plots without a stop (exit 0) and gave every figure of W2 again; the plots it drew
-are W2's byte for byte, so the tables below keep W2's names. Every transistor figure here is from the whole IP with the **extracted pump core**
-(signoff's log names the other blocks as schematics: vp_osc, vp_clkdrv, vp_levelshift,
-vp_monitor, vp_limiter; its values.csv column still says 'schematic' for such runs, see the
-README). All at tt, 27 C, unless named. Figures marked "README" are from the sign-off run named
-there and were not run again.
+Made by tools/sweeps.py (`make sweeps`): each transistor point is one `signoff sim` run of a
+sign-off bench (low_range, high_range, startup, trim, model from signoff/velvet_pump.toml) or
+of the load deck benches/parallel_load.sp (sweeps/sweeps.toml), set by `--at` (vdd, temp,
+iload), in its own folder build/sweeps/NAME; `collect` gathers each run's figures into
+build/sweeps/points.csv (a figure that signoff's summary line shortens is read from the run's
+own log), `model` draws the model's curves, `plots` the PNGs. **Run W4** (2026-12-24, commit
+5429e23, the switched-body core extracted, the landed driver and leakage monitor):
+`tools/sweeps.py runs` with 12 of its 15 points (all but the three trim points), two runs at a
+time, one thread each, then `collect`, `model` and `plots`. The trim points were not run in W4;
+the trim curve below is still run W2's (the leakage monitor, the earlier core). Every
+transistor figure is from the whole IP with the **extracted pump core** (the other blocks as
+schematics), at tt, 27 C, unless named; figures marked "README" are from the sign-off run named
+there.
 
 The model curves are from the behavioural model (model/velvet_pump.sv, Icarus) with the
-parameters of W2's own model bench run at tt (build/sweeps/model_tt, tools/model.py, VIN
-0.30 V, series: f 1.864 MHz, C 10.01 pF, alpha 0.0955, V_sw 105.8 mV, I_clk 3.30 uA, V_lim
-1.175 V; that run's model 0.8262 V against the transistors' 0.8260 V, 0.03 %), only VIN, I_out
-and the range varied (build/sweeps/model_*.csv). Those parameters come from one block run at
+parameters of W4's own model bench run at tt (build/sweeps/model_tt, tools/model.py, VIN
+0.30 V, series: f 1.839 MHz, C 10.01 pF, alpha 0.0584, V_sw = V_sw0 + R_sw I with V_sw0
+-81.3 mV and R_sw 116.8 kohm from block runs held at 0.70 and 1.10 V, I_clk 3.57 uA, V_lim
+1.175 V; that run's model 1.1422 V against the transistors' 1.0902 V, 4.76 %), only VIN, I_out
+and the range varied (build/sweeps/model_*.csv). Those parameters come from block runs at
 0.30 V in series; at other VIN and in parallel the model keeps them, so its curves away from
-0.30 V series are an extrapolation (the oscillator follows VIN, and V_sw falls with more gate
-drive). Where the limiter sets VOUT, the model's input current leaves out the current that the
-shunt sinks, so the model gives no PCE there.
+0.30 V series are an extrapolation, and a poor one: the line's negative V_sw0 (the pump at
+0.30 V tt behaves nearly as a current source, design notes) makes the model's no-load series
+level reach the limiter at every VIN from 0.22 V, where the transistors do not start.
+Where the limiter sets VOUT, the model's input current leaves out the shunt's sink, so the
+model gives no PCE there; model output below 0 V is not drawn.
 
 ### VOUT against load current
 
@@ -196,23 +194,21 @@ drift is from the 50-60 us mean (positive: the figure is a lower bound of the se
 
 | range, VIN | load | VOUT, transistors | drift | run | VOUT, model |
 |---|---|---|---|---|---|
-| series, 0.30 V | 0.2 uA | 1.0255 V | +1.67 mV/us | W2 low_0p2 (low_range --at iload=0.2u) | 0.931 V |
-| series, 0.30 V | 0.5 uA | 0.960 V | | README (run S4, row low_range_vout) | 0.891 V |
-| series, 0.30 V | 1 uA | 0.8381 V | +0.60 mV/us | W2 low_1 | 0.826 V |
-| series, 0.30 V | 2 uA | 0.3940 V | -4.72 mV/us | W2 low_2 | 0.696 V |
-| parallel, 0.50 V | 1 uA | 1.1119 V | -0.18 mV/us | W2 par_1 (parallel_load --at iload=1u) | 1.157 V |
-| parallel, 0.50 V | 5 uA | 1.0993 V | -0.15 mV/us | W2 par_5 | 1.015 V |
-| parallel, 0.50 V | 10 uA | 1.0076 V | -0.001 mV/us | W2 par_10 | 0.839 V |
+| series, 0.30 V | 0.2 uA | 1.0902 V | -3.15 mV/us (settling onto the limiter) | W4 low_0p2 (low_range --at iload=0.2u) | 1.175 V (limiter) |
+| series, 0.30 V | 0.5 uA | 1.1187 V | | README (run S8, row low_range_vout) | 1.175 V (limiter) |
+| series, 0.30 V | 1 uA | 1.0748 V | +2.17 mV/us | W4 low_1 | 1.142 V |
+| series, 0.30 V | 2 uA | 0.5905 V | -2.14 mV/us | W4 low_2 | 0.542 V |
+| parallel, 0.50 V | 1 uA | 1.1108 V | +0.001 mV/us | W4 par_1 (parallel_load --at iload=1u) | 1.175 V (limiter) |
+| parallel, 0.50 V | 5 uA | 1.1075 V | -0.45 mV/us | W4 par_5 | 0.834 V |
+| parallel, 0.50 V | 10 uA | 1.0214 V | -0.001 mV/us | W4 par_10 | 0.071 V |
 
-The series range meets the low_range row's 0.80 V at 0.30 V up to 1 uA (0.838 V, still
-rising). **Failure:** at 2 uA it does not hold: VOUT falls from 0.80 V to 0.394 V at 70-80 us
-and is still falling 4.7 mV/us (an upper bound), where the model gives 0.696 V; the pump's
-output falls off between 1 and 2 uA far faster than the model's linear N / (2 f C). The model
-agrees at 1 uA (0.826 V against 0.838 V, 1.4 % low; the model bench's own condition) and reads
-low at light load (0.931 V against at least 1.0255 V at 0.2 uA). In parallel at 0.50 V the
-limiter holds VOUT near 1.10 V up to 5 uA (1.099 V); at 10 uA the pump sets it (1.008 V), where
-the model with the series parameters reads far low (0.839 V, 17 %): its clock frequency and
-switch drop are those of 0.30 V in series.
+The series range meets the low_range row's 0.80 V at 0.30 V up to 1 uA (1.075 V). **Failure:**
+at 2 uA it does not hold: 0.590 V at 70-80 us and still falling 2.1 mV/us (W2, on the earlier
+core: 0.394 V); the model, whose switch-drop line was fitted between 1.06 and 1.74 uA, gives
+0.542 V there. In parallel at 0.50 V the limiter holds VOUT near 1.10 V up to 5 uA (1.108 V);
+at 10 uA the pump sets it (1.021 V), where the model with the series parameters reads nothing
+like it (0.071 V): its clock frequency, switch drop and stage count are those of 0.30 V in
+series (pending model_sweep_params).
 
 ### PCE against VIN and against load
 
@@ -223,27 +219,27 @@ PCE = P_out / P_in at the VIN pin over 20 clock periods (tools/pce.py).
 
 | VIN | PCE | I_out | P_in | f_clk | run | model (VOUT held at 1.00 V) |
 |---|---|---|---|---|---|---|
-| 0.40 V | 5.98 % | 0.237 uA | 3.97 uW | 1.539 MHz | W2 high_0p40 | no current (the model's pump gives 1.00 V only from 0.44 V: 28.0 %, 0.63 uA there) |
-| 0.50 V | 55.5 % | 10.26 uA | 18.52 uW | | README (run S4) | 57.7 %, 5.44 uA |
-| 0.64 V | 50.4 % | 19.19 uA | 38.41 uW | 1.488 MHz | W2 high_0p64 | 53.3 %, 16.6 uA |
+| 0.40 V | 29.7 % | 1.80 uA | 6.08 uW | 1.526 MHz | W4 high_0p40 | 53.7 %, 2.02 uA |
+| 0.50 V | 55.8 % | 10.68 uA | 19.21 uW | | README (run S8) | 52.7 %, 3.91 uA |
+| 0.64 V | 51.6 % | 20.58 uA | 40.27 uW | 1.492 MHz | W4 high_0p64 | 45.8 %, 6.56 uA |
 
-At 0.64 V the pump delivers 19.2 uA into 1.00 V at 50.4 % (38.4 uW in: the high_range_pin
+At 0.64 V the pump delivers 20.6 uA into 1.00 V at 51.6 % (40.3 uW in: the high_range_pin
 row's 20 uW bounds 0.50 V only). At 0.40 V, the bottom of the parallel range, the two chains
-of two lift VIN to 1.00 V with almost nothing to spare: 0.24 uA and 6.0 % (the high_range rows
-bind 5 uA and 20 % at 0.50 V only; at 0.40 V this is a record, not a row). A load on the rail
-at 0.40 V is better served in series (the range pin's choice at the range boundary).
+of two deliver 1.80 uA at 29.7 % (W2, on the earlier core: 0.24 uA, 6.0 %); the high_range rows
+bind 5 uA and 20 % at 0.50 V only, so this is a record, not a row. The model's currents in
+parallel are 2-5x low (the series parameters).
 
 Against load, from the load points above (PCE = VOUT x I_load / (VIN_pin x I_in), over
 70-80 us):
 
 | range, VIN | load | PCE, transistors | VIN pin, I_in | run |
 |---|---|---|---|---|
-| parallel, 0.50 V | 1 uA | 8.9 % | 0.4735 V, 26.5 uA | W2 par_1 |
-| parallel, 0.50 V | 5 uA | 41.5 % | 0.4720 V, 28.0 uA | W2 par_5 |
-| parallel, 0.50 V | 10 uA | 55.1 % | 0.4602 V, 39.8 uA | W2 par_10 |
+| parallel, 0.50 V | 1 uA | 7.3 % | 0.4673 V, 32.7 uA | W4 par_1 |
+| parallel, 0.50 V | 5 uA | 35.9 % | 0.4669 V, 33.1 uA | W4 par_5 |
+| parallel, 0.50 V | 10 uA | 54.7 % | 0.4593 V, 40.7 uA | W4 par_10 |
 
 At 1 and 5 uA in parallel the pump makes more than the load takes and the limiter sinks the
-rest, so PCE is 8.9 % and 41.5 %; at 10 uA the pump sets VOUT (1.008 V) and PCE is 55.1 %. The
+rest, so PCE is 7.3 % and 35.9 %; at 10 uA the pump sets VOUT (1.021 V) and PCE is 54.7 %. The
 series load points (low_range) print no input current, so no series PCE from the transistors
 here.
 
@@ -251,17 +247,19 @@ here.
 
 ![VOUT against VIN](plots/sweep_vout_vin.png)
 
-Model only (0.2 uA, both ranges over 0.22-0.64 V): series reaches the limiter's 1.175 V from
-0.36 V, parallel from 0.50 V; at 0.26 V series the model gives 0.745 V and at 0.22 V 0.558 V.
-One transistor point beside it: function_window tt (0.50 V, parallel, 0.2 uA, from cold),
-1.112 V (README, run S4). No other transistor point of this curve was run (the start-up
-points below give the time to 0.70 V, not the settled VOUT).
+Model only (0.2 uA, both ranges over 0.22-0.64 V): with W4's parameters series sits on the
+limiter's 1.175 V from 0.22 V up and parallel reaches it at 0.36 V (0.757 V at 0.22 V); the
+start-up points below show the transistors do not do that at the bottom of the window, so the
+model's series curve there is not a prediction (the negative V_sw0 of a line fitted at
+1.06-1.74 uA). One transistor point beside it: function_window tt (0.50 V, parallel, 0.2 uA,
+from cold), 1.112 V (README, run S8). No other transistor point of this curve was run.
 
 ### VOUT against trim code
 
 ![VOUT against trim code](plots/sweep_trim.png)
 
-The trim search of tools/trim.py at 27 C (VIN 0.64 V, parallel, 0.2 uA, settled start at
+Run W2 (2026-12-23; the leakage monitor and the earlier core, before the coarse-then-fine
+search: all 16 codes read). The trim search of tools/trim.py at 27 C (VIN 0.64 V, parallel, 0.2 uA, settled start at
 1.00 V; the code counts 0000 -> 1111, one step every 6 us): the mean VOUT over the last 2 us of
 each step, read from the run's search.dat (build/sweeps/trim_means.csv), at each corner.
 
@@ -311,24 +309,20 @@ reach 0.70 V; the run ends at 220 us (limit 200 us at 0.30 V).
 
 | VIN | t(0.70 V) | run |
 |---|---|---|
-| 0.22 V | no figure: VOUT does not reach 0.70 V in 220 us (the run went to its end) | W2 start_0p22 |
-| 0.26 V | no figure: VOUT does not reach 0.70 V in 220 us (the run went to its end) | W2 start_0p26 |
-| 0.30 V | 68.1 us (met, 200 us) | README (run S4) |
-| 0.40 V | 16.1 us | W2 start_0p40 |
+| 0.22 V | no figure: VOUT does not reach 0.70 V in 220 us (the run went to its end) | W4 start_0p22 |
+| 0.26 V | 204.2 us (the 0.30 V row's 200 us would be missed by 4 us) | W4 start_0p26 |
+| 0.30 V | 55.6 us (met, 200 us) | README (run S8) |
+| 0.40 V | 15.1 us | W4 start_0p40 |
 
-**Failures.** At tt the IP does not bring VOUT to 0.70 V within 220 us at 0.26 V, the bottom
-of the specified window, nor at 0.22 V (the stretch row startup_low_stretch, 0.22 V: no
-figure at tt). The startup deck saves VOUT but prints only t070, so how far VOUT got by
-220 us is not known from these runs; the model puts the settled no-load VOUT at 0.745 V at
-0.26 V and 0.558 V at 0.22 V (below 0.70 V: no start-up to expect there) with the tt
-parameters of 0.30 V (the oscillator at 0.26 V is slower than that, so the pump's own level
-may lie below 0.70 V as well as being slow to reach it). Not fixed here: the start-up at the
-bottom of the window belongs to the clock driver's and chain end's revision (review D1, D2); a
-longer startup run that prints VOUT at its end would say which of the two it is.
+At tt the switched-body core starts at 0.26 V, the bottom of the window (W2 on the earlier
+core: no 0.70 V in 220 us), in 204 us; at 0.22 V (the stretch row startup_low_stretch) it does
+not within 220 us. At ss_cold the IP starts neither at 0.26 V nor at 0.30 V (README: the clock
+driver at ss 0 C).
 
 ### What was not run
 
-- No corner other than tt for the load, PCE and start-up curves (the trim curve has all three).
+- No corner other than tt for the load, PCE and start-up curves (the trim curve, W2, has all
+  three); the trim points were not run in W4.
 - The model's curves keep the parameters of 0.30 V in series (no per-VIN or per-range block
   runs): pending model_sweep_params.
 
