@@ -1129,6 +1129,20 @@ but above the 10 minutes aimed at.
   `make sweeps` had not been run then. Run W3 (`make sweeps` on a clean clone of e5f810c)
   ran through the points, curves and plots with exit 0 and W2's figures and plots again;
   the pending row sweeps_end_to_end was removed.
+- **A model point's figures cut off by signoff's summary line (run W4).** `tools/sweeps.py
+  collect` stopped on "v_lim_v is not a number: '1.1747 and 8 more'": the model bench now
+  prints 31 figures, and signoff shortens a long summary line to its first ones and "and N
+  more", so the figures the model curve needs (vout_model_v, vout_t_v, err_pct) were not in
+  the line at all. Fix: parse_sim_log strips the "and N more" and says the line was
+  shortened; collect then reads the missing figures from the run's own log (command.log of
+  a command bench, run.log of a deck; exactly one such log, or the point gets 'none' with the
+  reason). Tests: a shortened line, the figures read from the run log, no run log.
+- **Run W4 (switched-body core, tt, 12 points, trim points not run).** low_2 0.590 V at
+  70-80 us, still falling 2.1 mV/us (W2 on the earlier core: 0.394 V); start_0p26 204.2 us
+  (W2: none in 220 us); high_0p40 29.7 % and 1.80 uA (W2: 6.0 %, 0.24 uA). The model bench's
+  line (V_sw0 -81.3 mV, R_sw 116.8 kohm between 1.06 and 1.74 uA) extrapolates badly: at no
+  load its series level sits on the limiter from 0.22 V, where the transistors do not start,
+  and in parallel at 10 uA it gives 0.071 V against 1.021 V (model_sweep_params).
 - **`make sim` and `make sweeps` on a fresh clone had no GDS.** Both simulate through
   signoff/velvet_pump.toml, whose core is the drawn one (build/gds/vp_pump_core.gds), but
   only `make signoff` made the GDS first: on a fresh clone every run of theirs would stop
