@@ -152,7 +152,7 @@ runs outside CI.
 
 | path | what |
 |---|---|
-| `netlist/` | one hand-written SPICE subcircuit a file: `velvet_pump` (top), `vp_osc`, `vp_clkdrv`, `vp_levelshift`, `vp_pump_core` (with `vp_stage`, `vp_rangesw`), `vp_monitor`, `vp_limiter`; `candidates/` holds two blocks not in the product (a ratio monitor, a bootstrapped-gate driver), each the starting point of its next attempt |
+| `netlist/` | one hand-written SPICE subcircuit a file: `velvet_pump` (top), `vp_osc`, `vp_clkdrv`, `vp_levelshift`, `vp_pump_core` (with `vp_stage`, `vp_rangesw`), `vp_monitor`, `vp_limiter`; `candidates/` holds two blocks not in the product (a ratio monitor, a clock driver whose heavy edges are capacitive kicks), each the starting point of its next attempt |
 | `benches/` | plain ngspice decks, one per bench of the sign-off configuration, and their shared fixtures |
 | `tools/` | product code: `sweeps.py` and `sweep_plots.py` (`make sweeps`), `pce.py` (PCE from a transient), `trim.py` (the production trim procedure), `stress.py` (largest terminal-pair voltage of every device), `model.py` (the model bench: parameters from the core's netlist and block runs, the model in Icarus, the whole IP beside it), `waveform.py`, `plot_modes.py` |
 | `model/` | `velvet_pump.sv`: the real-valued SystemVerilog model (Dickson form with a switch drop, the 1 kohm source, the limiter bound), read from a `name = value` parameter file |

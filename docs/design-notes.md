@@ -1608,3 +1608,119 @@ every corner where they run, 1.093-1.382 V and 1.359 V); faults FAIL:
   (`signoff sim` and `signoff run --only =spec --items=monitor_iq`, which fails the row at
   every corner); the whole faults check with it was not run (a faults check alone reruns
   the clean spec first, about an hour).
+
+## Clock generation for the bottom of the window (third design, not taken)
+
+The driver of review E1 rebuilt so that every heavy edge is a falling capacitive kick
+(netlist/candidates/vp_clkdrv_kick.spice header): the final PMOS gate G bootstrapped below GND by the
+plate-M scheme of the second attempt (CB between K and M, M joined to G as the phase turns
+on, K's fall kicks both); the final NMOS gate K pulled up at turn-off by MKP, a PMOS whose
+gate H is bootstrapped below GND the same way by a small CH; H also gates MPC, the clamp of
+G to VIN, so the final PMOS turns off as the final NMOS turns on. The non-overlap is a NOR
+on the other phase itself (ON1 = NOR(OSCB, P2), ON2 = NOR(OSC, P1)); the turn-off is started
+by the clock edge through NMOS only. From OSC's edge to the next phase's rise there are two
+kicks and one VIN-level PMOS rise (the NOR's series pair), against nine gates and four PMOS
+rises in the second attempt. Option (A) of the brief with the ring taps replaced by the
+sensed NOR: a tap spacing gives a dead time that no device ratio guarantees over corner
+and VIN. Option (B) (drivers fed from VOUT) does nothing for a start from cold. Ports are
+unchanged (vp_osc: output buffer only). Scratch runs are the review_clkdrv deck (vp_osc,
+this driver, the extracted core, VOUT held) with the trial netlists, under build/; bench
+runs are `signoff sim review/review.toml review_clkdrv --corner C --at vdd=V` and `signoff
+sim signoff/velvet_pump.toml BENCH --corner C`, extracted core, committed options.
+
+- **OSC swung only 0 .. 0.17 V at 0.26 V ss_cold** (scratch, first cut): the oscillator's
+  4 um output PMOS drove about 0.3 pF of the driver's gates. Fix: B2 12 um / 3 um; B1 kept
+  at 1.5 um / 0.5 um (3 um / 1 um for B2's gate slowed the ring from 0.289 to 0.270 MHz
+  there).
+- **The turn-off kick failed: L1 topped at 0.19 V** (scratch, 0.26 V ss_cold): a 4 um L
+  pull-up PMOS in the forward-biased well NWD lost against its own drain-to-well diode, so
+  H1 went only to -0.05 V and K1 rose over 0.5 us. Fix: 12 um, CH 0.38 pF; H1 then -0.12 V.
+- **P2 never rose at 0.26 V ss_cold** (scratch): P1's turn-off waited on OSCB's 0.5 us rise
+  (a 12 um inverter into about 25 um2 of gates), so P2's window closed before its kick.
+  Fix: MPC gated by H (not by ON), the G lifter and the G2-gated clamp removed (less load
+  on OSC, OSCB and ON), OSCB's inverter 36 um: both phases 94-95 % of VIN.
+- **Both phases locked low** (scratch, 0.30 V ss_cold): an ON1 pull-down gated by K1 (meant
+  to make the turn-off regenerative) holds ON1 low while K1 is high, and K1 falls only once
+  ON1 rises. Removed. L's pull-up gated by K instead of OFF (to unload OSC) recharged CH too
+  late and P1 sat at 0.14 V: removed.
+- **The rise measure read 1 us** (review_clkdrv, 0.30 V ss_cold): the other phase's edge
+  kicks P1 up about 50 mV through the core, above 10 % of VIN, before P1's own rise. Fix in
+  the bench: the rise from the last 10 % crossing before the first 90 % one.
+- **Gate power over budget and high_range_pin over its row.** With the final stage 120 um /
+  128 um, CB 28 um, CH 16 um, MKP 32 um (0.26 V ss_cold: 10-13 kohm), review_clkdrv tt 0.50 V
+  gave 2.39 uW and `high_range --corner tt` 20.35 uW (row 20 uW), PCE 52.5 %, 10.64 uA. The
+  gate power is nearly all CV^2 f of K, G, CB and CH. Fix: final 96 um / 96 um, CB 22 um,
+  CH 13 um, MKP 24 um, MPC 8 um, the NOR's P-gated PMOS 36 um: 1.96 uW, at the cost of the
+  0.26 V figures below.
+- **A DC turn-off beside the kicks** (MKD, MGD: weak PMOS gated by L, so a missed kick can
+  not leave a phase on): added after a whole-IP scratch sampled at 4 us, aliased with the
+  2 us clock, seemed to show a phase stuck on; a finer run showed the clock running. Kept
+  as a DC path; it was not shown to be needed.
+- **E4's edge bound not met.** The kicked final stage falls in 0.6-1.0 ns at 0.50-0.64 V (the
+  landed driver: 0.9-1.2 ns). Trial (scratch, not kept): 20 kohm rppd in MKP's source: fall
+  28.5 ns at 0.64 V ff_hot (5.1 % of the period) and 120 ns at 0.26 V ss_cold, but P1 low
+  rose to 15 mV; 10 kohm in both MKP's and MKN's sources cut the VIN pin to 0.504 V and G's
+  kick to -0.10 V. The runs here finished at the committed options (reltol 1e-4, chgtol);
+  reltol 1e-3 was not tried.
+- **Open: the oscillator at 0.26 V ss_cold** stays 0.290 MHz (0.35 asked). Series-range
+  switches 2 -> 6 um at L 0.13 um gave 0.289 MHz there (0.53 MHz at 0.30 V): they hardly
+  conduct at 0.26 V. Not kept (untried at 0.64 V series).
+- **Figures, this driver** (review_clkdrv, extracted core, committed options):
+
+| corner, VIN | fclk MHz | P1 / P2 high (VIN pin) | ron P / N kohm | rise / fall ns (% period) | gate uW | G1 min V | stress V | NWD fb V |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold 0.26 V | 0.290 | 0.244 / 0.246 (0.259) | 15.6 / 14.7 | 101 / 114 (2.9 / 3.3) | 0.10 | -0.148 | 0.41 | 0.23 |
+| ss_cold 0.30 V | 0.487 | 0.289 / 0.289 (0.296) | 2.2 / 4.6 | 34 / 33 (1.7 / 1.6) | 0.20 | -0.167 | 0.47 | 0.25 |
+| tt 0.50 V | 1.605 | 0.450 / 0.444 (0.453) | 0.18 / 0.12 | 36 / 0.99 (5.8 / 0.16) | 1.96 | -0.207 | 0.69 | 0.33 |
+| ff_hot 0.64 V | 1.783 | 0.550 / 0.533 (0.550) | 0.13 / 0.06 | 58 / 0.64 (10.3 / 0.11) | 7.28 | -0.195 | 0.80 | 0.38 |
+
+  Rises are to 90 % of the VIN pin's mean, which sags while the pump draws each phase's
+  charge (landed driver: 293 ns at tt 0.50 V, 53 ns at ff_hot 0.64 V). Stress is the VIN
+  pin's peak less the lowest kicked node (no driver node goes above the VIN pin). Against
+  the second attempt at 0.26 V ss_cold: P1 rises (it did not), both phases above 90 %.
+- **Whole IP with this driver** (extracted core): `low_range --corner ss_cold` 0.873 V at
+  0.30 V, 0.5 uA, rising 1.9 mV/us (row 0.80 V; landed driver 0.526 V, second attempt
+  0.673 V; 0.882 V with the larger first sizing). `high_range --corner tt` 10.69 uA, PCE
+  53.9 %, 19.91 uW, 1.597 MHz, VIN-pin ripple 31.6 mV (landed: 10.68 uA, 55.8 %, 19.21 uW,
+  28.4 mV). `high_range --corner ff_hot` 9.08 uA, PCE 41.4 %, 21.99 uW (the pin row's 20 uW missed
+  there; the landed driver was not run at ff_hot here), 1.956 MHz. The ripple is over the
+  30 mV budget at tt.
+  `function_window --corner ss_cold` (0.26 V from cold) 7.8 mV: both phases swing (scratch
+  with node probes: 0.256 V high from 20 us on) and S2's output climbs to 0.5 V in 60 us,
+  but S3's output stays near 0 V: the core's chain beyond S2 takes no charge from cold at
+  0.26 V (the core's, not the clock's). `startup --corner ss_cold`: no 0.70 V in 220 us;
+  scratch with node probes (same deck): VOUT 0.361 V at 100 us, 0.532 V at 150 us, then flat
+  at 0.533 V to 219 us, with DET equal to VOUT from 100 us on: the monitor asserts DET while
+  its reference is not up at ss 0 C and the limiter clamps VOUT (vp_monitor / vp_limiter,
+  review E3), not the clock.
+- **Verdict.** Better than the landed driver at ss_cold: low_range 0.873 V against 0.526 V
+  (row met), final devices 2.2 / 4.6 kohm at 0.30 V against 35 / 11 kohm, both phases above
+  90 % at 0.26 V where the landed and second drivers left P1 at GND. Not yet the budgets at
+  0.26 V (15.6 / 14.7 against 10 kohm, oscillator 0.290 against 0.35 MHz) nor E4's 10-20 ns
+  edges. At tt slightly worse: PCE 53.9 against 55.8 %, input power 19.91 uW (0.09 uW under
+  the row), gate power 1.96 uW against about 1.0 uW.
+- **Run V1: the sign-off run with this driver, stopped part-way; not taken.** `signoff run
+  signoff/velvet_pump.toml -j 6` on the tree of commit 5429e23 with this driver as
+  vp_clkdrv and vp_osc's B2 as above (extracted core, committed options), stopped after
+  about 35 minutes to free the cores; what had finished: low_range 0.873 / 1.095 / 1.063 V
+  (ss_cold / tt / ff_hot); high_range iout 10.69 / 9.70 / 9.08 uA, PCE 53.9 / 60.1 /
+  41.4 %, pin tt 19.91 uW, VIN-pin ripple 31.6 / 33.5 / 29.8 mV (tt / ss_cold / ff_hot);
+  startup 36.7 us tt, 16.2 us ff_hot, none at ss_cold (the monitor's DET, above);
+  startup_low_stretch (0.22 V) none at tt and ss_cold; function_window 1.112 / 0.0078 /
+  1.142 V; limiter_step 26.4 / 53.5 / 34.9 mV; trim tt 31.0 mV; model ff_hot 3.75 %; monitor_iq unchanged
+  (no driver in that bench). Three regressions against run S8 decided it: (1) trim at
+  ff_hot gave no figure: its 0 C check run stopped at 1.58 us with "timestep too small"
+  at the VIN pin (ff, 0 C, 0.64 V from the settled start), where the landed driver's
+  checks ran (39.8 mV); (2) the model bench at ss_cold stopped in its 1.10 V block run's
+  operating point ("timestep too small", VIN pin), so the row has no figure there; (3)
+  model_agreement at tt fell from 4.76 % to 7.33 %: the stronger clock lifts the Dickson
+  term at 1 uA above the limiter, so the model gives V_lim, 1.1747 V (the monitor alone,
+  DET at half VOUT on a 2 mV/us ramp), while the whole IP settles at 1.0945 V, where the
+  leakage monitor's shunt already sinks the pump's small surplus with DET well below half
+  VOUT: the model's hard clamp at the DET crossing does not describe a soft limiter. Not
+  fixed: the driver's falls bounded without losing P1's low level (E4), and a limiter term
+  in the model that follows the shunt's current against VOUT. stress, stress_series and
+  function_modes did not finish in V1. The product keeps the landed driver; this one is
+  netlist/candidates/vp_clkdrv_kick.spice. The revised review_clkdrv deck used for the
+  figures above (rise timed from the last 10 % crossing, the kicked nodes' minima) probes
+  the candidate's internal nodes and was not taken into benches/ with it.
