@@ -1,10 +1,14 @@
-* CANDIDATE, NOT IN THE PRODUCT: the ratio monitor on a self-biased reference, kept as the
-* starting point of the next attempt (docs/design-notes.md, "Ratio monitor on a
-* self-biased reference"). No configuration, bench or top level uses this file; the
-* product's monitor is netlist/vp_monitor.spice. Pairs with a limiter whose shunt mirrors
-* the diode XMD (DET an analog level) instead of netlist/vp_limiter.spice's logic drive.
-* Open here: a shunt on at ss 0 C during a 25 mV/us power-up before 0.95 V, 71 nA idle at
-* ff 70 C, the loop's corners and the whole-IP rows not run.
+* CANDIDATE, NOT IN THE PRODUCT: the ratio monitor on a self-biased reference, with its
+* power-up arming, kept as the starting point of the next attempt (docs/design-notes.md,
+* "Ratio monitor on a self-biased reference" and "Ratio monitor tried in the product").
+* No configuration, bench or top level uses this file; the product's monitor is
+* netlist/vp_monitor.spice. Its shunt is netlist/vp_limiter.spice's stacked pair, here
+* mirroring the diode XMD (DET an analog level). Met as the product's monitor (signoff sim,
+* schematic): monitor_iq 45.3 / 34.3 / 69.4 nA and limiter_step 44.1 / 47.1 / 41.2 mV at
+* tt / ss_cold / ff_hot, DET low through the 25 mV/us power-up at ss 0 C. Open: the trim
+* search refused at tt (a trim bit's follower drain swing upsets G3 for 70-140 us), no
+* figure at ss_cold (operating point), device_stress at ff_hot 1.52 V (VOUT peak 1.408 V at
+* the 0.64 V start-up), 2 of 10 threshold samples without a trip (clamp mismatch).
 * vp_monitor: VOUT detector for the shunt limiter, supplied from VOUT alone (sg13_lv, rhigh,
 * cap_cmim, pnpMPA). DET rises toward VOUT as VOUT passes the trip; the trip rises with the
 * code TRIM3..TRIM0 (TRIM3 the MSB, 1000 the design centre and an untrimmed part's code).
@@ -25,9 +29,11 @@
 *   source.
 * - Trim: each bit switches a ratio, so each step is PTAT like the rest of the sum:
 *   TRIM3 adds width to F1 and F2 (x4.9 each), TRIM2 to F3 (x4.7), TRIM1 to F4 (x2.1),
-*   TRIM0 removes a quarter of I_p. Block runs (review_mon_trip tt, 2 mV/us ramp, DET at
-*   half VOUT with the loop open): code 1000 at 1.113 / 1.114 / 1.122 V at 27 / 0 / 70 C,
-*   13.0 mV a code, 1.008 to 1.203 V at 27 C. The closed loop settles about 20 mV lower.
+*   TRIM0 removes a quarter of I_p. Block runs before the arming was added (review_mon_trip
+*   tt, 2 mV/us ramp, DET at half VOUT with the loop open): code 1000 at 1.113 / 1.114 /
+*   1.122 V at 27 / 0 / 70 C, 13.0 mV a code, 1.008 to 1.203 V at 27 C. The closed loop
+*   settles about 20 mV lower. Open: the trim search's 6 us code steps read 50-90 mV high
+*   (trim tt refused; docs/design-notes.md, "Ratio monitor in the product").
 * Loop: proportional-integral, not bang-bang. Z2 integrates the comparison current (F4's
 *   copy against I_p) and takes the proportional part from VOUT through XCF; INV1 with
 *   the Miller capacitor XCM holds Z2 at its switching level, so Y moves by
@@ -35,14 +41,26 @@
 *   current the diode XMD turns into DET: the shunt mirrors XMD (about 2x), so the shunt
 *   current follows VOUT continuously and the settled VOUT is where F4's copy equals I_p.
 *   VOUT's 100 pF stays the dominant pole. Block run (review_mon_step tt, 5 / 20 uA surplus
-*   on 100 pF, code 1000): VOUT peak 1.190 / 1.179 V, settled ripple 0.1 mV peak to peak,
-*   settled VOUT 1.095 / 1.096 V; a TRIM0 step settles within 5 mV in 1.4 us.
+*   on 100 pF, code 1000): VOUT peak 1.192 / 1.181 V, DET 1.52 / 0.27 us after the trip,
+*   settled ripple 0.07 / 0.13 mV peak to peak, settled VOUT 1.095 / 1.096 V. Whole IP
+*   (limiter_step, VIN 0.64 V): ring 44.1 / 47.1 / 41.2 mV at tt / ss_cold / ff_hot.
 * Anti-windup: below the trip Z2 would fall to GND and Y rise to VOUT, and both would have
 *   to come back before the shunt conducts. XCL clamps Z2 about 60 mV below its working
 *   level (a replica of INV1's NMOS on a u/4 copy), and INV1's pull-up is a 4u copy, so
-*   the working level of Z2 lies close to the clamp. Open: on a fast power-up ramp
-*   (25 mV/us, ss 0 C) Z2 leaves the clamp near VOUT 0.93 V and the shunt conducts
-*   (docs/design-notes.md).
+*   the working level of Z2 lies close to the clamp. Open: in 2 of 10 mismatch samples at
+*   tt (threshold) INV1 conducts its 4u at the clamp level, so DET is high below the trip.
+* Power-up arming: during a fast rise of VOUT the chain reads early (the 216 fF on A1..A3
+*   push more than u/2 through each follower, G4 reads high and F4's copy falls), and at
+*   ss 0 C, 25 mV/us, Z2 left the clamp at VOUT 0.89 V. Until the monitor is armed, a 4u
+*   sink (XZH) holds Z2 on its clamp, which outweighs I_p and XCF's share of the ramp.
+*   It is armed while VOUT - Vbe exceeds the Vsg of a weak PMOS (XHP, 0.3/5 um) at u: from
+*   VOUT 0.44 / 0.70 / 0.74 V when VOUT rises slowly (ff 70 C / tt 27 C / ss 0 C, code
+*   1000, scratch deck), below every trip; in a 25 mV/us ramp at ss 0 C from about 1.07 V,
+*   since E is then higher (F4 starved). review_mon_powerup ss_cold: DET at most 0.074 V
+*   and the limiter at most 0.26 nA while VOUT < 0.95 V. A level, not a latch: a latch
+*   (and a branch it switched off) left the whole IP's operating point without a solution
+*   and its transient on the time step at ss_cold (limiter_step); below the arming level
+*   the shunt has nothing to do.
 * Speed: PG, the follower sources A1..A3 and the diode nodes G1..G4 are tied to VOUT by
 *   capacitors (R1's body is an n-well on VOUT), so a VOUT step moves them at once instead
 *   of through nA currents; XCF (44 fF) is the loop's proportional path into Z2.
@@ -50,8 +68,10 @@
 *   lifts GSU (the core runs). Without it the core could rest at zero current.
 * DET is held low (XCZ on Z2, XCD on DET) while RDYB is high: before the core runs (GSU
 *   low) and until the PNP's emitter first comes up (E low: no comparison yet; then latched).
-* Output: below the trip Z2 sits on its clamp and Y at VOUT, so XMO is off and DET rests
-*   at the diode's leakage level (shunt about 4 nA at ff 70 C, VOUT 1.00 V).
+* Output: below the trip Z2 sits on its clamp and Y at VOUT, so XMO is off; a u sink on DET
+*   (XBD) takes XMO's off-leakage, so DET rests near GND and the shunt does not mirror it
+*   (it mirrored 4 nA at ff 70 C, VOUT 1.00 V, without XBD). monitor_iq (70 C, VOUT
+*   1.00 V): 45.3 / 34.3 / 69.4 nA at tt / ss_cold / ff_hot.
 .subckt vp_monitor_ratio VOUT GND TRIM3 TRIM2 TRIM1 TRIM0 DET
 * ---- self-biased reference: beta multiplier on a kit resistor ----
 XP1 PG PG VOUT VOUT sg13_lv_pmos w=1u l=1u        ; core diode (2u); small gate so PG follows VOUT
@@ -120,7 +140,7 @@ XCG3 VOUT G3 cap_cmim w=3.7u l=3.7u
 XCG4 VOUT G4 cap_cmim w=3.7u l=3.7u
 XCF VOUT Z2 cap_cmim w=5.5u l=5.5u                ; 44 fF proportional path: with XCM a gain of about 9 to Y
 * ---- ready: DET held low before the comparison exists ----
-XEP RDYB PG VOUT VOUT sg13_lv_pmos w=0.5u l=2u    ; u/2 pull-up
+XEP RDYB PG VOUT VOUT sg13_lv_pmos w=0.5u l=8u    ; weak pull-up (u/8): it flows into XEL for good once ready
 XEQ RDYB GSU VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u ; high while the core is off
 XEN RDYB E GND GND sg13_lv_nmos w=0.3u l=0.13u    ; low once E is near Vbe
 XRDp RDY RDYB VOUT VOUT sg13_lv_pmos w=0.3u l=0.5u ; RDY = not RDYB
@@ -142,6 +162,8 @@ XMOa MOm Y VOUT VOUT sg13_lv_pmos w=2u l=0.13u    ; output current source, stack
 XMOb DET Y MOm VOUT sg13_lv_pmos w=2u l=0.13u     ;   tens of uA with Y 0.5 V below VOUT
 XMDa DET DET MDm GND sg13_lv_nmos w=0.5u l=0.13u  ; diode stack: the limiter's 1u stack mirrors it about 2x
 XMDb MDm DET GND GND sg13_lv_nmos w=0.5u l=0.13u
+XBDt DET ND BDm GND sg13_lv_nmos w=2u l=1u        ; u sink on DET: takes XMO's off-leakage below the trip (the
+XBDb BDm ND GND GND sg13_lv_nmos w=1.2u l=0.13u   ;   shunt mirrored it), a few nA against the uA of a working DET
 * ---- estimated wire loads ----
 XWZ Z2 GND cparasitic c=1f
 XWY Y GND cparasitic c=1f
@@ -150,4 +172,17 @@ XWE E GND cparasitic c=2f
 XWND ND GND cparasitic c=2f
 XWCR CR GND cparasitic c=1f
 XWDT DET GND cparasitic c=2f
+* ---- power-up arming: Z2 held on its clamp while VOUT - Vbe is below Vsg(XHP) ----
+XHS1 Hs1 RDYB VOUT VOUT sg13_lv_pmos w=0.5u l=0.13u ; detector branch live once the core runs and E is up (RDYB low)
+XHC Hc PG Hs1 VOUT sg13_lv_pmos w=1u l=1u         ; copy 2u: H's pull-up is at most twice its sink
+XHP H E Hc VOUT sg13_lv_pmos w=0.3u l=5u          ; weak PMOS (1/17 of a D cell's W/L): conducts u at VOUT - Vbe about
+*                                                   0.1 V above a D cell's Vsg
+XHKt H ND HKm GND sg13_lv_nmos w=2u l=1u          ; sink u
+XHKb HKm ND GND GND sg13_lv_nmos w=1.2u l=0.13u
+XWH H GND cparasitic c=1f                         ; wire load
+XAP ARMB PG VOUT VOUT sg13_lv_pmos w=0.5u l=8u    ; ARMB: weak pull-up (u/8) ...
+XAN ARMB H GND GND sg13_lv_nmos w=0.3u l=0.13u    ; ... pulled low (armed) while H is high
+XZHs Z2 ARMB ZHm GND sg13_lv_nmos w=0.5u l=0.13u  ; 4u sink on Z2 while not armed: the clamp XCL supplies it, so Z2 sits
+XZHt ZHm ND ZHn GND sg13_lv_nmos w=8u l=1u        ;   on the clamp (not GND) and the loop starts from there
+XZHb ZHn ND GND GND sg13_lv_nmos w=4.8u l=0.13u
 .ends vp_monitor_ratio

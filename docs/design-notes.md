@@ -1583,6 +1583,111 @@ under build/ are named as such.
   (monitor_feedforward_on_n1) with it; the candidate's fault (the reference resistor at
   l = 0.61 mm, caught by monitor_iq on the first cut) goes in with it.
 
+## Ratio monitor tried in the product (not taken)
+
+The ratio monitor of the section above was made the product's vp_monitor (ports unchanged;
+netlist/vp_limiter.spice's stacked shunt mirroring its diode XMD, the same devices), with
+the fixes below, and its rows run on the whole IP. It is not taken: the trim search cannot
+read it (refused at tt, where the leakage monitor meets 31.8 mV), device_stress at ff_hot
+misses with it (1.52 V; the leakage monitor 1.441 V) and 2 of 10 threshold samples give no
+trip. Its last netlist is netlist/candidates/vp_monitor_ratio.spice (subcircuit
+vp_monitor_ratio); its planted fault (R1 at l = 0.61 mm, caught by monitor_iq at every
+corner on a patched copy: 424.8 / 338.1 / 561.0 nA at tt / ss_cold / ff_hot) goes in with
+it. Runs are `signoff sim` with this monitor in vp_monitor's place
+(schematic monitor, limiter and small blocks, the drawn core where the bench has it) unless
+named as a scratch deck (a copy of a bench under build/ with probes added).
+
+- **The shunt came on during a fast power-up** (review_mon_powerup ss_cold, the candidate:
+  DET 0.87 V and 46.8 uA before VOUT reached 0.95 V; Z2 left its clamp at 0.89 V). Cause:
+  in a 25 mV/us rise the chain reads about 0.2 V early: the 216 fF from VOUT to A1..A3
+  push several times u/2 through the followers and G4 reads high, so F4's copy falls
+  below I_p. XCF's share of the ramp (44 fF x 25 mV/us, 1.1 nA) is small: without XCF,
+  or with a 0.75u sink on Z2, the ramp still tripped at 0.91 V (scratch deck, ss 0 C).
+  Fix: an arming level. Until VOUT - Vbe exceeds the Vsg of a weak PMOS (XHP, 0.3/5 um)
+  at u, a 4u sink (XZH) holds Z2 on its clamp (the clamp supplies it, so Z2 sits at the
+  clamp, not at GND, and the loop starts from there). Arming level (scratch deck, first
+  cut, code 1000, 2 mV/us from 0.70 V): 0.44 / 0.70 / 0.74 V at ff 70 C / tt 27 C / ss 0 C; in the
+  25 mV/us ramp at ss 0 C about 1.07 V, because E rises while F4 starves. Result:
+  review_mon_powerup ss_cold: DET at most 0.074 V and the limiter at most 0.26 nA while
+  VOUT < 0.95 V, DET crossing half VOUT at 1.124 V. Scratch ramps on the first cut of
+  the arming (same level detector, latched): ss 0 C at 10 and 5 mV/us, tt and ff 70 C at
+  25 mV/us: DET at most 0.14 V, shunt at most 4.2 nA below 0.95 V. The loop after arming is the candidate's (review_mon_step tt, scratch deck:
+  VOUT peaks 1.192 / 1.181 V, DET 1.52 / 0.27 us after the trip).
+- **A latched arming left the operating point without a solution.** A first cut set an
+  ARM/ARMB latch from the level and switched the detector branch off with ARM: with that
+  loop the whole IP's operating point failed at ss_cold (gmin and source stepping, then
+  the transient started from 0 V and stopped on the time step at 17.8 us; limiter_step).
+  With the latch but no switch-off, limiter_step tt's operating point failed and ss_cold
+  stopped on the time step at 2.4 us (PNP named). Fix: a level, not a latch (ARMB a
+  current-starved inverter of H); the detector branch draws u once VOUT is up. Also
+  found: with the arming devices listed before the wire loads, limiter_step tt's
+  operating point failed; listed after the output stage (the order kept) it is
+  found by source stepping at tt and ff_hot and by gmin stepping at ss_cold. The
+  operating point of the whole IP with this monitor is fragile (the candidate too needed
+  stepping at tt); a bench that starts from `.ic` can fail on it.
+- **Idle current** (review E3; monitor_iq ff_hot 71.3 nA on the candidate). XMO's
+  off-leakage into XMD set DET at 0.13 V and the shunt mirrored 4 nA: a u sink on DET
+  (XBD) takes it (shunt 0.45 nA). The ready pull-up XEP 0.5/8 um instead of 0.5/2 um.
+  The rest at ff 70 C (scratch split of VOUT's current): XSE 14.3 nA (its 3u comment
+  notwithstanding, 5u), the clamp XCL 8.6 nA (it supplies M2's copy of F4 beyond I_p
+  below the trip), INV1's pull-up 7.0 nA (XI1n at L 0.13 um draws about 10x its replica's
+  current with 1 V on its drain, DIBL), the core and cells about 30 nA. Tried and not
+  kept: INV1's NMOS stacked (ff 67.3 nA but review_mon_step tt peaks 1.245 V, DET 2.7 us
+  late) or cascoded from CR (1u: 65.4 nA, 1.70 us; 2u: 72.6 nA, 0.43 / 0.23 us and peaks
+  1.129 / 1.151 V, but the settled level 28 mV lower: a lead for the detection delay);
+  a series limit on M2 (the trip fell 50 mV and the shunt conducted at 1.00 V, ff 134 nA).
+  Result: monitor_iq 45.3 / 34.3 / 69.4 nA at tt / ss_cold / ff_hot (row 100 nA; the
+  60 nA budget is still missed at ff_hot).
+- Whole IP, final netlist: limiter_step (VIN 0.64 V, code 1000): ring 44.1 / 47.1 /
+  41.2 mV at tt / ss_cold / ff_hot (at most 120 mV), mean VOUT 1.094 / 1.098 / 1.094 V.
+- **Open: the trim search does not read this monitor.** `signoff sim ... trim --corner
+  tt`: tools/trim.py refuses the part: the 27 C check at code 0100 settles at 1.046 V,
+  69 mV below the search's 1.115 V. In the coarse search (its deck with probes) VOUT
+  settles at 0.976 V at code 0000, but after the first code step it sits at 1.14 V at
+  codes 0100 and 1000 (6 us dwells) and 1.16-1.18 / 1.25 V at 1100 / 1111, the shunt
+  conducting (DET about 0.6 V); limiter_step settles at 1.094 V at code 1000. The same
+  deck with the candidate's netlist gives the same means within 3 mV, so the arming
+  does not cause it. Cause (scratch block deck, tt: monitor and limiter on 100 pF fed from
+  1.60 V through 25 kohm, TRIM2 stepped at 60 us, code 0000 -> 0100): the switch pulls
+  F3x's drain (136 um of follower) from A3 to GND, its gate-drain charge drops G3 by
+  124 mV, and G3 recovers on nA currents: VOUT rises to 1.155 V 10 us after the step and
+  comes back to its 1.045 V only 70-140 us later. A code step must settle within the
+  search's 6 us dwell. Left to try: switched followers whose drains do not swing (held
+  near their on-state level when off), or trim switched in the currents (as TRIM0 is,
+  which settles within 5 mV in 1.5 us) rather than in follower widths. `... trim
+  --corner ss_cold`: no value: the search chose code 0110, and the 27 C check's operating
+  point failed (gmin and source stepping, then the transient operating point on the time
+  step; the 0 C and 70 C checks ran), the fragile operating point above. ff_hot was not
+  run (time).
+- **Open: mismatch can put the clamp above INV1's threshold.** `signoff sim ...
+  threshold --corner tt` (10 samples, the bench holding 0.90 V before its 2 mV/us ramp):
+  8 samples trip at 1.023-1.172 V; in samples 7 and 9 DET is already above half VOUT at
+  the hold (sample 7: Z2 on its clamp at 0.237 V while Y sits at 0.46 V: INV1's NMOS,
+  0.5/0.13 um, conducts its 4u at the clamp level; the clamp's replicas are the same
+  small devices). The 60 mV margin between clamp and working level is within the pair's
+  mismatch; larger INV1 and replica devices, or a wider margin (slower), are left to try.
+- **Open: the start-up at 0.64 V overshoots past the stress rating at ff_hot.** `signoff
+  sim ... stress --corner ff_hot` (VIN 0.64 V, parallel, code 1111, from cold): VOUT peak
+  1.408 V at 16 us, mean 1.239 V over 40-50 us (still falling), device_stress 1.52 V
+  (xvp.xcore.x132, source to bulk; at most 1.5 V). VOUT rises about 120 mV/us; the
+  monitor is armed from 0.70 V, but Z2 stays near its clamp (0.16 V) and the loop answers
+  through the integrator alone: Y falls 0.16 V in 30 us, DET settles near 0.48 V and the
+  shunt takes the 65 uA surplus only slowly. The candidate's netlist in a scratch copy of
+  the same deck gives 1.408 V too (the arming does not cause it); with INV1's NMOS
+  cascoded from CR (2u) 1.377 V. The leakage monitor met this row. `signoff sim ...
+  stress_series --corner ff_hot` (series, the same start-up): device_stress_series
+  1.438 V (met), but VOUT peaks at 1.432 V (aim at most 1.25 V), mean 1.225 V over the
+  bench's settled window, VIN current 170 uA. A faster first answer
+  to a large surplus (a proportional path that does not wait for Z2 to leave the clamp,
+  or a shunt driven from Z2 directly) is left to try.
+- Model bench (tools/model.py, not changed): it runs four ngspice at once (two block runs,
+  the trip, the whole IP), over the three allowed here, so it was not run. Its trip deck
+  alone in a scratch copy (tt, supply 0.25 V from the operating point, held 40 us, 2 mV/us
+  to 1.30 V): DET below half VOUT at the hold, armed at 0.551 V, trip 1.114 V. The bench
+  still reads a V_lim; the closed loop settles about 20 mV lower (limiter_step tt 1.094 V),
+  so a V_lim read where the shunt starts (DET about 0.3 V) or from the settled level would
+  describe this monitor better.
+
 ## Run S8: the whole sign-off run of this landing
 
 `.ci/run` on a clean clone of commit 4851103 with an empty HOME (switched-body core, landed
