@@ -13,6 +13,10 @@ Runs named here:
   first circuit (schematic).
 - **run S3**: `.ci/run` on a clean clone of this landing, 2026-12-23 (the README's results
   table): the IP with the drawn core extracted, every other block schematic.
+- **run V1**: `signoff run signoff/velvet_pump.toml -j 6` of 2026-12-24 on commit 5429e23
+  with the kicked driver candidate (netlist/candidates/vp_clkdrv_kick.spice) in vp_clkdrv's
+  place, stopped after about 35 minutes (docs/design-notes.md, "Clock generation for the
+  bottom of the window").
 - **sim BENCH C**: `signoff sim signoff/velvet_pump.toml BENCH --corner C`; **core C**:
   `signoff sim signoff/vp_pump_core.toml core --corner C`.
 - **review BENCH C V**: `signoff sim review/review.toml BENCH --corner C --at vdd=V`
@@ -28,7 +32,7 @@ item whose row fails is in `signoff/pending`.
 |---|---|---|---|
 | O1 body effect on the secondary NMOS in S3/S4 | review review_core_series ss_cold 0.30 (the core alone, ideal-edge clocks through 2 kohm, 0.5 MHz, 0.5 uA, 200 us from 0.85 V, schematic core) with the per-stage drop; low_range at ss_cold (run S3) | secondary NMOS at L = 1 um, 30/40/60/80 um in S1-S4 (body on GND, sized for it; the isolated NMOS is used for MNo, MNc and the aux NMOS, see D1): VOUT 0.862 V still rising (0.587 V and falling with the first circuit's core), drops 10 / 37 / 92 / 107 / 166 mV for S1-S4 and the output switch (budget 50 mV: S3, S4 and the output miss); at the 0.35 MHz clock floor 0.763 V and falling; whole IP at ss_cold: see D1, D2 | open (pending: low_range_vout) |
 | O2 S3's lower taps in parallel mode | review review_chains (review/chains.py: the high_range condition, tt, 0.50 V, VOUT held at 1.00 V, a 0 V source in each chain's output in a copy of the schematic core; 4 fixed-seed mismatch samples, averages over 50-60 us) | chain 1 (through Sc) 6.08-6.18 uA, chain 2 (through MNo) 7.03-7.24 uA; split (chain 1 - chain 2) / sum -6.6 to -8.0 % (sigma 0.56 %), delivered 10.86-11.08 uA (schematic core, this round's blocks, before the MOS decoupling of C2). The earlier 1.0 % from PSP [ids] probes (first circuit) was not the terminal current. The split is set by the design, not by mismatch; core_parallel_iout (the core alone) 9.81 / 9.76 / 6.43 uA extracted at tt / ss_cold / ff_hot | answered: within the 20 % limit in every sample |
-| O3 tap selects on the aux line turning off | review review_parallel tt 0.50; review review_coldstart tt 0.30 (parallel tap selects on the aux line, off in series, first 20 us) | series selects off in parallel: S2 upper tap 0.05 nA, S3 lower tap 0.18 nA, Sa 1.40 nA (first circuit); parallel selects at cold start, AUXR also rectified off X3 and the selects' wells on AUXR (schematic core of this round): 44.8 nA mean (limit 50 nA), 221 nA peak (98 nA mean, 362 nA peak before) | mean met at tt; peak open (pending: review_O3_aux_select_peak) |
+| O3 tap selects on the aux line turning off | review review_parallel tt 0.50; review review_coldstart tt 0.30 (parallel tap selects on the aux line, off in series, first 20 us); review_coldstart tt 0.30 rerun on the switched-body core (schematic) | series selects off in parallel: S2 upper tap 0.05 nA, S3 lower tap 0.18 nA, Sa 1.40 nA (first circuit); parallel selects at cold start, AUXR also rectified off X3 and the selects' wells on AUXR (schematic core of this round): 44.8 nA mean (limit 50 nA), 221 nA peak (98 nA mean, 362 nA peak before); switched-body core: 130.4 nA mean, 478 nA peak (cause not looked into) | open: mean and peak (pending: review_O3_aux_select_peak) |
 | O4 range switches at rest in series at cold start | review review_coldstart (tt, 0.30 V, 1-20 us); startup at every corner (run S2) | Sb 0.37 nA mean (6.6 nA peak), Sc 0.07 nA mean (2.0 nA peak); startup t070 75.7 us tt, 21.2 us ff_hot, never at ss_cold | answered at tt; ss_cold start-up open (pending: startup_time) |
 | O5 model against a different circuit | sim model tt / ss_cold / ff_hot at 0.30 V, 1 uA (model with parameters from the extracted core's netlist and block runs at the corner, against the whole IP with the extracted core, 50-60 us from the settled start) | the model has the 1 kohm drop and the limiter bound and prints which set VOUT: the Dickson term at all three corners (V_lim 1.175 / 1.270 / 1.144 V above it). Model 0.8245 / 0.4085 / 0.9084 V against the transistors' 0.8221 / 0.3309 / 0.9123 V: err 0.29 / 23.4 / 0.43 % (limit 5 %); at ss_cold the transistors' VOUT is still falling (7.9 mV/us) and the pump is current-limited, which the constant switch drop does not describe (docs/design-notes.md) | met at tt and ff_hot; ss_cold open (pending: model_agreement) |
 | L1 monitor current at low codes | monitor_iq at codes 1000 and 1111 at every corner, 70 C (run S3); threshold at 70 C per corner: review review_mon_trip | run S3: see the README (the row now runs, D8); sim monitor_iq ss_cold: 471 nA at code 1000 (leakage monitor); the code 1000 trip lies below 1.00 V at ss (high_range ss_cold shunts the holding source); the ratio monitor's trip at 70 C, 1.104-1.152 V over corners, was not kept (D3) | open (pending: monitor_iq, high_range_iout) |
@@ -54,12 +58,12 @@ item whose row fails is in `signoff/pending`.
 | D9 cold start with RANGE still 0 at 0.64 V | stress_series (0.64 V from cold, RANGE at GND through 10 kohm, code 1111, prints VOUT's peak and the VIN-pin current) at every corner (run S3); review review_cold064 ff_hot 0.64; oscillator wells | the oscillator's wells moved from RANGE to a VIN-limited node: forward bias 0.28 V (tt) and 0.20 V (ff_hot) at a 0.64 V series cold start, the driver's 0.38 / 0.36 V (scratch whole-IP runs, design notes); first circuit's sim stress tt: VOUT peak 1.222 V, 162 uA peak and 127 uA settled from VIN in series at 0.64 V; run S3: see the README | open: stress (pending: device_stress_series); the substrate current of the forward-biased wells (pnpMPA) is not estimated yet |
 | D10 the whole sign-off run takes 50 minutes | the README's clean-clone time (run S3) | settled starts (trim 11 instead of 17-20 minutes an instance at tt; low_range 80 us, limiter_step 80 us instead of 200 and 160 us), startup ends at 220 us; the drawn core's extracted netlist costs about 1.5x per whole-IP run (low_range tt 7.3 minutes); run S4: 76.6 minutes for the whole clean-clone .ci/run (the IP's spec runs 66 minutes, its two circuit faults 10 minutes, the core's configuration beside it); trying to drop chgtol (about 1.5x) failed on the VIN-pin time step (design notes); this round (scratch decks and signoff sim, design notes, "Sign-off run time: where the time goes"): 60 of 68 s of a whole-IP run in evaluating the PSP model, KLU 8 % faster, reltol 5e-4 or 1e-3 and the drawn core's fingers merged (1.3-1.6x) each stopped runs on the VIN-pin time step (2 of 28 with the merged core), a deck that reruns itself is failed by signoff on the first error; none taken; run S5: 88.2 minutes and run S6 104.4 minutes, each with `make sweeps` running on two workers beside it (for 99 minutes in S6), every figure as run S4's; run S7 (commit 9a4d9dd) alone on the machine: 102.2 minutes, the same figures; run S8 (this landing's clean-clone .ci/run): 69.8 minutes, the trim bench once a corner (its three checks side by side: 14.0 / 14.4 minutes wall at tt / ff_hot in sim trim), the model bench's runs side by side, the sign-off run's runs 501.5 minutes in all | open (pending: ci_time) |
 | R2-1 tap-select drivers over 1.5 V, no row fails | the project row device_stress (above), at code 1111 and every corner, PMOS included; the tap drivers' low side is on VIN and their input devices are cascoded | see L3: the worst pair is not on a tap driver but the output NMOS MNo's gate to body | open (pending: device_stress) |
-| E1 every pull-up of the driver a PMOS driven 0..VIN | review_clkdrv (vp_osc + vp_clkdrv on the extracted core, VOUT held) at ss_cold 0.26 / 0.30, tt 0.50, ff_hot 0.64 for two boosted drivers built this round (docs/design-notes.md: "Clock driver with boosted gates", "Clock driver: bootstrapped final gates"); sim low_range ss_cold and high_range tt with the second | OSC-pumped doubler rail: no swing at 0.30 V and 0.26 V ss_cold (VPP 0.18 / 0.16 V), tt 0.50 V final PMOS 0.80 kohm, gate 2.18 uW, high_range tt 7.63 uA / 43.7 %; bootstrapped gate: G1 -0.18 V at 0.30 V ss_cold, final PMOS 5.5 kohm / NMOS 12.9 kohm (budget 10), P1 no rise at 0.26 V, low_range ss_cold 0.673 V (landed driver on the same core 0.526 V), high_range tt 10.52 uA / 53.1 % / 19.90 uW (landed 10.68 / 55.8 / 19.21); neither taken | open (pending: clkdrv_boosted_final_stage, low_range_vout, startup_time, function_window) |
+| E1 every pull-up of the driver a PMOS driven 0..VIN | review_clkdrv (vp_osc + vp_clkdrv on the extracted core, VOUT held) at ss_cold 0.26 / 0.30, tt 0.50, ff_hot 0.64 for two boosted drivers built this round (docs/design-notes.md: "Clock driver with boosted gates", "Clock driver: bootstrapped final gates"); sim low_range ss_cold and high_range tt with the second; a third design (every heavy edge a capacitive kick, netlist/candidates/vp_clkdrv_kick.spice): review_clkdrv at the four points and sign-off run V1 (part-way) | OSC-pumped doubler rail: no swing at 0.30 V and 0.26 V ss_cold (VPP 0.18 / 0.16 V), tt 0.50 V final PMOS 0.80 kohm, gate 2.18 uW, high_range tt 7.63 uA / 43.7 %; bootstrapped gate: G1 -0.18 V at 0.30 V ss_cold, final PMOS 5.5 kohm / NMOS 12.9 kohm (budget 10), P1 no rise at 0.26 V, low_range ss_cold 0.673 V (landed driver on the same core 0.526 V), high_range tt 10.52 uA / 53.1 % / 19.90 uW (landed 10.68 / 55.8 / 19.21); neither taken; kicked driver: both phases above 90 % of VIN at 0.26 V ss_cold (0.244 / 0.246 V, pin 0.259 V), final devices 15.6 / 14.7 kohm at 0.26 V and 2.2 / 4.6 kohm at 0.30 V, oscillator 0.290 MHz at 0.26 V; low_range ss_cold 0.873 V (met), high_range tt 10.69 uA / 53.9 % / 19.91 uW, startup tt 36.7 us; in V1 a 0 C trim check at ff_hot and the model's ss_cold block run stopped on "timestep too small" at the VIN pin and model_agreement tt fell to 7.33 %: not taken | open (pending: clkdrv_boosted_final_stage, low_range_vout, startup_time, function_window) |
 | E2 the pump's NMOS switches with VIN of drive and 0.3-1 V of source-body bias | review_core_series (core alone, ideal-edge clocks through 2 kohm, 0.35 MHz, 0.5 uA) at ss_cold 0.30 / 0.26 V and tt 0.30 V; core at every corner (signoff/vp_pump_core.toml, extracted); sim stress_series ff_hot, stress ff_hot, function_modes tt | secondaries, MNo, MNc and the aux NMOS in isolated p-wells with the body switched to the lower of source and drain, S3's BX on VIN: ss_cold 0.30 V 1.106 V schematic, 1.089 V extracted (0.763 V before), stage drops 5.7 / 7.7 / 12.5 / 13.4 / 22.7 mV (extracted, budget 60 mV); ss_cold 0.26 V 0.657 V, output stage 268 mV (S4's transfer PMOS); core_parallel_iout 10.52 / 11.74 / 6.72 uA tt / ss_cold / ff_hot (6.66 uA landed at ff_hot), SIGNOFF PASS with DRC, LVS and the layout fault; no p-well junction forward by more than about 0.1 V (ss_cold 0.26 V scratch run; ff_hot not measured); the p-well's junction to nBuLay is not in Magic's extraction, so it is not in alpha | answered at 0.30 V; open at 0.26 V (pending: core_chain_end_0p26) |
-| E3 the monitor compares pA currents at ss | review_mon_trip (monitor + limiter alone, codes 0000 / 1000 / 1111, 0 / 27 / 70 C) at tt, ss_cold, ff_hot; monitor_iq at every corner; review_mon_powerup ss_cold, all on a ratio monitor built this round (docs/design-notes.md: "Ratio monitor on a self-biased reference") | beta multiplier of about 3 nA on a 20 Mohm rhigh, trip = pnpMPA Vbe + four PMOS delta-Vgs cells: code 1000 1.102 / 1.097 / 1.100 V tt, 1.117 / 1.110 / 1.109 V ss_cold, 1.073 / 1.071 / 1.082 V ff_hot (0 / 27 / 70 C), 13.1-13.3 mV a code, monitor_iq at most 49.5 nA; its loop limit-cycles (E5), so it is not taken: the landed leakage monitor stays | open (pending: monitor_ratio_loop, trimmed_vout, monitor_iq) |
+| E3 the monitor compares pA currents at ss | review_mon_trip (monitor + limiter alone, codes 0000 / 1000 / 1111, 0 / 27 / 70 C) at tt, ss_cold, ff_hot; monitor_iq at every corner; review_mon_powerup ss_cold, all on a ratio monitor built this round (docs/design-notes.md: "Ratio monitor on a self-biased reference"); the ratio monitor with a power-up arming tried as vp_monitor: monitor_iq, limiter_step, trim, stress, threshold (docs/design-notes.md: "Ratio monitor tried in the product") | beta multiplier of about 3 nA on a 20 Mohm rhigh, trip = pnpMPA Vbe + four PMOS delta-Vgs cells: code 1000 1.102 / 1.097 / 1.100 V tt, 1.117 / 1.110 / 1.109 V ss_cold, 1.073 / 1.071 / 1.082 V ff_hot (0 / 27 / 70 C), 13.1-13.3 mV a code, monitor_iq at most 49.5 nA; its loop limit-cycles (E5), so it is not taken: the landed leakage monitor stays; as the product's monitor: monitor_iq 45.3 / 34.3 / 69.4 nA and limiter_step 44.1 / 47.1 / 41.2 mV (tt / ss_cold / ff_hot, met), review_mon_powerup ss_cold DET at most 0.074 V below 0.95 V; trim refused at tt (a trim bit upsets the chain for 70-140 us against a 6 us dwell), no figure at ss_cold, device_stress ff_hot 1.52 V, 2 of 10 threshold samples without a trip: not taken | open (pending: monitor_ratio_loop, trimmed_vout, monitor_iq) |
 | E4 the sign-off run's cost set by the driver's sub-ns edges | review_clkdrv tt 0.50 / ff_hot 0.64 with `method=gear reltol=1e-3`, no chgtol; sim high_range tt with those options; bisection on scratch copies (docs/design-notes.md) | the boosted driver's bounded falls (11-18 ns) still stop at 1.6-2.3 us ("timestep too small", vinp); 1,050 / 1,144 time points a microsecond with the committed options (about 1,100 before); the stop follows regenerative events anywhere in the IP (the level shifter's latch at 0.77 us), not the phase edges; the trim bench once a corner (coarse then fine, 8 codes, checks side by side: 14.4 minutes at ff_hot) and the model bench's runs side by side | open (pending: sim_options_reltol, ci_time) |
-| E5 a slow detector lets VOUT overshoot | review_mon_step (monitor + limiter on 100 pF, 5 and 20 uA surplus) tt; sim limiter_step tt with the ratio monitor; sim stress_series ff_hot and function_modes tt with the switched-body core and the landed monitor | ratio monitor with two inverters on the shunt: DET 3.9 / 1.9 us after the trip, VOUT peak 1.248 / 1.351 V, 313 / 280 mV pp cycles, limiter_step tt 251 mV (limit 120 mV); with a proportional-integral stage (5 / 20 uA, review_mon_step): DET 1.35 / 0.24 us tt, 0.81 / 0.12 us ff_hot, VOUT peak 1.190 / 1.179 V tt, 1.132 / 1.189 V ss_cold, 1.145 / 1.154 V ff_hot, settled ripple at most 1.4 mV, limiter_step tt 41.3 mV, but the shunt on during the ss 0 C power-up (not taken); with the landed monitor and the switched-body core: stress_series ff_hot 1.382 V (1.557 V before), VOUT peak 1.383 V; function_modes tt stress 1.359 V (1.568 V before), VOUT peak 1.358 V | stress answered by the switched bodies; the overshoot itself open (pending: monitor_ratio_loop) |
-| E6 the model compared at the point it was fitted at | the model bench (tools/model.py): V_sw = V_sw0 + R_sw I through two block runs held at 0.70 and 1.10 V, the whole IP at 1 uA from 1.00 V; tests/test_model.py (the line from two points in both orders, refused close points) | sim model tt (switched-body core): fit points 1.739 uA / 121.8 mV and 1.063 uA / 42.9 mV, V_sw0 -81 mV, R_sw 117 kohm; model 1.142 V against 1.090 V (still rising 1.0 mV/us), 4.76 %; ss_cold: the pump delivers nothing (block currents -0.007 / -0.32 uA) | answered at tt; open at ss_cold (pending: model_agreement, model_sweep_params) |
+| E5 a slow detector lets VOUT overshoot | review_mon_step (monitor + limiter on 100 pF, 5 and 20 uA surplus) tt; sim limiter_step tt with the ratio monitor; sim stress_series ff_hot and function_modes tt with the switched-body core and the landed monitor; review_mon_step tt, stress and stress_series ff_hot with the armed ratio monitor as vp_monitor | ratio monitor with two inverters on the shunt: DET 3.9 / 1.9 us after the trip, VOUT peak 1.248 / 1.351 V, 313 / 280 mV pp cycles, limiter_step tt 251 mV (limit 120 mV); with a proportional-integral stage (5 / 20 uA, review_mon_step): DET 1.35 / 0.24 us tt, 0.81 / 0.12 us ff_hot, VOUT peak 1.190 / 1.179 V tt, 1.132 / 1.189 V ss_cold, 1.145 / 1.154 V ff_hot, settled ripple at most 1.4 mV, limiter_step tt 41.3 mV, but the shunt on during the ss 0 C power-up (not taken); with the landed monitor and the switched-body core: stress_series ff_hot 1.382 V (1.557 V before), VOUT peak 1.383 V; function_modes tt stress 1.359 V (1.568 V before), VOUT peak 1.358 V; armed ratio monitor: DET 1.52 / 0.27 us after the trip (tt), VOUT peak 1.408 V at the 0.64 V parallel start-up (ff_hot, stress 1.52 V) and 1.432 V in series | stress answered by the switched bodies with the landed monitor; the overshoot open (pending: monitor_ratio_loop) |
+| E6 the model compared at the point it was fitted at | the model bench (tools/model.py): V_sw = V_sw0 + R_sw I through two block runs held at 0.70 and 1.10 V, the whole IP at 1 uA from 1.00 V; tests/test_model.py (the line from two points in both orders, refused close points); sign-off run V1 with the kicked driver candidate | sim model tt (switched-body core): fit points 1.739 uA / 121.8 mV and 1.063 uA / 42.9 mV, V_sw0 -81 mV, R_sw 117 kohm; model 1.142 V against 1.090 V (still rising 1.0 mV/us), 4.76 %; ss_cold: the pump delivers nothing (block currents -0.007 / -0.32 uA); with the kicked driver (V1) the Dickson term at 1 uA lies above the limiter, and the model's hard clamp at the trip (1.1747 V, DET at half VOUT) misses the whole IP's 1.0945 V by 7.33 %: the leakage monitor's shunt sinks the small surplus well below that crossing | answered at tt with the landed driver; the limiter term open (pending: model_agreement, model_sweep_params, clkdrv_boosted_final_stage) |
 | E7 PCE lost from schematic to extracted | review_pce_split tt 0.50 (benches/review_pce_split.sp: each block's supply and each phase through meters, the high_range condition) on the landed core | iout 10.20 uA, iin 40.40 uA (3.96x, ideal 3x), core VIN pin 10.30 uA, phases 28.0 uA against 2 iout = 20.4 uA (7.6 uA of stray and reverse charge), driver gates and crowbar 0.95 uA, oscillator 0.74 uA, level shifter and monitor 0.01 uA, PCE 55.1 %, 1.59 MHz; the switched-body core: high_range tt 55.8 % | the split answered; the loss not won back (pending: pce_layout_loss) |
 
 R2-1 held for the plan: as planned, nothing bounded the voltage across a tap-select PMOS
