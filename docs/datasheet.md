@@ -66,9 +66,10 @@ the table.
 
 Source of every figure in this table: **extracted** (the drawn core's extracted netlist with
 the other blocks' schematics; signoff's netlist column writes 'schematic' for such runs).
-A row left "not measured" had a run with no value: startup_time at ss_cold and the stretch
-row startup_low_stretch at every corner, where VOUT never reaches 0.70 V in 220 us
-(startup_time: 68.1 us at tt, 21.7 us at ff_hot).
+A row left "not measured" had a run with no value: startup_time and trimmed_vout at ss_cold,
+and the stretch row startup_low_stretch at tt and ss_cold, where VOUT never reaches 0.70 V in
+220 us (run S9: startup_time 55.6 us at tt, 19.6 us at ff_hot; trimmed_vout 31.8 mV at tt,
+39.8 mV at ff_hot; startup_low_stretch 162.0 us at ff_hot).
 
 <!-- results:start -->
 | row | figure | where | value | limit | margin | netlist | status |
@@ -109,7 +110,7 @@ row startup_low_stretch at every corner, where VOUT never reaches 0.70 V in 220 
 | device_stress_series | stress_series.vstress_v | ff_hot vdd=0.64 | 1.382 V | <= 1.5 V | +0.118 | schematic | met |
 | device_stress_modes | function_modes.vstress_v | tt | 1.359 V | <= 1.5 V | +0.141 | schematic | met |
 
-Made by `tools/results_table.py` from run S8: .ci/run on a clean clone of commit 4851103 with an empty HOME, 2026-12-24, extracted core. The netlist column is signoff's word
+Made by `tools/results_table.py` from run S9: .ci/run on a clean clone of commit 01dd930 with an empty HOME, 2026-12-24, extracted core. The netlist column is signoff's word
 for what was simulated: 'schematic' where every block simulated was a schematic, otherwise the
 drawn blocks' extracted netlists with the other blocks' schematics. No figure here is from the model.
 <!-- results:end -->
@@ -140,7 +141,7 @@ The pump core is drawn (`layout/vp_pump_core.py`, KLayout with the kit's PCells)
 258 um, 132,648 um2 (each NMOS switch of the chain in its own isolated p-well), DRC clean in
 the kit's KLayout deck and LVS matched by signoff (Magic and netgen), its row
 core_parallel_iout met at every corner on the extracted netlist (`signoff run
-signoff/vp_pump_core.toml`, run S8: SIGNOFF PASS). The other blocks are not drawn; their area is
+signoff/vp_pump_core.toml`, run S9: SIGNOFF PASS). The other blocks are not drawn; their area is
 not stated.
 
 ![the pump core's layout](plots/vp_pump_core.png)
@@ -149,12 +150,12 @@ not stated.
 
 ![function_modes at tt](plots/function_modes_tt.png)
 
-The whole IP from cold at tt (bench function_modes, run S4, extracted core of the landed
-switches; not redrawn for this landing's core, whose run S8 reads a lowest VOUT of 1.084 V
-from 150 us; `make sim` makes it again): start-up at 0.30 V in series, VOUT at 0.80 V at 115.7 us, the step to
-0.50 V with RANGE to parallel at 155 us (VOUT peaks at 1.327 V), 0.64 V from 200 us, 1.112 V
-at the end. Start-up at 0.30 V: 68.1 us at tt, 21.7 us at ff_hot, none within 220 us at
-ss_cold (run S4); from 0.22 V at no corner (stretch row).
+The whole IP from cold at tt (bench function_modes, run S9, extracted core; the plot drawn by
+tools/plot_modes.py from that run's modes.dat, `make sim` makes it again): start-up at
+0.30 V in series, VOUT at 0.80 V at 82.6 us, the step to 0.50 V at 150 us with RANGE to
+parallel (SER_H up at 155.1 us; VOUT peaks at 1.358 V at 153.5 us), 0.64 V from 200 us,
+1.108 V mean over the last 10 us; lowest VOUT from 150 us 1.084 V (row function_modes).
+Start-up at 0.30 V: 55.6 us at tt, 19.6 us at ff_hot, none within 220 us at ss_cold (run S9).
 
 ### Sweeps (`make sweeps`): the records too long for CI
 
@@ -170,7 +171,7 @@ time, one thread each, then `collect`, `model` and `plots`. The trim points were
 the trim curve below is still run W2's (the leakage monitor, the earlier core). Every
 transistor figure is from the whole IP with the **extracted pump core** (the other blocks as
 schematics), at tt, 27 C, unless named; figures marked "README" are from the sign-off run named
-there.
+there (run S8; run S9 gave the same figures).
 
 The model curves are from the behavioural model (model/velvet_pump.sv, Icarus) with the
 parameters of W4's own model bench run at tt (build/sweeps/model_tt, tools/model.py, VIN

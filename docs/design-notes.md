@@ -1829,3 +1829,25 @@ sim signoff/velvet_pump.toml BENCH --corner C`, extracted core, committed option
   netlist/candidates/vp_clkdrv_kick.spice. The revised review_clkdrv deck used for the
   figures above (rise timed from the last 10 % crossing, the kicked nodes' minima) probes
   the candidate's internal nodes and was not taken into benches/ with it.
+
+## Run S9: the whole sign-off run of this landing
+
+`.ci/run` on a clean clone of commit 01dd930 with an empty HOME (the circuits of run S8; the
+monitor fault on the pending list): 71.3 minutes on 8 cores, exit 0; the sign-off run's
+ngspice runs add up to 490.1 minutes (trim 129.4, model 60.7, function_window 52.6,
+stress_series 50.9, startup 41.8, low_range 35.3, limiter_step 34.9, function_modes 32.7,
+high_range 22.7, stress 17.8, the faults' reruns 10.6). vp_pump_core SIGNOFF PASS;
+velvet_pump SIGNOFF OPEN: spec 8 of 14 with every failure pending, faults 1 of 2 with the
+monitor fault pending. Every figure equals run S8's (the same netlists and seeds).
+
+- **The faults check failed on the last landing's CI** (the project's CI of commit 4c6b1d7,
+  78.2 minutes): "spec:monitor_iq fails without the fault too, so it can catch nothing". The
+  replacement monitor fault had been shown on a patched copy only, and monitor_iq fails at
+  ss_cold on the clean tree (the leakage monitor, 471.5 nA), so the faults check cannot
+  tell a catch there. Fix: the fault is a pending row until its row passes at every corner
+  (the ratio monitor met it, but is not taken).
+- **The stretch row startup_low_stretch has a figure at ff_hot** (162.0 us at 0.22 V); the
+  README of run S8 said "no start-up from 0.22 V at any corner", read from the row's
+  summary ("2 of 3 runs gave no value") rather than from the run folders. Mended in the
+  README and datasheet.
+
