@@ -89,7 +89,9 @@ meet), trimmed_vout at ss_cold (tools/trim.py refuses the part: the 27 C check s
 70 C), and the stretch row startup_low_stretch (0.22 V: 162.0 us at ff_hot, no start-up at
 tt and ss_cold).
 
-Run S9 took 71.3 minutes for the whole .ci/run on 8 cores (exit 0); the sign-off run's own
+Run S9 took 71.3 minutes for the whole .ci/run on 8 cores (exit 0; the commits after 01dd930
+change only this README, the datasheet, the design notes, the function_modes plot and the
+wording of pending reasons, whose keys are unchanged; .ci/run was not run again on them); the sign-off run's own
 ngspice runs add up to 490.1 minutes (each run's time from its files' times, with more runs than
 cores at a time, so an upper bound on its CPU-minutes; the core's configuration
 beside it, about 3 minutes, not counted): over the 30-minute and 240-CPU-minute aims
