@@ -94,16 +94,20 @@ def trim_step_means(path, codes):
         raise SweepError(str(err)) from err
 
 
+def files_named(folder, names):
+    """Paths of the files under FOLDER whose names are in NAMES."""
+    return [os.path.join(base, f) for base, _, files in os.walk(folder) for f in files if f in names]
+
+
 def trim_search_means(folder):
     """{code: mean} of the trim searches in a run folder: coarse.dat, then fine.dat where the
     coarse means bracket 1.10 V between two coarse codes that are not neighbours."""
     found = {}
-    for base, _, files in os.walk(folder):
-        for name in files:
-            if name in ("coarse.dat", "fine.dat"):
-                if name in found:
-                    raise SweepError(f"two {name} under {folder}")
-                found[name] = os.path.join(base, name)
+    for path in files_named(folder, ("coarse.dat", "fine.dat")):
+        name = os.path.basename(path)
+        if name in found:
+            raise SweepError(f"two {name} under {folder}")
+        found[name] = path
     if "coarse.dat" not in found:
         raise SweepError(f"no coarse.dat under {folder}")
     means = trim_step_means(found["coarse.dat"], trim.COARSE)
@@ -172,9 +176,7 @@ def run_log_figures(folder, bench):
     """{name: float} from the 'name = value' lines of the one run of BENCH under FOLDER
     (signoff's spec/BENCH/*/: command.log of a command bench, run.log of a deck), for the
     figures that a shortened summary line leaves out; no such log is an error."""
-    logs = []
-    for dirpath, _, files in os.walk(os.path.join(folder, "spec", bench)):
-        logs += [os.path.join(dirpath, f) for f in files if f in ("command.log", "run.log")]
+    logs = files_named(os.path.join(folder, "spec", bench), ("command.log", "run.log"))
     if len(logs) != 1:
         raise SweepError(f"{len(logs)} run logs of {bench} under {folder}, one expected")
     with open(logs[0], errors="replace") as handle:
