@@ -25,10 +25,12 @@ sim: gds
 
 .PHONY: layout gds
 KLAYOUT_RUN := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
-# the GDS alone, for the sign-off run (CI leaves the committed picture as it is)
+# the GDS alone, for the sign-off run (CI leaves the committed picture as it is): the core,
+# and one stage alone for its own LVS (signoff/vp_pump_core.toml)
 gds:
 	mkdir -p build/gds
 	$(KLAYOUT_RUN) -r layout/vp_pump_core.py
+	$(KLAYOUT_RUN) -rd top=vp_stage -r layout/vp_pump_core.py
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT_RUN) -rd png=docs/plots/vp_pump_core.png -r layout/vp_pump_core.py
