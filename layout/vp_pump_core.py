@@ -1,7 +1,8 @@
 # vp_pump_core layout: the kit's PCells (library SG13_dev) placed and wired by hand rules.
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vp_pump_core.py
 #   [-rd png=docs/plots/vp_pump_core.png]                (a picture of it)
-#   [-rd top=vp_stage -rd out=build/gds/vp_stage.gds]   (one stage alone, labelled, for LVS)
+#   [-rd top=vp_stage]   (one stage alone at vp_stage's default sizes, isolated gate-control
+#                         pair, labelled, for its own LVS: build/gds/vp_stage.gds)
 # Wiring scheme of every row block: devices side by side in one row (Activ bottoms at y = 0);
 # each terminal goes up to a Metal3 drop (Via1 + Via2 on a pad) that runs down to its net's
 # Metal2 track in the channel under the row (one track per net, Via2 where they meet).
@@ -299,9 +300,10 @@ class Pair:
         return self.x
 
 
-def stage(name, wsn, ngs, lsn=1.0, iso=False, labels=False):
+def stage(name, wsn=20, ngs=4, lsn=0.5, iso=False, labels=False):
     """vp_stage (wp 12u/0.13u ng 4, wx 2u/0.5u, wy 4u/0.13u, cs 57.7u, cm 2 as the
-    netlist's defaults): branch A left of the axis x = 0, branch B its mirror image. Each
+    netlist's defaults; the secondary NMOS wsn/ngs/lsn default to the netlist's too, and
+    the core gives its own): branch A left of the axis x = 0, branch B its mirror image. Each
     branch's secondary NMOS and its two body switches in their own isolated p-well (ring
     on the drain INA/INB, p-well PWA/PWB)."""
     r = Row(name, STAGE_NETS)
@@ -493,7 +495,7 @@ def core():
     # the four stages in a row above the core's tracks
     x = 0.0
     for nm, wsn, ngs, iso in sizes:
-        r = stage("vp_stage_" + nm.lower(), wsn, ngs, iso=iso)
+        r = stage("vp_stage_" + nm.lower(), wsn, ngs, lsn=1.0, iso=iso)
         m = dict(zip(STAGE_PORTS, maps[nm].split()))
         x += r.xhalf
         blocks.append((r, m, pya.DTrans(pya.DVector(g(x), 0))))
@@ -556,5 +558,5 @@ if TOP == "vp_pump_core":
     if globals().get("png"):
         picture(png)
 if TOP == "vp_stage":
-    s = stage("vp_stage", 40, 8, iso=True, labels=True)
+    s = stage("vp_stage", iso=True, labels=True)
     write(s.cell)

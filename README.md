@@ -121,9 +121,10 @@ Two commands on a fresh machine, from the repository's root:
   in `docs/plots/function_modes_tt.png`.
 - `make test`: the tests of the product code (`tools/pce.py`, `tools/trim.py`,
   `tools/stress.py`, `tools/model.py`) and of the behavioural model in Icarus
-  (`make model-test` runs those two alone), then the pump core's GDS (`make gds`) and the whole sign-off
+  (`make model-test` runs those two alone), then the GDS (`make gds`: the pump core, and one
+  stage alone at vp_stage's default sizes) and the whole sign-off
   run: the drawn core alone (`signoff/vp_pump_core.toml`: DRC, LVS, its row on the
-  extracted netlist, the planted layout fault) on 2 workers beside the IP on 8
+  extracted netlist, the planted layout fault; DRC and LVS of the one stage) on 2 workers beside the IP on 8
   (`signoff/velvet_pump.toml`, the core extracted, the two planted circuit faults). The
   IP's run streams; the core's output follows once both are done, and the last two lines
   are the two verdicts, the IP's last. This is what CI runs (`.ci/run`); its time on a

@@ -65,6 +65,7 @@ item whose row fails is in `signoff/pending`.
 | E5 a slow detector lets VOUT overshoot | review_mon_step (monitor + limiter on 100 pF, 5 and 20 uA surplus) tt; sim limiter_step tt with the ratio monitor; sim stress_series ff_hot and function_modes tt with the switched-body core and the landed monitor; review_mon_step tt, stress and stress_series ff_hot with the armed ratio monitor as vp_monitor | ratio monitor with two inverters on the shunt: DET 3.9 / 1.9 us after the trip, VOUT peak 1.248 / 1.351 V, 313 / 280 mV pp cycles, limiter_step tt 251 mV (limit 120 mV); with a proportional-integral stage (5 / 20 uA, review_mon_step): DET 1.35 / 0.24 us tt, 0.81 / 0.12 us ff_hot, VOUT peak 1.190 / 1.179 V tt, 1.132 / 1.189 V ss_cold, 1.145 / 1.154 V ff_hot, settled ripple at most 1.4 mV, limiter_step tt 41.3 mV, but the shunt on during the ss 0 C power-up (not taken); with the landed monitor and the switched-body core: stress_series ff_hot 1.382 V (1.557 V before), VOUT peak 1.383 V; function_modes tt stress 1.359 V (1.568 V before), VOUT peak 1.358 V; armed ratio monitor: DET 1.52 / 0.27 us after the trip (tt), VOUT peak 1.408 V at the 0.64 V parallel start-up (ff_hot, stress 1.52 V) and 1.432 V in series | stress answered by the switched bodies with the landed monitor; the overshoot open (pending: monitor_ratio_loop) |
 | E6 the model compared at the point it was fitted at | the model bench (tools/model.py): V_sw = V_sw0 + R_sw I through two block runs held at 0.70 and 1.10 V, the whole IP at 1 uA from 1.00 V; tests/test_model.py (the line from two points in both orders, refused close points); sign-off run V1 with the kicked driver candidate | sim model tt (switched-body core): fit points 1.739 uA / 121.8 mV and 1.063 uA / 42.9 mV, V_sw0 -81 mV, R_sw 117 kohm; model 1.142 V against 1.090 V (still rising 1.0 mV/us), 4.76 %; ss_cold: the pump delivers nothing (block currents -0.007 / -0.32 uA); with the kicked driver (V1) the Dickson term at 1 uA lies above the limiter, and the model's hard clamp at the trip (1.1747 V, DET at half VOUT) misses the whole IP's 1.0945 V by 7.33 %: the leakage monitor's shunt sinks the small surplus well below that crossing | answered at tt with the landed driver; the limiter term open (pending: model_agreement, model_sweep_params, clkdrv_boosted_final_stage) |
 | E7 PCE lost from schematic to extracted | review_pce_split tt 0.50 (benches/review_pce_split.sp: each block's supply and each phase through meters, the high_range condition) on the landed core | iout 10.20 uA, iin 40.40 uA (3.96x, ideal 3x), core VIN pin 10.30 uA, phases 28.0 uA against 2 iout = 20.4 uA (7.6 uA of stray and reverse charge), driver gates and crowbar 0.95 uA, oscillator 0.74 uA, level shifter and monitor 0.01 uA, PCE 55.1 %, 1.59 MHz; the switched-body core: high_range tt 55.8 % | the split answered; the loss not won back (pending: pce_layout_loss) |
+| vp_stage drawn alone unlike its schematic | lvs:vp_stage (signoff/vp_pump_core.toml, `--only drc,lvs`) | secondary NMOS drawn 40 um x 1 um, 8 fingers, against 20 um x 0.5 um, 4; now drawn at the defaults: LVS match, DRC clean, core GDS unchanged | answered |
 
 R2-1 held for the plan: as planned, nothing bounded the voltage across a tap-select PMOS
 or its driver, and ngspice reports no over-voltage by itself. The project's row
