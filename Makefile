@@ -73,6 +73,7 @@ review:
 	signoff sim review/review.toml review_change --corner tt --at vdd=0.5
 	signoff sim review/review.toml review_clkdrv --corner tt --at vdd=0.3
 	signoff sim review/review.toml review_core_series --corner ss_cold --at vdd=0.3
+	signoff sim review/review.toml review_mon_codes --corner tt
 
 # The datasheet's sweeps (docs/datasheet.md, section Sweeps; docs/plots/sweep_*.png): the transistor points
 # (tools/sweeps.py's POINTS, build/sweeps/NAME), the model's dense curves from the model

@@ -4,8 +4,9 @@
 Three parts, each a sub-command:
 
 - runs: the transistor points, each one `signoff sim` of an existing bench (low_range,
-  high_range, startup, trim from signoff/velvet_pump.toml) or of the load deck
-  benches/parallel_load.sp (sweeps/sweeps.toml), at the typical corner unless the point
+  high_range, startup, trim from signoff/velvet_pump.toml) or of the load decks
+  benches/parallel_load.sp and benches/startup_load.sp (sweeps/sweeps.toml), at the
+  typical corner unless the point
   says otherwise, with the condition set by --at (vdd, temp, iload). Two runs at a time;
   each run's folder is build/sweeps/NAME and its printed figures build/sweeps/NAME.log.
 - collect: the figures of every point from its run's log into build/sweeps/points.csv
@@ -60,6 +61,11 @@ POINTS = [
     ("start_0p22", "startup_vin", IP, "startup", "tt", ["vdd=0.22"], ["t070_us"]),
     ("start_0p26", "startup_vin", IP, "startup", "tt", ["vdd=0.26"], ["t070_us"]),
     ("start_0p40", "startup_vin", IP, "startup", "tt", ["vdd=0.4"], ["t070_us"]),
+    # start-up with the tag's load on from cold, at the bottom of the window (no curve)
+    ("start_0p26_load0p2", "startup_load", SWEEPS, "startup_load", "tt", ["vdd=0.26", "iload=0.2u"],
+     ["t070_us", "vout_100us_v", "vout_200us_v", "vout_end_v", "vin_pin_end_v", "t_end_us"]),
+    ("start_0p26_load0p5", "startup_load", SWEEPS, "startup_load", "tt", ["vdd=0.26", "iload=0.5u"],
+     ["t070_us", "vout_100us_v", "vout_200us_v", "vout_end_v", "vin_pin_end_v", "t_end_us"]),
     # the model bench at tt: its parameter file (model.params in its run folder) feeds `model`
     ("model_tt", "model", IP, "model", "tt", ["vdd=0.3"], ["vout_model_v", "vout_t_v", "err_pct"]),
 ]

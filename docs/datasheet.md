@@ -43,10 +43,10 @@ Where a row is missed, the figure is printed as it is; what is open and why is i
 | pin | direction | level | rule |
 |---|---|---|---|
 | VIN | supply in | 0.26-0.64 V | the rectifier's output; specified with a 1 kohm source resistance. The IP decouples it itself (4 x 25 pF cap_cmim plus about 160-195 pF of MOS under the plates). |
-| VOUT | supply out | 0 at cold start, 1.10 V trimmed, at most 1.25 V | charges the tag's storage capacitor (specified with 100 pF plus the load). The limiter shunts any excess charge to GND. |
+| VOUT | supply out | 0 at cold start; 1.10 V trimmed, once settled; a cold start at 0.64 V or a step in VIN overshoots past 1.25 V (1.358 V at tt after the 0.30 to 0.50 V step, function_modes, run S9) | charges the tag's storage capacitor (specified with 100 pF plus the load). The limiter shunts any excess charge to GND. |
 | GND | ground | 0 V | substrate and every return. |
 | RANGE | static input | VIN-referred: 0 V = series, VIN = parallel | set it high only when VIN >= 0.40 V. Leave it at 0 V at cold start, the tag's logic being asleep: the level shifter holds the core in series until VOUT is good, whatever RANGE is, and the series range also starts at 0.64 V (a cold start in a strong field, bench stress_series). Strap or drive it through at most 10 kohm. |
-| TRIM3..TRIM0 | static inputs | VOUT-referred: 1 = VOUT, 0 = GND | the threshold code, TRIM3 the most significant bit; the threshold rises with the code. 1000 is the design centre and an untrimmed part's code. Strap through at most 10 kohm (benches use 10 kohm). |
+| TRIM3..TRIM0 | static inputs | VOUT-referred: 1 = VOUT, 0 = GND | the threshold code, TRIM3 the most significant bit; the threshold is not monotonic in the code (bit 0 weighs about as much as bit 1), so a trim must read the codes it compares. 1000 is the design centre and an untrimmed part's code. Strap through at most 10 kohm (benches use 10 kohm). |
 
 ## Operating conditions
 
@@ -55,8 +55,15 @@ Where a row is missed, the figure is printed as it is; what is open and why is i
 | VIN (open-circuit source behind 1 kohm) | 0.26 | 0.50 | 0.64 | V |
 | temperature | 0 | 27 | 70 | C |
 | storage capacitor on VOUT (benches) | | 100 | | pF |
-| load on VOUT | 0 | | 5 | uA |
+| load on VOUT, held once VOUT is up (settled, tt; runs W4) | | | 5 uA at 0.50 V in parallel (10 uA: 1.021 V); 1 uA at 0.30 V in series (2 uA does not hold); 1.80 uA into 1.00 V at 0.40 V in parallel | |
+| load on VOUT at cold start (as specified; run W5 below the table) | 0 | | 0 | uA |
 | process corners signed off | ss (0 C, 0.26 V, res/cap wcs) | tt (27 C, 0.50 V) | ff (70 C, 0.64 V, res/cap bcs) | |
+
+Start-up is specified with no load. At 0.26 V (tt) the IP does not start with 0.5 uA on from
+cold: VOUT 0.011 V at 220 us, never near the VIN pin's 0.256 V; with 0.2 uA it climbs, far
+slower than with no load (0.409 V at 200 us, 0.454 V at 220 us, where no load reaches 0.70 V
+at 204.2 us); run W5, extracted core, bench startup_load. Keep the tag's load off until VOUT
+is up. The load figures held once VOUT is up are from settled starts (run W4, Sweeps below).
 
 ## Characteristics
 
@@ -132,8 +139,24 @@ Production trim at 27 C, `tools/trim.py` (the row trimmed_vout runs it once at e
    settled mean must lie within 10 mV of the search's mean at that code, or the search did
    not read a settled VOUT and the part is refused (review D5).
 
-The trim step is one code: about 12-15 mV of threshold at tt. The spread before trim
-(threshold_spread, code 1000, mismatch samples) is reported in the table above.
+Adjacent codes are unequally spaced and some steps are negative. The trim units are binary
+in W/L, but a narrow device's leakage does not scale with W/L: the bit-0 unit moves the
+threshold 0.95x as far as the bit-1 unit at tt, 1.2x at ff and 0.3x at ss. Static trips of
+the monitor and limiter at 27 C, every code, from a DC sweep of VOUT (`signoff sim
+review/review.toml review_mon_codes --corner C`, schematic, the corners' models at 27 C):
+
+| corner | code 0000 | code 1000 | code 1111 | step between adjacent codes | negative steps |
+|---|---|---|---|---|---|
+| tt | 1.004 V | 1.115 V | 1.182 V | -7.6 to +39.7 mV | 0011->0100, 0111->1000, 1011->1100 |
+| ff_hot | 1.057 V | 1.151 V | 1.260 V | -67.6 to +87.3 mV | every step into an even code |
+| ss_cold | 0.900 V | 1.030 V | 1.081 V | +2.7 to +35.6 mV | none |
+
+The search above reads the coarse codes and every code between the two whose means bracket
+1.10 V, so a code outside that bracket could lie nearer 1.10 V than any code it reads. On
+these static trips it does not at tt or ff_hot: the search's codes hold the nearest code of
+all 16 (0110 at tt, 0100 at ff_hot). The search itself reads step means, not static trips
+(trim curve, below). The spread before trim (threshold_spread, code 1000, mismatch samples)
+is reported in the table above.
 
 ## Area and layout
 
@@ -293,11 +316,14 @@ gives err 440.7 mV (row trimmed_vout missed at ss_cold, pending).
 
 The step means do not rise monotonically with the code at tt and ff_hot: at tt 0001 reads
 below 0000 and 1100 below 1011; at ff_hot every odd code reads above the even code after it
-(1.1353 V at 0001 against 1.1242 V at 0010, 1.2289 V at 0111 against 1.1491 V at 1000). The
-design notes (trim search against the monitor loop, review D5; the monitor's detection delay)
-say why: each TRIM edge moves the comparison node, the shunt answers with its full sink after
-the sensing stack's delay and VOUT is still moving 6 us into a step, so a step mean depends on
-the step before it as much as on its own code. These are search means, not the settled VOUT of
+(1.1353 V at 0001 against 1.1242 V at 0010, 1.2289 V at 0111 against 1.1491 V at 1000). Part
+of this is the search's dynamics (the design notes: trim search against the monitor loop,
+review D5; the monitor's detection delay): each TRIM edge moves the comparison node, the
+shunt answers with its full sink after the sensing stack's delay and VOUT is still moving
+6 us into a step, so a step mean depends on the step before it as much as on its own code.
+The static trip is not monotonic either (Trim procedure, above): the bit-0 unit leaks about
+as much as the bit-1 unit at tt and more at ff, because a narrow device's leakage does not
+scale with W/L, so at ff 27 C every step into an even code goes down (review_mon_codes). These are search means, not the settled VOUT of
 each code strapped; the spread over the 16 codes is 0.970-1.208 V at tt and 1.052-1.283 V at
 ff_hot.
 
@@ -315,6 +341,15 @@ reach 0.70 V; the run ends at 220 us (limit 200 us at 0.30 V).
 | 0.30 V | 55.6 us (met, 200 us) | README (run S8) |
 | 0.40 V | 15.1 us | W4 start_0p40 |
 
+With a load on from cold (bench startup_load: startup's set-up with benches/load.spice on
+VOUT from t = 0), **run W5** (2026-12-24, `tools/sweeps.py runs start_0p26_load0p2
+start_0p26_load0p5`, the circuits of run S9, extracted core, tt, 0.26 V):
+
+| VIN | load | VOUT at 100 / 200 / 220 us | t(0.70 V) | run |
+|---|---|---|---|---|
+| 0.26 V | 0.2 uA | 0.166 / 0.409 / 0.454 V | not within 220 us | W5 start_0p26_load0p2 |
+| 0.26 V | 0.5 uA | 0.010 / 0.009 / 0.011 V (VIN pin 0.256 V) | **no start-up** | W5 start_0p26_load0p5 |
+
 At tt the switched-body core starts at 0.26 V, the bottom of the window (W2 on the earlier
 core: no 0.70 V in 220 us), in 204 us; at 0.22 V (the stretch row startup_low_stretch) it does
 not within 220 us. At ss_cold the IP starts neither at 0.26 V nor at 0.30 V (README: the clock
@@ -323,7 +358,8 @@ driver at ss 0 C).
 ### What was not run
 
 - No corner other than tt for the load, PCE and start-up curves (the trim curve, W2, has all
-  three); the trim points were not run in W4.
+  three); the trim points were not run in W4. The loaded start-up (W5) was run at 0.26 V
+  only, with 0.2 and 0.5 uA.
 - The model's curves keep the parameters of 0.30 V in series (no per-VIN or per-range block
   runs): pending model_sweep_params.
 

@@ -386,6 +386,19 @@ the series-mode and whole-IP benches; mismatch was not simulated; antenna rules 
   the stand-in run). A 13.5 fF capacitor from VOUT to the mirror gate N1 removed the
   stack's share of the lag (tt 0 C ripple from 80 mV to 3 mV) but not the feed-forward's.
 
+- **The trip is not monotonic in the code (open).** The trim units are sized binary in W/L
+  (bit 0 0.15 um x 1.5 um, bit 1 0.2 um x 1 um, bit 2 0.4 um x 1 um, bit 3 0.8 um x 1 um),
+  but a narrow device's leakage does not scale with W/L: the bit-0 unit moves the trip
+  0.95x as far as the bit-1 unit at tt, 1.2x at ff and 0.3x at ss (27 C). Static trips of
+  every code (`signoff sim review/review.toml review_mon_codes --corner C`, DC sweep of
+  VOUT, schematic, 27 C): tt 1.004-1.182 V with steps -7.6 to +39.7 mV (0011->0100,
+  0111->1000, 1011->1100 negative); ff_hot 1.057-1.260 V, steps -67.6 to +87.3 mV (every
+  step into an even code negative); ss_cold 0.900-1.081 V, rising at every code. The
+  trimmed row holds at tt and ff_hot because the search keeps the nearest code it read;
+  on these static trips its codes hold the nearest of all 16 at both corners. Fix not
+  made: units sized by their leakage at every corner (or one unit width, bits made of
+  parallel units) would need the trim rerun at every corner (pending trim_code_order).
+
 ### Second monitor: a band-gap trip from ratios (review D3, D4, L1, L2, D6)
 
 The leakage reference (attempts 1-3 above) is replaced. Trip condition:

@@ -17,11 +17,14 @@ Runs named here:
   with the kicked driver candidate (netlist/candidates/vp_clkdrv_kick.spice) in vp_clkdrv's
   place, stopped after about 35 minutes (docs/design-notes.md, "Clock generation for the
   bottom of the window").
+- **run W5**: `tools/sweeps.py runs start_0p26_load0p2 start_0p26_load0p5` of 2026-12-24
+  (bench startup_load of sweeps/sweeps.toml at tt, 0.26 V, extracted core; the circuits of
+  run S9).
 - **sim BENCH C**: `signoff sim signoff/velvet_pump.toml BENCH --corner C`; **core C**:
   `signoff sim signoff/vp_pump_core.toml core --corner C`.
 - **review BENCH C V**: `signoff sim review/review.toml BENCH --corner C --at vdd=V`
-  (`make review` runs the typical ones); these decks print device currents by their
-  schematic names and are not rows.
+  (`make review` runs the typical ones; review_mon_codes, the monitor alone, has no V);
+  these decks print device currents or trips by their schematic names and are not rows.
 - **block run**: a plain ngspice deck of one block at one corner, not committed (its set-up
   is in docs/design-notes.md).
 
@@ -66,6 +69,7 @@ item whose row fails is in `signoff/pending`.
 | E6 the model compared at the point it was fitted at | the model bench (tools/model.py): V_sw = V_sw0 + R_sw I through two block runs held at 0.70 and 1.10 V, the whole IP at 1 uA from 1.00 V; tests/test_model.py (the line from two points in both orders, refused close points); sign-off run V1 with the kicked driver candidate | sim model tt (switched-body core): fit points 1.739 uA / 121.8 mV and 1.063 uA / 42.9 mV, V_sw0 -81 mV, R_sw 117 kohm; model 1.142 V against 1.090 V (still rising 1.0 mV/us), 4.76 %; ss_cold: the pump delivers nothing (block currents -0.007 / -0.32 uA); with the kicked driver (V1) the Dickson term at 1 uA lies above the limiter, and the model's hard clamp at the trip (1.1747 V, DET at half VOUT) misses the whole IP's 1.0945 V by 7.33 %: the leakage monitor's shunt sinks the small surplus well below that crossing | answered at tt with the landed driver; the limiter term open (pending: model_agreement, model_sweep_params, clkdrv_boosted_final_stage) |
 | E7 PCE lost from schematic to extracted | review_pce_split tt 0.50 (benches/review_pce_split.sp: each block's supply and each phase through meters, the high_range condition) on the landed core | iout 10.20 uA, iin 40.40 uA (3.96x, ideal 3x), core VIN pin 10.30 uA, phases 28.0 uA against 2 iout = 20.4 uA (7.6 uA of stray and reverse charge), driver gates and crowbar 0.95 uA, oscillator 0.74 uA, level shifter and monitor 0.01 uA, PCE 55.1 %, 1.59 MHz; the switched-body core: high_range tt 55.8 % | the split answered; the loss not won back (pending: pce_layout_loss) |
 | vp_stage drawn alone unlike its schematic | lvs:vp_stage (signoff/vp_pump_core.toml, `--only drc,lvs`) | secondary NMOS drawn 40 um x 1 um, 8 fingers, against 20 um x 0.5 um, 4; now drawn at the defaults: LVS match, DRC clean, core GDS unchanged | answered |
+| datasheet beyond the circuit | function_modes tt (S9); review review_mon_codes tt / ss_cold / ff_hot; startup_load tt 0.26 V (W5) | VOUT peak 1.358 V; TRIM steps -7.6 to +39.7 mV (tt); 0.5 uA from cold: no start | datasheet corrected; trim order open (pending trim_code_order) |
 
 R2-1 held for the plan: as planned, nothing bounded the voltage across a tap-select PMOS
 or its driver, and ngspice reports no over-voltage by itself. The project's row
