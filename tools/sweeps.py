@@ -6,9 +6,9 @@ Three parts, each a sub-command:
 - runs: the transistor points, each one `signoff sim` of an existing bench (low_range,
   high_range, startup, trim from signoff/velvet_pump.toml) or of the load decks
   benches/parallel_load.sp and benches/startup_load.sp (sweeps/sweeps.toml), at the
-  typical corner unless the point
-  says otherwise, with the condition set by --at (vdd, temp, iload). Two runs at a time;
-  each run's folder is build/sweeps/NAME and its printed figures build/sweeps/NAME.log.
+  typical corner unless the point says otherwise, with the condition set by --at (vdd,
+  temp, iload). Two runs at a time; each run's folder is build/sweeps/NAME and its
+  printed figures build/sweeps/NAME.log.
 - collect: the figures of every point from its run's log into build/sweeps/points.csv
   (name, curve, corner, condition, figure, value); the trim searches' step means (the
   coarse codes and the fine codes around 1.10 V) from their coarse.dat and fine.dat into
