@@ -29,10 +29,10 @@ a 4-bit trim drives a stacked shunt limiter on VOUT.
 | pin | meaning |
 |---|---|
 | VIN | rectifier output, 0.26-0.64 V (every bench: an open-circuit source behind 1 kohm) |
-| VOUT | bounded rail, 1.10 V after trim (every bench: 100 pF plus the stated load) |
+| VOUT | rail bounded at 1.10 V after trim once settled; a cold start at 0.64 V or a VIN step overshoots past 1.25 V (datasheet). Every bench: 100 pF plus the stated load; start-up is specified with no load |
 | GND | ground |
 | RANGE | static, VIN-referred: 0 = series (0.26-0.40 V), VIN = parallel (0.40-0.64 V) |
-| TRIM3..TRIM0 | static, VOUT-referred threshold code (TRIM3 the MSB); 1000 = design centre and an untrimmed part's code |
+| TRIM3..TRIM0 | static, VOUT-referred threshold code (TRIM3 the MSB), not monotonic in the code (bit 0 weighs about as much as bit 1: datasheet); 1000 = design centre and an untrimmed part's code |
 
 ## Results
 
