@@ -75,33 +75,33 @@ a 4-bit trim drives a stacked shunt limiter on VOUT.
 | device_stress_series | stress_series.vstress_v | ff_hot vdd=0.64 | 1.382 V | <= 1.5 V | +0.118 | schematic | met |
 | device_stress_modes | function_modes.vstress_v | tt | 1.359 V | <= 1.5 V | +0.141 | schematic | met |
 
-Made by `tools/results_table.py` from run S9: .ci/run on a clean clone of commit 01dd930 with an empty HOME, 2026-12-24, extracted core. The netlist column is signoff's word
+Made by `tools/results_table.py` from run S10: .ci/run on a clean clone of commit 0cd3127 with an empty HOME, 2026-12-24, extracted core. The netlist column is signoff's word
 for what was simulated: 'schematic' where every block simulated was a schematic, otherwise the
 drawn blocks' extracted netlists with the other blocks' schematics. No figure here is from the model.
 <!-- results:end -->
 
 signoff's values.csv writes 'schematic' for these runs, yet each simulated the drawn core's
 extracted netlist (its run folders' cells.spice hold vp_pump_core as Magic extracted it)
-with the other blocks' schematics. Rows with no figure, from run S9's run folders:
+with the other blocks' schematics. Rows with no figure, from run S10's run folders:
 startup_time at ss_cold (VOUT never reaches 0.70 V in 220 us; tt 55.6 us, ff_hot 19.6 us
 meet), trimmed_vout at ss_cold (tools/trim.py refuses the part: the 27 C check settles
 321.5 mV from the search's mean; tt 31.8 mV and ff_hot 39.8 mV meet, worst of 0 / 27 /
 70 C), and the stretch row startup_low_stretch (0.22 V: 162.0 us at ff_hot, no start-up at
 tt and ss_cold).
 
-Run S9 took 71.3 minutes for the whole .ci/run on 8 cores (exit 0; the commits after 01dd930
-change only this README, the datasheet, the design notes, the function_modes plot and the
-wording of pending reasons, whose keys are unchanged; .ci/run was not run again on them); the sign-off run's own
-ngspice runs add up to 490.1 minutes (each run's time from its files' times, with more runs than
-cores at a time, so an upper bound on its CPU-minutes; the core's configuration
-beside it, about 3 minutes, not counted): over the 30-minute and 240-CPU-minute aims
-(pending: ci_time). vp_pump_core: SIGNOFF PASS (DRC, LVS, its row on the extracted core, the
-layout fault caught). velvet_pump: SIGNOFF OPEN: every failing row is on the pending list;
-the faults check caught osc_rref_short, and the monitor fault stays open because its row,
-monitor_iq, fails at ss_cold on the clean tree (pending). Only SIGNOFF PASS is signed off;
-the IP's run ends SIGNOFF OPEN at best while signoff/pending holds the ss_cold rows. Two new
-designs for those rows were built and run and are not in the product (a clock driver whose
-heavy edges are capacitive kicks, and the ratio monitor tried as the product's monitor;
+Run S10 took 80.8 minutes for the whole .ci/run on 8 cores (exit 0); its process tree used
+458.5 CPU-minutes (user and system time of every process under .ci/run, sampled every 2 s:
+the sign-off run of the IP, the core's configuration beside it and the tests). Both are over
+the 30-minute and 240-CPU-minute aims (pending: ci_time). The commits after 0cd3127 change
+comments, this README, the datasheet, the design notes and the review table; .ci/run was not
+run again on them. vp_pump_core: SIGNOFF PASS (DRC and LVS of the core and of one stage
+alone, the core's row on its extracted netlist, the layout fault caught). velvet_pump:
+SIGNOFF OPEN: every failing row is on the pending list; the faults check caught
+osc_rref_short, and the monitor fault stays open because its row, monitor_iq, fails at
+ss_cold on the clean tree (pending). Only SIGNOFF PASS is signed off; the IP's run ends
+SIGNOFF OPEN at best while signoff/pending holds the ss_cold rows. Two designs for those
+rows were built and run and are not in the product (a clock driver whose heavy edges are
+capacitive kicks, and the ratio monitor tried as the product's monitor;
 docs/design-notes.md).
 
 ![the pump core's layout](docs/plots/vp_pump_core.png)

@@ -43,7 +43,7 @@ Where a row is missed, the figure is printed as it is; what is open and why is i
 | pin | direction | level | rule |
 |---|---|---|---|
 | VIN | supply in | 0.26-0.64 V | the rectifier's output; specified with a 1 kohm source resistance. The IP decouples it itself (4 x 25 pF cap_cmim plus about 160-195 pF of MOS under the plates). |
-| VOUT | supply out | 0 at cold start; 1.10 V trimmed, once settled; a cold start at 0.64 V or a step in VIN overshoots past 1.25 V (1.358 V at tt after the 0.30 to 0.50 V step, function_modes, run S9) | charges the tag's storage capacitor (specified with 100 pF plus the load). The limiter shunts any excess charge to GND. |
+| VOUT | supply out | 0 at cold start; 1.10 V trimmed, once settled; a cold start at 0.64 V or a step in VIN overshoots past 1.25 V (1.358 V at tt after the 0.30 to 0.50 V step, function_modes, run S9). Cold starts at 0.64 V with code 1111 (the top code), run S10: VOUT peaks 1.244 V at tt and 1.319 V at ff_hot in parallel (stress), 1.224 V and 1.383 V in series (stress_series); at ff_hot its mean over 40-50 us is 1.265 V (parallel) | charges the tag's storage capacitor (specified with 100 pF plus the load). The limiter shunts any excess charge to GND. |
 | GND | ground | 0 V | substrate and every return. |
 | RANGE | static input | VIN-referred: 0 V = series, VIN = parallel | set it high only when VIN >= 0.40 V. Leave it at 0 V at cold start, the tag's logic being asleep: the level shifter holds the core in series until VOUT is good, whatever RANGE is, and the series range also starts at 0.64 V (a cold start in a strong field, bench stress_series). Strap or drive it through at most 10 kohm. |
 | TRIM3..TRIM0 | static inputs | VOUT-referred: 1 = VOUT, 0 = GND | the threshold code, TRIM3 the most significant bit; the threshold is not monotonic in the code (bit 0 weighs about as much as bit 1), so a trim must read the codes it compares. 1000 is the design centre and an untrimmed part's code. Strap through at most 10 kohm (benches use 10 kohm). |
@@ -75,7 +75,7 @@ Source of every figure in this table: **extracted** (the drawn core's extracted 
 the other blocks' schematics; signoff's netlist column writes 'schematic' for such runs).
 A row left "not measured" had a run with no value: startup_time and trimmed_vout at ss_cold,
 and the stretch row startup_low_stretch at tt and ss_cold, where VOUT never reaches 0.70 V in
-220 us (run S9: startup_time 55.6 us at tt, 19.6 us at ff_hot; trimmed_vout 31.8 mV at tt,
+220 us (run S10: startup_time 55.6 us at tt, 19.6 us at ff_hot; trimmed_vout 31.8 mV at tt,
 39.8 mV at ff_hot; startup_low_stretch 162.0 us at ff_hot).
 
 <!-- results:start -->
@@ -117,7 +117,7 @@ and the stretch row startup_low_stretch at tt and ss_cold, where VOUT never reac
 | device_stress_series | stress_series.vstress_v | ff_hot vdd=0.64 | 1.382 V | <= 1.5 V | +0.118 | schematic | met |
 | device_stress_modes | function_modes.vstress_v | tt | 1.359 V | <= 1.5 V | +0.141 | schematic | met |
 
-Made by `tools/results_table.py` from run S9: .ci/run on a clean clone of commit 01dd930 with an empty HOME, 2026-12-24, extracted core. The netlist column is signoff's word
+Made by `tools/results_table.py` from run S10: .ci/run on a clean clone of commit 0cd3127 with an empty HOME, 2026-12-24, extracted core. The netlist column is signoff's word
 for what was simulated: 'schematic' where every block simulated was a schematic, otherwise the
 drawn blocks' extracted netlists with the other blocks' schematics. No figure here is from the model.
 <!-- results:end -->
@@ -164,7 +164,8 @@ The pump core is drawn (`layout/vp_pump_core.py`, KLayout with the kit's PCells)
 258 um, 132,648 um2 (each NMOS switch of the chain in its own isolated p-well), DRC clean in
 the kit's KLayout deck and LVS matched by signoff (Magic and netgen), its row
 core_parallel_iout met at every corner on the extracted netlist (`signoff run
-signoff/vp_pump_core.toml`, run S9: SIGNOFF PASS). The other blocks are not drawn; their area is
+signoff/vp_pump_core.toml`, run S10: SIGNOFF PASS, with DRC and LVS of one stage alone at
+vp_stage's default sizes). The other blocks are not drawn; their area is
 not stated.
 
 ![the pump core's layout](plots/vp_pump_core.png)
@@ -178,7 +179,8 @@ tools/plot_modes.py from that run's modes.dat, `make sim` makes it again): start
 0.30 V in series, VOUT at 0.80 V at 82.6 us, the step to 0.50 V at 150 us with RANGE to
 parallel (SER_H up at 155.1 us; VOUT peaks at 1.358 V at 153.5 us), 0.64 V from 200 us,
 1.108 V mean over the last 10 us; lowest VOUT from 150 us 1.084 V (row function_modes).
-Start-up at 0.30 V: 55.6 us at tt, 19.6 us at ff_hot, none within 220 us at ss_cold (run S9).
+Start-up at 0.30 V: 55.6 us at tt, 19.6 us at ff_hot, none within 220 us at ss_cold (run S10).
+Run S10's function_modes gave the same figures as S9's (VOUT peak 1.358 V, 1.112 V at the end).
 
 ### Sweeps (`make sweeps`): the records too long for CI
 

@@ -1864,3 +1864,15 @@ monitor fault pending. Every figure equals run S8's (the same netlists and seeds
   summary ("2 of 3 runs gave no value") rather than from the run folders. Mended in the
   README and datasheet.
 
+
+## Run S10: the whole sign-off run of this landing
+
+`.ci/run` on a clean clone of commit 0cd3127 with an empty HOME (run S9's circuits; the
+pump core's GDS identical, one stage alone added to the core's configuration): 80.8 minutes
+on 8 cores, exit 0; the process tree of .ci/run used 458.5 CPU-minutes (user and system time
+of every process under it, sampled every 2 s; S9's 490.1 minutes was a sum of run
+wall-times, an upper bound, so the two are not comparable). vp_pump_core SIGNOFF PASS (lvs
+and drc 2 of 2: the core and vp_stage alone); velvet_pump SIGNOFF OPEN: spec 8 of 14 with
+every failure pending, faults 1 of 2 with the monitor fault pending. Every row's figure
+equals run S9's (the same netlists and seeds).
+

@@ -17,6 +17,8 @@ Runs named here:
   with the kicked driver candidate (netlist/candidates/vp_clkdrv_kick.spice) in vp_clkdrv's
   place, stopped after about 35 minutes (docs/design-notes.md, "Clock generation for the
   bottom of the window").
+- **run S10**: `.ci/run` on a clean clone of commit 0cd3127, 2026-12-24 (the README's
+  results table): the circuits of run S9, every row's figure equal to S9's.
 - **run W5**: `tools/sweeps.py runs start_0p26_load0p2 start_0p26_load0p5` of 2026-12-24
   (bench startup_load of sweeps/sweeps.toml at tt, 0.26 V, extracted core; the circuits of
   run S9).
