@@ -93,8 +93,8 @@ Run S10 took 80.8 minutes for the whole .ci/run on 8 cores (exit 0); its process
 458.5 CPU-minutes (user and system time of every process under .ci/run, sampled every 2 s:
 the sign-off run of the IP, the core's configuration beside it and the tests). Both are over
 the 30-minute and 240-CPU-minute aims (pending: ci_time). The commits after 0cd3127 change
-comments, this README, the datasheet, the design notes and the review table; .ci/run was not
-run again on them. vp_pump_core: SIGNOFF PASS (DRC and LVS of the core and of one stage
+comments, this README, the datasheet, the design notes, the review table and the review
+bench review_mon_codes (not run by CI; same figures); .ci/run was not run again on them. vp_pump_core: SIGNOFF PASS (DRC and LVS of the core and of one stage
 alone, the core's row on its extracted netlist, the layout fault caught). velvet_pump:
 SIGNOFF OPEN: every failing row is on the pending list; the faults check caught
 osc_rref_short, and the monitor fault stays open because its row, monitor_iq, fails at
