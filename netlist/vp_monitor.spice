@@ -23,9 +23,8 @@
 * few mV of each other, and the steps 0011->0100, 0111->1000, 1011->1100 go down; at ff
 * those steps and 0001->0010, 0101->0110, 1001->1010, 1101->1110 go down. Static trips at
 * 27 C with the corners' models (review_mon_codes, schematic): tt 1.004 V at 0000, 1.115 V
-* at 1000, 1.182 V at 1111,
-* adjacent steps -7.6 to +39.7 mV; ff 1.057 to 1.260 V, steps -67.6 to +87.3 mV; ss
-* 0.900 to 1.081 V, steps +2.7 to +35.6 mV (rising at every code).
+* at 1000, 1.182 V at 1111, adjacent steps -7.6 to +39.7 mV; ff 1.057 to 1.260 V, steps
+* -67.6 to +87.3 mV; ss 0.900 to 1.081 V, steps +2.7 to +35.6 mV (rising at every code).
 * Speed: a 6 fF capacitor from VOUT to Z carries fast VOUT moves straight to Z, so the shunt
 * answers a pump overshoot within the inverters' delay; it is small enough that a start-up
 * ramp (a few mV/us x 6 fF, tens of pA) does not lift Z against the reference.
